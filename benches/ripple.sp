@@ -1,0 +1,59 @@
+* ==============================================================
+* ripple.sp  Bias cell ratio under rail ripple and pulses
+* ==============================================================
+.include ../blocks/bias_cell.spice
+
+* ==============================================================
+* Supply with ripple, shared rail with logic pulses
+* ==============================================================
+* gains of Erip and Gpulse are 0 in the quiet run, 1 and pulse_i with aggressors
+Vdc     dc      0        {vdd}
+Vsine   sine    0        sin(0 {rip_v} {rip_f})
+Erip    source  dc       sine   0  0
+Rsrc    source  vdda     {src_r}
+* one pulse at each clock edge, both edges
+Vclock  edges   0        pulse(0 1 0 0.1n 0.1n {pulse_w-0.1n} {0.5/clk_f})
+Gpulse  vdda    0        edges  0  0
+Xdut    vdda  vdda_i  0  vcm  vhold  iptat  iref  bias_cell
+Ehold   hold    0        vcm  0  1
+Vip     iptat   hold     0
+Vir     hold    iref     0
+
+.nodeset v(vdda_i)={vdd-0.025} v(xdut.vgp)={vdd-1.15} v(xdut.vgc)={vdd-1.15}
++ v(xdut.vcp)={vdd-1.5} v(xdut.vbn)=0.55 v(xdut.xmirrors.vbc)=0.85
++ v(xdut.xptat.x)=0.68 v(xdut.xptat.y)=0.68 v(xdut.xctat.force)=0.66
++ v(xdut.xctat.emitter3)=0.66 v(xdut.xmirrors.sum)=0.65 v(vcm)=0.65
+.option reltol=1e-5
+
+.csparam tstop   = {12/clk_f}
+.csparam tmax    = {1/(40*rip_f)}
+.csparam t8      = {8/clk_f}
+.csparam pulse_a = {pulse_i}
+
+.control
+set num_threads=1
+save i(Vip) i(Vir) vdda_i
+
+let ratio_quiet = 0
+
+* quiet
+tran 1n $&tstop 0 $&tmax
+let ip = i(Vip)
+let ir = i(Vir)
+set wr_singlescale
+set wr_vecnames
+wrdata ripple_quiet.dat ip ir
+
+* with aggressors
+alter @Erip[gain] = 1
+alter @Gpulse[gain] = $&pulse_a
+tran 1n $&tstop 0 $&tmax
+let ip = i(Vip)
+let ir = i(Vir)
+meas tran rail_pp pp v(vdda_i) from=$&t8 to=$&tstop
+wrdata ripple_aggr.dat ip ir
+
+let rail_ripple_mv = 1000*rail_pp
+echo "rail_ripple_mv = $&rail_ripple_mv"
+.endc
+.end

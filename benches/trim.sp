@@ -1,0 +1,97 @@
+* ==============================================================
+* trim.sp  Bias cell current ratio over temperature
+* ==============================================================
+.include ../blocks/bias_cell.spice
+
+* ==============================================================
+* Supply and terminations
+* ==============================================================
+Vsrc   source  0      {vdd}
+Rsrc   source  vdda   {src_r}
+Xdut   vdda  vdda_i  0  vcm  vhold  iptat  iref  bias_cell
+* iptat and iref end on a copy of vcm, at vint's mean level
+Ehold  hold    0      vcm  0  1
+Vip    iptat   hold   0
+Vir    hold    iref   0
+
+* Starting guesses near the working point: a cold start of Newton can
+* land on a false point of the xhigh_po voltage coefficient, hundreds
+* of volts, which a dc sweep then carries along. Each temperature is
+* therefore a fresh operating point from these guesses.
+.nodeset v(vdda_i)={vdd-0.025} v(xdut.vgp)={vdd-1.15} v(xdut.vgc)={vdd-1.15}
++ v(xdut.vcp)={vdd-1.5} v(xdut.vbn)=0.55 v(xdut.xmirrors.vbc)=0.85
++ v(xdut.xptat.x)=0.68 v(xdut.xptat.y)=0.68 v(xdut.xctat.force)=0.66
++ v(xdut.xctat.emitter3)=0.66 v(xdut.xmirrors.sum)=0.65 v(vcm)=0.65
+
+* Newton tolerances tightened for ppm-level ratios
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+* 1 Tohm from every node to ground keeps Newton off those false points
+.option rshunt=1e12
+
+.csparam tmin = {temp_min}
+.csparam tmax = {temp_max}
+
+.control
+set num_threads=1
+save source vcm vhold vdda_i i(Vip) i(Vir) i(Vsrc) xdut.vgp xdut.vgc xdut.vcp xdut.vbn
+
+* operating point at the corner
+op
+let ip = i(Vip)
+let ir = i(Vir)
+let ratio_dc = ip/ir
+let p_bias_uw = -i(Vsrc)*v(source)*1e6
+let vdda_i_v = v(vdda_i)
+let vcm_v = v(vcm)
+let vhold_v = v(vhold)
+echo "iptat_a = $&ip"
+echo "iref_a = $&ir"
+echo "ratio_dc = $&ratio_dc"
+echo "p_bias_uw = $&p_bias_uw"
+echo "vdda_i_v = $&vdda_i_v"
+echo "vcm_v = $&vcm_v"
+echo "vhold_v = $&vhold_v"
+
+* temperature sweep, 5 C steps
+* A point off the working branch (a false Newton solution of the
+* xhigh_po model) is solved again 1 mC higher, at most four times.
+setplot const
+let npoints = (tmax - tmin)/5 + 1
+let temps = tmin + 5*vector(npoints)
+let ratios = vector(npoints)
+let k = 0
+let attempt = 0
+let bad = 0
+while k lt npoints
+  let tk = temps[k]
+  let const.attempt = 0
+  let const.bad = 1
+  while bad gt 0
+    option temp = $&tk
+    op
+    let value = i(Vip)/i(Vir)
+    let const.bad = (value lt 0.2) + (value gt 0.95)
+    if bad gt 0
+      if attempt gt 3
+        echo "Error: no sane operating point at $&tk C"
+        quit 1
+      end
+      destroy $curplot
+      let const.attempt = attempt + 1
+      let const.tk = tk + 1e-3
+    end
+  end
+  let const.ratios[k] = i(Vip)/i(Vir)
+  let const.k = k + 1
+  destroy $curplot
+end
+
+setplot new
+let temperature = temps
+let ratio = ratios
+setscale temperature
+set wr_singlescale
+set wr_vecnames
+wrdata trim.dat ratio
+.endc
+.end

@@ -1,0 +1,119 @@
+* ==============================================================
+* bias_mirrors.spice  Weighted mirrors, biases, start-up, vcm, vhold
+* ==============================================================
+* Iref = a*Iptat + b*Ictat with a = b = 3/4 ("CMOS RF-ID Design",
+* Ashry, 2007, section 5.2.3); k*Iptat = Iptat at the iptat port.
+* Every PMOS unit is W/L = 1/4 um at Iptat/4 or Ictat/4.
+
+.subckt bias_mirrors vdda_i gnd vgp vcp vgc vbn vcm vhold iptat iref
+
+* ==============================================================
+* Weighted sum a*Iptat + b*Ictat
+* ==============================================================
+* a: three Iptat units
+XMAa   sourcea  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMAb   sourcea  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMAc   sourcea  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMAk   sum      vcp  sourcea  vdda_i  sky130_fd_pr__pfet_01v8  w=6  l=1  ad=1.74  as=1.74  pd=12.58 ps=12.58
+* b: three Ictat units
+XMBa   sourceb  vgc  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMBb   sourceb  vgc  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMBc   sourceb  vgc  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMBk   sum      vcp  sourceb  vdda_i  sky130_fd_pr__pfet_01v8  w=6  l=1  ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+* ==============================================================
+* NMOS cascode diode and Iref sink
+* ==============================================================
+* high-swing: bottom gates on the cascode drain, cascode gate on vbc
+XMDk   sum      vbc  sinkd  gnd  sky130_fd_pr__nfet_01v8  w=16  l=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMDa   sinkd    sum  gnd    gnd  sky130_fd_pr__nfet_01v8  w=2   l=8  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMDb   sinkd    sum  gnd    gnd  sky130_fd_pr__nfet_01v8  w=2   l=8  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMDc   sinkd    sum  gnd    gnd  sky130_fd_pr__nfet_01v8  w=2   l=8  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMDd   sinkd    sum  gnd    gnd  sky130_fd_pr__nfet_01v8  w=2   l=8  ad=0.58  as=0.58  pd=4.58   ps=4.58
+* sink 1:1, compliance about 0.3 V
+XMRk   iref     vbc  sinkr  gnd  sky130_fd_pr__nfet_01v8  w=16  l=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMRa   sinkr    sum  gnd    gnd  sky130_fd_pr__nfet_01v8  w=2   l=8  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMRb   sinkr    sum  gnd    gnd  sky130_fd_pr__nfet_01v8  w=2   l=8  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMRc   sinkr    sum  gnd    gnd  sky130_fd_pr__nfet_01v8  w=2   l=8  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMRd   sinkr    sum  gnd    gnd  sky130_fd_pr__nfet_01v8  w=2   l=8  ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ==============================================================
+* k*Iptat source, four Iptat units
+* ==============================================================
+XMKa   sourcek  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMKb   sourcek  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMKc   sourcek  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMKd   sourcek  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMKk   iptat    vcp  sourcek  vdda_i  sky130_fd_pr__pfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+* ==============================================================
+* Bias lines vbn, vbc, vcp
+* ==============================================================
+* vbn: one unit into an NMOS diode, 0.25 uA a tail unit
+* No cascode here: vcp is made from vbn, and a vbn copy cascoded by vcp
+* holds a second, starved state (vcp high, vbn at 0.3 V).
+XMNp   vbndiode vgp      vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1     l=4   ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNd   vbndiode vbndiode gnd      gnd     sky130_fd_pr__nfet_01v8  w=4     l=4   ad=1.16   as=1.16   pd=8.58  ps=8.58
+* The OTA output sinks on vbn copy vgp: unfiltered, that path feeds the
+* PTAT loop back positively near its crossover. Low-pass at 40 kHz.
+XRbn   vbndiode vbn      gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=74
+XCbn   gnd      vbn      gnd      gnd     sky130_fd_pr__nfet_01v8  w=40    l=20  ad=11.6   as=11.6   pd=80.58 ps=80.58
+* vbc: long diode, Vgs of the cascode plus 0.2 V
+XMCp   sourcec  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1     l=4   ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMCk   vbc      vcp  sourcec  vdda_i  sky130_fd_pr__pfet_01v8  w=2     l=1   ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMCd   vbc      vbc  gnd      gnd     sky130_fd_pr__nfet_01v8  w=1     l=20  ad=0.29   as=0.29   pd=2.58  ps=2.58
+* vcp: long PMOS diode, leaves about 0.4 V across the mirror units
+XMPd   vcp      vcp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPs   vcp      vbn  gnd      gnd     sky130_fd_pr__nfet_01v8  w=4     l=4   ad=1.16   as=1.16   pd=8.58  ps=8.58
+
+* ==============================================================
+* Start-up
+* ==============================================================
+* The pull-up's gate sits on vbc: fully on while the cell is off, 5 nA
+* at tt (29 nA at ff_hot) once vbc is up. The sense copy of the summed current then holds
+* the injectors off, so they pull vgp and vcp only from the zero state.
+XMUa   pullup1  vbc    vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMUb   pullup2  vbc    pullup1  vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMUc   start    vbc    pullup2  vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMUs   start    sum    gnd      gnd     sky130_fd_pr__nfet_01v8  w=2     l=8   ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMIg   vgp      start  gnd      gnd     sky130_fd_pr__nfet_01v8  w=1     l=1   ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMIc   vcp      start  gnd      gnd     sky130_fd_pr__nfet_01v8  w=1     l=1   ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ==============================================================
+* Comparator reference vcm, gates only
+* ==============================================================
+XMMp   sourcem  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMMk   vcm      vcp  sourcem  vdda_i  sky130_fd_pr__pfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XQcm   gnd  gnd  vcm  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XCcm   vcm  gnd  sky130_fd_pr__cap_mim_m3_1  w=32  l=32
+
+* ==============================================================
+* Holding node vhold, replica-biased NMOS follower
+* ==============================================================
+* replica: pnp at the vcm density plus one follower unit
+XMHp   gatehold  vgp       vdda_i    vdda_i  sky130_fd_pr__pfet_01v8  w=1   l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMHr   gatehold  gatehold  emitter5  gnd     sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9   as=2.9   pd=20.58  ps=20.58
+XQ5    gnd  gnd  emitter5  sky130_fd_pr__pnp_05v5_W3p40L3p40
+* follower, four units: vhold = vcm at 1 uA, 0.5 uA standing plus the load
+XMHa   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
+XMHb   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
+XMHc   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
+XMHd   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
+XMHs   vhold   vbn       gnd    gnd  sky130_fd_pr__nfet_01v8  w=4   l=4  ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMHt   vhold   vbn       gnd    gnd  sky130_fd_pr__nfet_01v8  w=4   l=4  ad=1.16 as=1.16 pd=8.58   ps=8.58
+XChold vhold   gnd  sky130_fd_pr__cap_mim_m3_1  w=32  l=32
+
+* ==============================================================
+* Gate-line bypass to vdda_i, PMOS in inversion
+* ==============================================================
+XBgp   vdda_i  vgp  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+XBgc   vdda_i  vgc  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+XBcp   vdda_i  vcp  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+
+* wire loads, estimates for lines across the cell
+Cw_vgp  vgp  gnd  50f
+Cw_vgc  vgc  gnd  30f
+Cw_vcp  vcp  gnd  50f
+Cw_vbn  vbn  gnd  30f
+
+.ends bias_mirrors

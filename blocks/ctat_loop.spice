@@ -1,0 +1,67 @@
+* ==============================================================
+* ctat_loop.spice  CTAT loop forcing Vbe across Rn
+* ==============================================================
+* Ictat = Vbe(Q3)/Rn ("CMOS RF-ID Design", Ashry, 2007, section 5.2.2).
+* The OTA output vco is a port apart from the gate line vgc so that
+* the loop-gain bench can break the loop there; bias_cell joins them.
+
+.subckt ctat_loop vdda_i gnd vgp vcp vbn vgc vco
+
+* ==============================================================
+* Q3 on two Iptat units, 0.5 uA
+* ==============================================================
+XMQa  sourceq  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQb  sourceq  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQk  emitter3 vcp  sourceq  vdda_i  sky130_fd_pr__pfet_01v8  w=4  l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XQ3   gnd  gnd  emitter3  sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ==============================================================
+* M4, four units on vgc, into Rn
+* ==============================================================
+XM4a  source4  vgc  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM4b  source4  vgc  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM4c  source4  vgc  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM4d  source4  vgc  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XM4k  force    vcp  source4  vdda_i  sky130_fd_pr__pfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+* Rn: eleven units of the Rp resistor, about 0.6 Mohm
+* Eleven units make dIctat/dT cancel dIptat/dT in the weighted sum.
+XRn1   force  rn1    gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRn2   rn1    rn2    gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRn3   rn2    rn3    gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRn4   rn3    rn4    gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRn5   rn4    rn5    gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRn6   rn5    rn6    gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRn7   rn6    rn7    gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRn8   rn7    rn8    gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRn9   rn8    rn9    gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRn10  rn9    rn10   gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRn11  rn10   gnd    gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+
+* ==============================================================
+* OTA first stage
+* ==============================================================
+* small pair keeps the pole at the Rn node high; offset is trimmed out
+XMNa  load1   emitter3  tail  gnd  sky130_fd_pr__nfet_01v8  w=8  l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMNb  stage1  force     tail  gnd  sky130_fd_pr__nfet_01v8  w=8  l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* tail 0.1 uA keeps gm1 low against the loop's feedback factor of about 5
+XMT   tail    vbn       gnd   gnd  sky130_fd_pr__nfet_01v8  w=1.6  l=4  ad=0.464  as=0.464  pd=3.78  ps=3.78
+* load W/L = 1 so that the OTA cannot latch in a high-current state
+XMLa  load1   load1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMLb  stage1  load1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ==============================================================
+* OTA second stage, Miller Cc with nulling Rz
+* ==============================================================
+* 0.75 uA, six times the load's W at six times its current
+XMO   vco     stage1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=24 l=4   ad=6.96  as=6.96  pd=48.58  ps=48.58
+XMSa  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMSb  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMSc  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
+XCc   stage1  miller  sky130_fd_pr__cap_mim_m3_1  w=50  l=50
+* Rz one unit, near 1/gm2 (45 kohm): cancels the right-half-plane zero
+XRz   miller  vco     gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+
+Cw_force  force  gnd  20f
+
+.ends ctat_loop

@@ -1,0 +1,45 @@
+# Design failures
+
+## 1. Bias cell latched at ten times its current
+
+The first cut settled at Iptat = 9.7 uA with vgp at 0.05 V. The OTA loads
+(W/L = 0.15, strong inversion) could not carry the tail current that the
+high-current state sets through vbn, so both OTA stages saturated low and
+held vgp down. Fix: loads and second-stage PMOS at W/L = 1 (PTAT 8/8 um,
+CTAT 4/4 um), which carry ten times their working current.
+
+## 2. CTAT loop crossover at 2.6 MHz, 17 degrees of margin
+
+The loop's feedback factor gm4*Rn is about 5, and a 3-unit Rz put a
+left-half-plane zero at 270 kHz that held the gain up to the Rn and output
+poles. Fix: tail current 0.25 to 0.1 uA and Rz one unit (near 1/gm2).
+Margin 63 to 67 degrees.
+
+## 3. PTAT loop margin 35 degrees with a pole near 170 kHz
+
+The OTA output sinks are biased from vbn, which is a copy of vgp, so a
+positive path from vgp to the OTA output ran beside the main loop. Fix:
+vbn low-passed at about 40 kHz (543 kohm, 6.8 pF MOS) and Cc 6.3 pF.
+Margin 77 degrees.
+
+## 4. Starved second state of the bias lines
+
+One offset sample of 30 settled at Iptat = 0.26 uA with vbn at 0.31 V and
+vcp at 0.53 V: the vbn copy was cascoded by vcp, and vcp is made from vbn.
+The start-up saw current in the sum and stayed off. Fix: the vbn copy has
+no cascode. Offset sigma went from 7.3 mV (one bad sample) to 1.08 mV.
+
+## 5. False operating points in temperature sweeps
+
+A dc temperature sweep and cold operating points landed on non-physical
+points (vdda_i at -2.3 V, vgc at -0.9 V, hundreds of volts inside the
+resistors). The xhigh_po voltage coefficient turns negative far above
+50 V across a unit, which Newton reaches. Fix in the benches: nodesets
+near the working point, one fresh operating point per temperature, 1 Tohm
+shunts in the swept decks, and a retry 1 mC higher for a point whose
+ratio leaves 0.2 to 0.95.
+
+## 6. Singular matrix at ss_cold
+
+Every operating point failed at ss_cold with a singular matrix at the vbc
+diode, an nfet of W = 0.42 um. Fix: W = 1 um, L = 20 um.
