@@ -331,14 +331,20 @@ def phase_margin(freq, loop_gain):
 # ==============================================================
 # Channel transient
 # ==============================================================
+def crossings(t, y, threshold, falling):
+    """Times where y crosses threshold, downward if falling else upward, interpolated."""
+    t, y = _arrays(t, y, what="crossings")
+    _increasing(t, "crossings")
+    above = y > threshold
+    k = np.flatnonzero(above[:-1] & ~above[1:]) if falling else np.flatnonzero(~above[:-1] & above[1:])
+    return t[k] + (threshold - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+
+
 def count_decisions(t, clk, bs, t_release, n, threshold):
     """Ones of bs at the first n falling crossings of clk strictly after t_release."""
     t, clk, bs = _arrays(t, clk, bs, what="decisions")
-    _increasing(t, "decisions")
-    above = clk > threshold
-    k = np.flatnonzero(above[:-1] & ~above[1:])
-    crossing = t[k] + (threshold - clk[k]) * (t[k + 1] - t[k]) / (clk[k + 1] - clk[k])
-    edges = crossing[crossing > t_release]
+    edges = crossings(t, clk, threshold, falling=True)
+    edges = edges[edges > t_release]
     if len(edges) < n:
         raise MeasureError(f"decisions: {len(edges)} falling clock edges after {t_release:g} s, {n} needed")
     return int(np.count_nonzero(np.interp(edges[:n], t, bs) > threshold))
@@ -350,8 +356,14 @@ def average_power(t, v, i, t0, t1):
     return float(_window_mean(t, v * i, t0, t1, "power"))
 
 
+def window_range(t, y, t0, t1):
+    """(min, max) of y over [t0, t1]."""
+    t, y = _arrays(t, y, what="range")
+    _, values = _window(t, y, t0, t1, "range")
+    return float(np.min(values)), float(np.max(values))
+
+
 def peak_to_peak(t, y, t0, t1):
     """max - min of y over [t0, t1]."""
-    t, y = _arrays(t, y, what="peak to peak")
-    _, values = _window(t, y, t0, t1, "peak to peak")
-    return float(np.max(values) - np.min(values))
+    low, high = window_range(t, y, t0, t1)
+    return high - low

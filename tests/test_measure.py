@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lugatherm.measure import (MeasureError, average_power, count_decisions, offset_shift, peak_to_peak,
+from lugatherm.measure import (MeasureError, average_power, count_decisions, crossings, offset_shift, peak_to_peak,
                                phase_margin, ptat_slope, read_table, ripple_shift, startup_error,
-                               supply_shift, tian_loop_gain, trim_error, trim_gain)
+                               supply_shift, tian_loop_gain, trim_error, trim_gain, window_range)
 
 CASES = Path(__file__).resolve().parent / "cases"
 KELVIN = 273.15
@@ -539,3 +539,29 @@ def test_peak_to_peak_inside_window_only():
     assert peak_to_peak(t, y, 2e-6, 8e-6) == pytest.approx(0.02, rel=1e-4)
     with pytest.raises(ValueError, match="cover"):
         peak_to_peak(t, y, 2e-6, 12e-6)
+
+
+def test_crossings_by_direction():
+    # a triangle from 0 to 2 and back, period 4: rising through 1 at 1, 5; falling at 3, 7
+    t = np.linspace(0, 8, 801)
+    y = 2 - np.abs((t % 4) - 2)
+    assert crossings(t, y, 1.0, falling=False) == pytest.approx([1.0, 5.0], abs=1e-9)
+    assert crossings(t, y, 1.0, falling=True) == pytest.approx([3.0, 7.0], abs=1e-9)
+    assert crossings(t, -y, -1.0, falling=True) == pytest.approx([1.0, 5.0], abs=1e-9)
+
+
+def test_crossings_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        crossings([0, 2, 1], [0, 1, 0], 0.5, falling=True)
+    with pytest.raises(ValueError):
+        crossings([0, 1, 2], [0, np.nan, 0], 0.5, falling=True)
+
+
+@pytest.mark.parametrize("order, low, high", [(1, 0.56, 0.63), (-1, 0.57, 0.64)])
+def test_window_range_picks_both_extremes_in_either_order(order, low, high):
+    # a ramp of +-0.05 V over 5 us about 0.6 V, and a step outside the window
+    t = np.linspace(0, 10e-6, 10001)
+    y = 0.6 + order * 0.05 * (t - 5e-6) / 5e-6 + 0.3 * (t > 9e-6)
+    assert window_range(t, y, 1e-6, 8e-6) == pytest.approx((low, high), abs=1e-9)
+    with pytest.raises(ValueError, match="cover"):
+        window_range(t, y, 1e-6, 11e-6)

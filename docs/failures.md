@@ -43,3 +43,39 @@ ratio leaves 0.2 to 0.95.
 
 Every operating point failed at ss_cold with a singular matrix at the vbc
 diode, an nfet of W = 0.42 um. Fix: W = 1 um, L = 20 um.
+
+## 7. StrongARM decision stalls in the channel transient
+
+The comparator took 130 ns to resolve 5 mV in the whole-channel transient,
+against 4 ns in a short bench. With a 20 ns maximum step the time step had
+grown past the latch's regeneration time constant before the outputs split,
+and the trapezoidal rule then holds a regenerating pair near its balance
+point. The late decision moved the count at ff_hot by one. The channel bench
+now adds an unconnected PWL source whose breakpoints hold the step at 0.25 ns
+for 40 ns after each rising edge and 10 ns after each falling edge. At tt
+the count and the final vint (within 0.02 mV) then agree with a run at a
+4 ns maximum step and a 0.1 ns fine step.
+
+## 8. Pass devices at vint starve at ss_cold
+
+A 1 um NMOS joining the PTAT source to vint, gate on vdda_i, could carry only
+0.48 uA at ss_cold with vint at 0.78 V (vdda_i 1.59 V), and the reset NMOS
+(2 um / 0.5 um) was 52 kohm there, so vint sat 40 mV above vhold at the
+release. Near vcm the NMOS has 0.8 V of gate drive over a threshold raised by
+body effect, and the PMOS is off. The join device was removed (iptat and vint
+are one net at the top level), and the reset NMOS was widened to 4 um at
+0.15 um (23 kohm, 8 time constants in the 3 reset clocks).
+
+## 9. First conversion at ff_hot starts from the rail
+
+With the bias cell in place, the channel at ff_hot counted 98 of 128
+(count_err 5.5) with vint 0.91 V above vcm at the release. The operating
+point had picked the retiming flop's rst low, so k*Iptat held vint at the
+rail, and vhold absorbs only about 0.7 uA beyond the dumped Iref, so the
+3 reset clocks brought vint down by 0.4 V only. An .ic on the flop's outputs
+alone sent the tt operating point to a false point of the xhigh_po model
+(vdda 1.89 V from a 1.8 V source). The channel bench now starts from an
+operating point with rst asserted and vint at vhold's level from the DC run
+(.ic on both), as after a power-up with the counter in reset, and rejects a
+start with vdda above the source. A power-up without rst asserted still
+leaves the first conversion wrong.
