@@ -34,6 +34,7 @@ Vir    hold    iref   0
 .control
 set num_threads=1
 save source vcm vhold vdda_i i(Vip) i(Vir) i(Vsrc) xdut.vgp xdut.vgc xdut.vcp xdut.vbn
++ xdut.xptat.x xdut.xptat.tail xdut.xctat.emitter3 xdut.xctat.tail xdut.xptat.source1 xdut.xmirrors.sinkr
 
 * operating point at the corner
 op
@@ -51,6 +52,20 @@ echo "p_bias_uw = $&p_bias_uw"
 echo "vdda_i_v = $&vdda_i_v"
 echo "vcm_v = $&vcm_v"
 echo "vhold_v = $&vhold_v"
+
+* headroom at the corner: OTA tails and common modes, mirror and sink
+let ptat_cm_v = v(xdut.xptat.x)
+let ptat_tail_vds_v = v(xdut.xptat.tail)
+let ctat_cm_v = v(xdut.xctat.emitter3)
+let ctat_tail_vds_v = v(xdut.xctat.tail)
+let mirror_vsd_v = v(vdda_i) - v(xdut.xptat.source1)
+let sink_vds_v = v(xdut.xmirrors.sinkr)
+echo "ptat_cm_v = $&ptat_cm_v"
+echo "ptat_tail_vds_v = $&ptat_tail_vds_v"
+echo "ctat_cm_v = $&ctat_cm_v"
+echo "ctat_tail_vds_v = $&ctat_tail_vds_v"
+echo "mirror_vsd_v = $&mirror_vsd_v"
+echo "sink_vds_v = $&sink_vds_v"
 
 * temperature sweep, 5 C steps
 * A point off the working branch (a false Newton solution of the
