@@ -1,71 +1,6 @@
 * ==============================================================
-* startup.sp  Bias cell start-up on a supply ramp from 0 V
+* startup.sp  Bias cell start-up on the specification's ramp
 * ==============================================================
-.include ../blocks/bias_cell.spice
-
-* dc value for the operating point, ramp for the transient
-Vsrc   source  0      dc {vdd}  pwl(0 0 {ramp_t} {vdd})
-Rsrc   source  vdda   {src_r}
-Xdut   vdda  vdda_i  0  vcm  vhold  iptat  iref  bias_cell
-Ehold  hold    0      vcm  0  1
-Vip    iptat   hold   0
-Vir    hold    iref   0
-
-.nodeset v(vdda_i)={vdd-0.025} v(xdut.vgp)={vdd-1.15} v(xdut.vgc)={vdd-1.15}
-+ v(xdut.vcp)={vdd-1.5} v(xdut.vbn)=0.55 v(xdut.xmirrors.vbc)=0.85
-+ v(xdut.xptat.x)=0.68 v(xdut.xptat.y)=0.68 v(xdut.xctat.force)=0.66
-+ v(xdut.xctat.emitter3)=0.66 v(xdut.xmirrors.sum)=0.65 v(vcm)=0.65
-
-.csparam tstop = {ramp_t*vdd_min/vdd + settle_t + 5u}
-
-.control
-set num_threads=1
-save source vcm vhold i(Vip) i(Vir) xdut.vgp xdut.vcp xdut.vbn xdut.vgc xdut.xmirrors.start
-
-* final values
-op
-let ip_dc_value = i(Vip)
-let ir_dc_value = i(Vir)
-let injector_vgp_a = @m.xdut.xmirrors.xmig.msky130_fd_pr__nfet_01v8[id]
-let injector_vcp_a = @m.xdut.xmirrors.xmic.msky130_fd_pr__nfet_01v8[id]
-let sense_a = @m.xdut.xmirrors.xmus.msky130_fd_pr__nfet_01v8[id]
-echo "ip_dc = $&ip_dc_value"
-echo "ir_dc = $&ir_dc_value"
-echo "injector_vgp_a = $&injector_vgp_a"
-echo "injector_vcp_a = $&injector_vcp_a"
-echo "startup_sense_a = $&sense_a"
-setplot const
-let ip_final = 0
-let ir_final = 0
-let const.ip_final = op1.ip_dc_value
-let const.ir_final = op1.ir_dc_value
-
-* ramp from 0 V
-tran 10n $&tstop 0 20n uic
-let ip = i(Vip)
-let ir = i(Vir)
-let vsrc = v(source)
-let ip_dc = ip_final*unitvec(length(time))
-let ir_dc = ir_final*unitvec(length(time))
-set wr_singlescale
-set wr_vecnames
-wrdata startup.dat ip ir vsrc ip_dc ir_dc
-
-* bias nodes at the end
-let last = length(time) - 1
-let vgp_end = v(xdut.vgp)[last]
-let vcp_end = v(xdut.vcp)[last]
-let vbn_end = v(xdut.vbn)[last]
-let vgc_end = v(xdut.vgc)[last]
-let vcm_end = v(vcm)[last]
-let vhold_end = v(vhold)[last]
-let start_end = v(xdut.xmirrors.start)[last]
-echo "vgp_end = $&vgp_end"
-echo "vcp_end = $&vcp_end"
-echo "vbn_end = $&vbn_end"
-echo "vgc_end = $&vgc_end"
-echo "vcm_end = $&vcm_end"
-echo "vhold_end = $&vhold_end"
-echo "start_end = $&start_end"
-.endc
+.param ramp = {ramp_t}
+.include startup.inc
 .end

@@ -1,6 +1,7 @@
 # ==============================================================
 # startup_post.py  Current ratio after the supply ramp
 # ==============================================================
+import argparse
 import sys
 from pathlib import Path
 
@@ -11,9 +12,13 @@ from lugatherm.post import corner, report, run_file
 
 
 def figures():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ramp-t", type=float, help="ramp time of the deck, s (default: the corner's ramp_t)")
+    ramp_t = parser.parse_args().ramp_t
+    ramp_t = corner("ramp_t") if ramp_t is None else ramp_t
     table = read_table(run_file("startup.dat"), ["ip", "ir", "vsrc", "ip_dc", "ir_dc"])
     return startup_error(table["scale"], table["ip"], table["ir"], table["vsrc"], table["ip_dc"], table["ir_dc"],
-                         corner("vdd"), corner("vdd_min"), corner("ramp_t"), corner("settle_t"))
+                         corner("vdd"), corner("vdd_min"), ramp_t, corner("settle_t"))
 
 
 report(figures)

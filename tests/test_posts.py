@@ -43,12 +43,12 @@ GOOD = {"trim": "trim_divider", "supply": "supply_divider", "ripple": "ripple_si
         "startup": "startup_rc", "lg": "lg_loop"}
 
 
-def run_post(bench, folder, drop=()):
+def run_post(bench, folder, drop=(), extra=()):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment |= CORNER | {"SIGNOFF_DIR": str(folder)}
     for name in drop:
         del environment[name]
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}_post.py"), *POSTS[bench][1]],
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}_post.py"), *POSTS[bench][1], *extra],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     figures = {}
     for line in done.stdout.splitlines():
@@ -109,6 +109,16 @@ def test_ripple_post_sine():
     assert figures["shift_pct"] == pytest.approx(0.1, rel=1e-3)
     assert figures["d_quiet"] == pytest.approx(1 / 1.5, rel=1e-5)
     assert figures["d_aggr"] == pytest.approx(1.001 / 1.5, rel=1e-5)
+
+
+def test_startup_post_ramp_option():
+    # the case's ramp given explicitly reads as the corner's own; a ramp
+    # 5 times slower puts t_x where the source is nowhere near vdd_min
+    done, figures = run_post("startup", CASES / GOOD["startup"], extra=["--ramp-t", "2e-05"])
+    assert done.returncode == 0, done.stderr
+    assert figures == passes("startup", GOOD["startup"])
+    done, figures = run_post("startup", CASES / GOOD["startup"], extra=["--ramp-t", "1e-04"])
+    assert done.returncode == 1 and figures == {}
 
 
 def test_startup_post_rc():

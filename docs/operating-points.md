@@ -1,0 +1,46 @@
+# Lugatherm operating points
+
+## 1. Bias cell headroom
+
+The bias cell is self-biased from its filtered rail vdda_i. Both loop
+amplifiers have NMOS input pairs, because their common mode is a Vbe of 0.58
+to 0.73 V: a PMOS pair with its tail would need about 1.6 V above that at
+0 C. The NMOS pairs run in weak inversion, which leaves 0.14 V or more for
+their tails at every corner. The table below gives the operating point at
+each corner's own supply and temperature. It comes from the operating point
+that the trim bench prints (`make sim BENCH=trim CORNER=...`), on the
+schematic.
+
+| node or voltage | ss_cold (1.62 V, 0 C) | tt (1.8 V, 27 C) | ff_hot (1.98 V, 70 C) |
+|---|---|---|---|
+| vdda_i | 1.598 V | 1.776 V | 1.953 V |
+| PTAT amplifier common mode, V(x) | 0.729 V | 0.680 V | 0.599 V |
+| PTAT amplifier tail Vds | 0.183 V | 0.171 V | 0.142 V |
+| CTAT amplifier common mode, Vbe(Q3) | 0.713 V | 0.662 V | 0.578 V |
+| CTAT amplifier tail Vds | 0.202 V | 0.191 V | 0.166 V |
+| Vsd of the PMOS mirror units (M1) | 0.324 V | 0.389 V | 0.480 V |
+| Vds of the Iref sink's lower device | 0.157 V | 0.175 V | 0.209 V |
+| vcm | 0.696 V | 0.643 V | 0.558 V |
+| vhold | 0.717 V | 0.668 V | 0.587 V |
+| k*Iptat | 0.794 uA | 1.002 uA | 1.349 uA |
+| Iref | 1.373 uA | 1.582 uA | 1.866 uA |
+| current ratio D | 0.5778 | 0.6334 | 0.7228 |
+
+## 2. Integrator range
+
+The integrator node vint swings about vcm by one step of
+Iref*Ts/C_int, which stays within the 0.2 V budget with C_int = 16.2 pF. The
+channel bench prints the range of vint over the counted clocks of a
+conversion, on the schematic of the whole channel
+(`make sim BENCH=channel CORNER=...`).
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| vint minimum | VINT_MIN_SS | VINT_MIN_TT | VINT_MIN_FF |
+| vint maximum | VINT_MAX_SS | VINT_MAX_TT | VINT_MAX_FF |
+| vcm peak-to-peak over the conversion | VCM_PP_SS | VCM_PP_TT | VCM_PP_FF |
+| V(vint) - V(vcm) at the release | V0_SS | V0_TT | V0_FF |
+
+vint stays at least 0.35 V above ground, where the Iref sink and its steering
+switch keep their compliance, and at least 0.35 V below vdda_i, where the
+k*Iptat source keeps its own.
