@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all signoff test pytest sim pending clean
+.PHONY: all signoff test pytest sim ripple-half-step pending clean
 
 # Main job: sign-off run of the channel, then its specification table
 all: signoff
@@ -44,6 +44,10 @@ $(VENV)/ready:
 # One bench at one corner while designing: make sim BENCH=trim CORNER=ss_cold
 sim: $(VENV)/ready
 	signoff sim signoff/lugatherm.toml $(BENCH) --corner $(CORNER)
+
+# Convergence check of the ripple figure, outside CI: the same bench at half its time step
+ripple-half-step: $(VENV)/ready
+	signoff sim signoff/lugatherm.toml ripple --corner $(CORNER) --at step_div=2 --out build/ripple_half_step_$(CORNER)
 
 pending:
 	@cat signoff/pending

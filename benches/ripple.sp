@@ -26,7 +26,9 @@ Vir     hold    iref     0
 .option reltol=1e-5
 
 .csparam tstop   = {12/clk_f}
-.csparam tmax    = {1/(40*rip_f)}
+* step_div = 2 halves the time step for the convergence rerun
+.param    step_div = 1
+.csparam tmax    = {1/(40*rip_f*step_div)}
 .csparam t8      = {8/clk_f}
 .csparam pulse_a = {pulse_i}
 

@@ -1,3 +1,3 @@
 # ==============================================================
-# __init__.py  Lugatherm measurement and model package
+# __init__.py  Lugatherm measurement package
 # ==============================================================

@@ -1,5 +1,8 @@
 # Design failures
 
+Each entry gives a failure met while designing, as it was seen on the
+schematic, with its cause and its fix.
+
 ## 1. Bias cell latched at ten times its current
 
 The first cut settled at Iptat = 9.7 uA with vgp at 0.05 V. The OTA loads

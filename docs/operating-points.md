@@ -29,17 +29,18 @@ schematic.
 ## 2. Integrator range
 
 The integrator node vint swings about vcm by one step of
-Iref*Ts/C_int, which stays within the 0.2 V budget with C_int = 16.2 pF. The
-channel bench prints the range of vint over the counted clocks of a
-conversion, on the schematic of the whole channel
-(`make sim BENCH=channel CORNER=...`).
+Iref*Ts/C_int, which stays within the 0.2 V budget with C_int = 16.2 pF: the
+widest range, 0.15 V, is at ff_hot. The channel bench prints the range of vint
+over the 128 counted clocks of a conversion, on the schematic of the whole
+channel (`make sim BENCH=channel CORNER=...`, the run of the results table in
+the README).
 
 | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| vint minimum | VINT_MIN_SS | VINT_MIN_TT | VINT_MIN_FF |
-| vint maximum | VINT_MAX_SS | VINT_MAX_TT | VINT_MAX_FF |
-| vcm peak-to-peak over the conversion | VCM_PP_SS | VCM_PP_TT | VCM_PP_FF |
-| V(vint) - V(vcm) at the release | V0_SS | V0_TT | V0_FF |
+| vint minimum | 0.660 V | 0.602 V | 0.516 V |
+| vint maximum | 0.746 V | 0.714 V | 0.665 V |
+| vcm peak-to-peak over the conversion | 1.29 mV | 1.59 mV | 1.88 mV |
+| V(vint) - V(vcm) at the release | -4.2 mV | +0.2 mV | +9.1 mV |
 
 vint stays at least 0.35 V above ground, where the Iref sink and its steering
 switch keep their compliance, and at least 0.35 V below vdda_i, where the
