@@ -13,10 +13,7 @@ Vir    hold    iref   0
 Btemp  celsius 0      v = temper
 Rtemp  celsius 0      1meg
 
-.nodeset v(vdda_i)={vdd-0.025} v(xdut.vgp)={vdd-1.15} v(xdut.vgc)={vdd-1.15}
-+ v(xdut.vcp)={vdd-1.5} v(xdut.vbn)=0.55 v(xdut.xmirrors.vbc)=0.85
-+ v(xdut.xptat.x)=0.68 v(xdut.xptat.y)=0.68 v(xdut.xctat.force)=0.66
-+ v(xdut.xctat.emitter3)=0.66 v(xdut.xmirrors.sum)=0.65 v(vcm)=0.65
+.include bias_nodeset.inc
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 .control

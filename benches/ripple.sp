@@ -19,10 +19,7 @@ Ehold   hold    0        vcm  0  1
 Vip     iptat   hold     0
 Vir     hold    iref     0
 
-.nodeset v(vdda_i)={vdd-0.025} v(xdut.vgp)={vdd-1.15} v(xdut.vgc)={vdd-1.15}
-+ v(xdut.vcp)={vdd-1.5} v(xdut.vbn)=0.55 v(xdut.xmirrors.vbc)=0.85
-+ v(xdut.xptat.x)=0.68 v(xdut.xptat.y)=0.68 v(xdut.xctat.force)=0.66
-+ v(xdut.xctat.emitter3)=0.66 v(xdut.xmirrors.sum)=0.65 v(vcm)=0.65
+.include bias_nodeset.inc
 .option reltol=1e-5
 
 .csparam tstop   = {12/clk_f}
