@@ -18,6 +18,10 @@ Rtemp  celsius 0      1meg
 
 .include bias_nodeset.inc
 
+* Gear integration: the trapezoidal rule rings step to step by about
+* 0.5 % in the probe currents of the ideal termination after the start.
+.option method=gear
+
 .csparam tstop = {ramp*vdd_min/vdd + settle_t + 5u}
 
 .control

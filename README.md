@@ -53,34 +53,34 @@ with the worst figure over the corners where the row applies. Each figure
 comes from `make test` (the sign-off run of `signoff/lugatherm.toml`) on the
 schematic: no block is drawn yet, so nothing is extracted, and the model does
 not exist yet. The same figures are in `build/signoff/lugatherm/spec/table.md`
-after a run. The bench of a row is the first part of its figure's name, and
-`make sim BENCH=name CORNER=corner` runs it alone.
+after a run. `make sim BENCH=bench CORNER=corner` runs a row's bench alone;
+the benches of the model, the counter and its flow are not written yet.
 
-| row | limit | worst figure | at | source |
-|---|---|---|---|---|
-| trim_error | <= 2.0 C | 0.063 C | ss_cold | schematic |
-| supply_shift | <= 0.5 C | 0.057 C | ss_cold | schematic |
-| ripple_shift | <= 0.2 % | 0.0028 % | tt | schematic |
-| ptat_offset | sigma <= 1.5 mV | 1.08 mV | tt, 30 seeds | schematic |
-| startup | <= 1 % | 0.035 % | ss_cold | schematic |
-| analog_power | <= 25 uW | 18.7 uW | tt | schematic |
-| function_typical | -2 to 2 counts | -0.08 counts | tt | schematic |
-| function_corners | -2 to 2 counts | -0.51 counts | ff_hot | schematic |
-| model_agreement | <= 1 count | not measured | | model not written |
-| noise (stretch) | <= 0.1 C | not measured | | model not written |
-| ptat_stability | >= 45 deg | 77.0 deg | ss_cold | schematic |
-| ctat_stability | >= 45 deg | 63.3 deg | ss_cold | schematic |
-| counter_bench | 0 checks | not measured | | counter not written |
-| counter_reset | 0 bits | not measured | | counter not written |
-| counter_setup_slack | >= 0 ns | not measured | | counter not written |
-| counter_hold_slack | >= 0 ns | not measured | | counter not written |
-| counter_route | 0 violations | not measured | | counter not written |
-| startup_iptat (own) | <= 1 % | 0.068 % | ss_cold | schematic |
-| startup_iref (own) | <= 1 % | 0.033 % | ss_cold | schematic |
-| startup_dc_branch (own) | -10 to 10 mV | 0.82 mV | ff_hot | schematic |
-| startup_slow (own) | <= 1 % | 0.39 % | ss_cold | schematic |
-| startup_slow_iptat (own) | <= 1 % | 0.91 % | ss_cold | schematic |
-| startup_slow_iref (own) | <= 1 % | 0.52 % | ss_cold | schematic |
+| row | limit | worst figure | at | source | bench |
+|---|---|---|---|---|---|
+| trim_error | <= 2.0 C | 0.063 C | ss_cold | schematic | trim |
+| supply_shift | <= 0.5 C | 0.057 C | ss_cold | schematic | supply |
+| ripple_shift | <= 0.2 % | 0.0028 % | tt | schematic | ripple |
+| ptat_offset | sigma <= 1.5 mV | 1.08 mV | tt, 30 seeds | schematic | offset |
+| startup | <= 1 % | 0.035 % | ss_cold | schematic | startup |
+| analog_power | <= 25 uW | 18.7 uW | tt | schematic | channel |
+| function_typical | -2 to 2 counts | -0.08 counts | tt | schematic | channel |
+| function_corners | -2 to 2 counts | -0.51 counts | ff_hot | schematic | channel |
+| model_agreement | <= 1 count | not measured | | model not written | channel |
+| noise (stretch) | <= 0.1 C | not measured | | model not written | model |
+| ptat_stability | >= 45 deg | 77.0 deg | ss_cold | schematic | ptat_lg |
+| ctat_stability | >= 45 deg | 63.3 deg | ss_cold | schematic | ctat_lg |
+| counter_bench | 0 checks | not measured | | counter not written | counter |
+| counter_reset | 0 bits | not measured | | counter not written | counter |
+| counter_setup_slack | >= 0 ns | not measured | | counter not written | flow |
+| counter_hold_slack | >= 0 ns | not measured | | counter not written | flow |
+| counter_route | 0 violations | not measured | | counter not written | flow |
+| startup_iptat (own) | <= 1 % | 0.068 % | ss_cold | schematic | startup |
+| startup_iref (own) | <= 1 % | 0.033 % | ss_cold | schematic | startup |
+| startup_dc_branch (own) | -10 to 10 mV | 0.82 mV | ff_hot | schematic | startup |
+| startup_slow (own) | <= 1 % | 0.40 % | ss_cold | schematic | startup_slow |
+| startup_slow_iptat (own) | <= 1 % | 0.93 % | ss_cold | schematic | startup_slow |
+| startup_slow_iref (own) | <= 1 % | 0.53 % | ss_cold | schematic | startup_slow |
 
 Every row not yet met or not yet built stands in `signoff/pending`, with its
 reason, together with the parts of the specification not built yet.

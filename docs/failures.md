@@ -82,3 +82,30 @@ operating point with rst asserted and vint at vhold's level from the DC run
 (.ic on both), as after a power-up with the counter in reset, and rejects a
 start with vdda above the source. A power-up without rst asserted still
 leaves the first conversion wrong.
+
+## 10. Start-up acts only at the top of the supply at ss_cold (open)
+
+On the 1 ms ramp of the bench startup_slow, the cell at ss_cold is still
+off when the source reaches 1.62 V, and 50 us later k*Iptat is 0.93 % from
+its DC value, against the 1 % of the project's row. At tt and ff_hot it
+starts near a 1.5 V source. The dead cell trickles a few nA, which holds vbc
+and sum near 0.4 to 0.5 V, so the sense device out-draws the weak pull-up of
+the start node until the rail is nearly full. Three changes were tried and
+none was kept. A weaker sense device started at 1.57 V, but one ss_cold
+mismatch sample of the offset bench then met a false operating point. A
+latch set by a vgp copy never started, because at a low rail the gate lines
+sit near ground and the copy reads as a running cell. A detector on vcp
+started the cell at 1.45 to 1.60 V and cut the standing current to
+picoamps, but with its load gated by vcp one tt mismatch sample settled in a
+real state at 8 % of the current, and with a grounded-gate load the offset
+bench met non-physical operating points in two of 90 samples. The first
+start-up stays, with the row met at 0.93 %.
+
+## 11. Probe currents ring after the start-up pulse
+
+In the start-up benches the probe currents of the ideal termination
+alternated by about 0.5 % from one time step to the next after the start
+under the trapezoidal rule, so the rows read whichever phase fell at the
+check time (0.33 % at tt on the 1 ms ramp, where the mean of two steps was
+0.02 %). Fix: Gear integration in benches/startup.inc, which reads 0.02 %.
+

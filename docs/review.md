@@ -19,3 +19,15 @@ the run that made them, all on the schematic (no layout is drawn yet).
 | R8 | Vbe estimates 0.13 to 0.18 V high | serious | corrected numbers; input-pair type chosen on the first cut's operating point | operating points at ss_cold and ff_hot in the datasheet (section 4) | NMOS pairs with tails at 0.142 V (ff_hot) to 0.202 V (ss_cold); `docs/operating-points.md` |
 | R9 | integrator step over 0.2 V at ff_hot | moderate | C_int >= 12 pF | `channel` prints `vint_min_v` and `vint_max_v` at every corner | vint 0.516 to 0.746 V over all corners, widest swing 0.15 V at ff_hot, C_int 16.2 pF |
 | S1 | the start-up row passes when the cell never starts, since a dead cell's ratio is steady | serious | each of Iptat and Iref is held to its DC operating point at the check time, besides the ratio | project rows startup_iptat and startup_iref (1 %), every corner | both met at every corner; startup_dc_branch (own row) shows that the DC reference is the working branch (V(Rp) - VT ln 8 within 1 mV) |
+
+The start-up runs answered R4 further. With the start-up injectors' gates
+grounded, the cell still starts on the 20 us ramp of the specification at
+every corner, by coupling, so that ramp cannot show the start-up at work. On
+a 1 ms ramp the same cell stays off at tt and ss_cold. The project's rows
+startup_slow, startup_slow_iptat and startup_slow_iref hold the cell to its
+DC operating point 50 us after the source crosses vdd_min on that ramp, and
+the planted fault startup_injectors_grounded (the injectors' gates on ground)
+is caught by startup_slow_iptat. The worst of these rows is 0.93 % at
+ss_cold, where the cell starts only once the source has reached vdd_min
+(`docs/failures.md`, entry 10). The dip to 0.8 V with recovery is not run yet.
+
