@@ -62,7 +62,7 @@ the benches of the model, the counter and its flow are not written yet.
 | supply_shift | <= 0.5 C | 0.057 C | ss_cold | schematic | supply |
 | ripple_shift | <= 0.2 % | 0.0028 % | tt | schematic | ripple |
 | ptat_offset | sigma <= 1.5 mV | 1.08 mV | tt, 30 seeds | schematic | offset |
-| startup | <= 1 % | 0.035 % | ss_cold | schematic | startup |
+| startup | <= 1 % | 0.037 % | ss_cold | schematic | startup |
 | analog_power | <= 25 uW | 18.7 uW | tt | schematic | channel |
 | function_typical | -2 to 2 counts | -0.08 counts | tt | schematic | channel |
 | function_corners | -2 to 2 counts | -0.51 counts | ff_hot | schematic | channel |
@@ -75,8 +75,8 @@ the benches of the model, the counter and its flow are not written yet.
 | counter_setup_slack | >= 0 ns | not measured | | counter not written | flow |
 | counter_hold_slack | >= 0 ns | not measured | | counter not written | flow |
 | counter_route | 0 violations | not measured | | counter not written | flow |
-| startup_iptat (own) | <= 1 % | 0.068 % | ss_cold | schematic | startup |
-| startup_iref (own) | <= 1 % | 0.033 % | ss_cold | schematic | startup |
+| startup_iptat (own) | <= 1 % | 0.071 % | ss_cold | schematic | startup |
+| startup_iref (own) | <= 1 % | 0.034 % | ss_cold | schematic | startup |
 | startup_dc_branch (own) | -10 to 10 mV | 0.82 mV | ff_hot | schematic | startup |
 | startup_slow (own) | <= 1 % | 0.40 % | ss_cold | schematic | startup_slow |
 | startup_slow_iptat (own) | <= 1 % | 0.93 % | ss_cold | schematic | startup_slow |

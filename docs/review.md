@@ -13,7 +13,7 @@ the run that made them, all on the schematic (no layout is drawn yet).
 | R2 | reset release and the first counted decision on one edge; three framings | serious | bs held at 0 while rst; rst retimed to the falling edge; the 2^W decisions after release are counted; v_0 measured, b_0 = 0 | `lugatherm` top (retiming flop, latch reset) and `channel` framing; `channel` prints `v0_minus_vcm_mv` | count_err -0.08 (tt), +0.05 (ss_cold), -0.51 (ff_hot); v_0 - vcm = +0.2, -4.2, +9.1 mV. The channel starts with rst asserted: vhold cannot pull vint back from the rail within 3 clocks, so the counter must hold rst from its own reset (pending) |
 | R3 | bs sampled on the edge that changes it; the counter never ran in the transient | serious | the counter samples bs on the falling edge; it runs inside the channel transient | not built yet: the decimation counter, its flow with the comparator's input delay, and its co-simulation in `channel` are pending; `channel` samples bs on the falling edge meanwhile | open |
 | R4 | start-up missed the cascode biases; the locked ramp could pass by coupling; t(vdd_min) undefined at ss_cold | serious | start-up pulls vgp and vcp and turns off on the summed current; t_x = ramp_t*vdd_min/vdd on the source; each current also held to its DC value | `startup` rows startup, startup_iptat, startup_iref at every corner; bias nodes printed | all met, worst 0.07 % (ss_cold). The 20 us ramp also starts a cell whose start-up injectors are grounded, so it cannot show the start-up at work; the project's rows startup_slow* on a 1 ms ramp can (see below) |
-| R5 | supply filter outside the judged cell and sized at nominal; ripple budget assumed a cancellation | serious | R_fa and C_fa inside `bias_cell`, vdda_i exported, RC >= 60 ns at ff_hot | `ripple` row at every corner on the cell with its filter; `ripple` prints `rail_ripple_mv`; the rerun at half the time step is not done yet | shift 0.0028 % at worst (tt) with 18 to 24 mV peak-to-peak on vdda_i; at half the time step (`make ripple-half-step`) 0.0016 % (tt), 0.00003 % (ss_cold), 0.0014 % (ff_hot) |
+| R5 | supply filter outside the judged cell and sized at nominal; ripple budget assumed a cancellation | serious | R_fa and C_fa inside `bias_cell`, vdda_i exported, RC >= 60 ns at ff_hot | `ripple` row at every corner on the cell with its filter; `ripple` prints `rail_ripple_mv`; `make ripple-half-step` reruns it at half the time step (outside CI) | shift 0.0028 % at worst (tt) with 18 to 24 mV peak-to-peak on vdda_i; at half the time step (`make ripple-half-step`) 0.0016 % (tt), 0.00003 % (ss_cold), 0.0014 % (ff_hot) |
 | R6 | offset budget left out the OTA load; 30 samples estimate sigma to +-13 % | serious | design sigma <= 1.2 mV, loads long and in strong inversion, M1/M2 in strong inversion; bench on the self-biased cell | `offset` row, 30 seeds at tt, self-biased `bias_cell`; the 200-seed run is not done yet | sigma 1.08 mV over 30 seeds (mean +0.99 mV); 200 seeds not run yet |
 | R7 | 70 dB of OTA gain missed the supply budget's 35 uV | serious | <= 35 uV input-referred change of the PTAT loop from vdd_min to vdd_max | `supply` prints `dxy_shift_uv` at every corner | 0.010 mV at worst (ss_cold), against 0.035 mV; shift 0.057 C at worst |
 | R8 | Vbe estimates 0.13 to 0.18 V high | serious | corrected numbers; input-pair type chosen on the first cut's operating point | operating points at ss_cold and ff_hot in the datasheet (section 4) | NMOS pairs with tails at 0.142 V (ff_hot) to 0.202 V (ss_cold); `docs/operating-points.md` |
