@@ -28,6 +28,7 @@ XMinn     xp     inn    tail   gnd    sky130_fd_pr__nfet_01v8  w=2 l=0.5
 * ------------------------------------------------------------
 * Cross-coupled latch
 * ------------------------------------------------------------
+* minimum length for regeneration speed; 1 um loads each output lightly
 XMlatn1   outn   outp   xn     gnd    sky130_fd_pr__nfet_01v8  w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlatn2   outp   outn   xp     gnd    sky130_fd_pr__nfet_01v8  w=1 l=0.15
@@ -41,6 +42,7 @@ XMlatp2   outp   outn   vdda_i vdda_i sky130_fd_pr__pfet_01v8  w=1 l=0.15
 * Precharge
 * ------------------------------------------------------------
 * xn and xp are precharged too, so no charge from the last decision remains
+* half-width devices: the low half clock (590 ns) leaves ample time to reset
 XMpreon   outn   clk    vdda_i vdda_i sky130_fd_pr__pfet_01v8  w=0.5 l=0.15
 + ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMpreop   outp   clk    vdda_i vdda_i sky130_fd_pr__pfet_01v8  w=0.5 l=0.15
