@@ -82,9 +82,12 @@ XMIc   vcp      start  gnd      gnd     sky130_fd_pr__nfet_01v8  w=1     l=1   a
 * ==============================================================
 * Comparator reference vcm, gates only
 * ==============================================================
+* one Iptat unit, 0.25 uA: vcm is a Vbe at a quarter of the core density
 XMMp   sourcem  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* cascode, W = 2 um for one unit of 0.25 uA
 XMMk   vcm      vcp  sourcem  vdda_i  sky130_fd_pr__pfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XQcm   gnd  gnd  vcm  sky130_fd_pr__pnp_05v5_W3p40L3p40
+* 2 pF holds the comparator's kickback to about 2 mV peak-to-peak
 XCcm   vcm  gnd  sky130_fd_pr__cap_mim_m3_1  w=32  l=32
 
 * ==============================================================
@@ -99,13 +102,16 @@ XMHa   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9 
 XMHb   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
 XMHc   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
 XMHd   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
+* standing 0.5 uA from two vbn units
 XMHs   vhold   vbn       gnd    gnd  sky130_fd_pr__nfet_01v8  w=4   l=4  ad=1.16 as=1.16 pd=8.58   ps=8.58
 XMHt   vhold   vbn       gnd    gnd  sky130_fd_pr__nfet_01v8  w=4   l=4  ad=1.16 as=1.16 pd=8.58   ps=8.58
+* 2 pF takes the edge charge of the steering pair
 XChold vhold   gnd  sky130_fd_pr__cap_mim_m3_1  w=32  l=32
 
 * ==============================================================
 * Gate-line bypass to vdda_i, PMOS in inversion
 * ==============================================================
+* about 0.5 pF each: gate lines follow vdda_i at 13.56 MHz
 XBgp   vdda_i  vgp  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 XBgc   vdda_i  vgc  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 XBcp   vdda_i  vcp  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58

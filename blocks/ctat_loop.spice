@@ -12,6 +12,7 @@
 * ==============================================================
 XMQa  sourceq  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMQb  sourceq  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* cascode keeps the copy's Vsd equal to the core's
 XMQk  emitter3 vcp  sourceq  vdda_i  sky130_fd_pr__pfet_01v8  w=4  l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XQ3   gnd  gnd  emitter3  sky130_fd_pr__pnp_05v5_W3p40L3p40
 
@@ -22,6 +23,7 @@ XM4a  source4  vgc  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29 
 XM4b  source4  vgc  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XM4c  source4  vgc  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XM4d  source4  vgc  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* cascode, as wide as the PTAT core's
 XM4k  force    vcp  source4  vdda_i  sky130_fd_pr__pfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * Rn: eleven units of the Rp resistor, about 0.6 Mohm
@@ -58,6 +60,7 @@ XMO   vco     stage1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=24 l=4   ad=6.9
 XMSa  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMSb  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMSc  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
+* 5 pF, loop crossover 180 to 240 kHz
 XCc   stage1  miller  sky130_fd_pr__cap_mim_m3_1  w=50  l=50
 * Rz one unit, near 1/gm2 (45 kohm): cancels the right-half-plane zero
 XRz   miller  vco     gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4

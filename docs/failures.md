@@ -1,7 +1,9 @@
 # Design failures
 
 Each entry gives a failure met while designing, as it was seen on the
-schematic, with its cause and its fix.
+schematic, with its cause and its fix. Its figures come from the named
+bench (`make sim BENCH=...`) on the design as it stood when the failure was
+met, not on the current design, whose figures are in the README.
 
 ## 1. Bias cell latched at ten times its current
 
