@@ -3,10 +3,11 @@
 * ==============================================================
 * Body of the loop-gain benches. The including deck places the three
 * bias blocks with the loop broken between the amplifier output a and the
-* gate line b, on vdda_i fed through the source resistance.
+* gate line b, on vdda_i behind the cell's own rail filter.
 
 Vsrc      source  0       {vdd}
-Rsrc      source  vdda_i  {src_r}
+Rsrc      source  vdda    {src_r}
+Xfilter   vdda    vdda_i  0  rail_filter
 * iptat and iref end on a copy of vcm
 Ehold     hold    0  vcm  0    1
 Vip       iptat   hold  0

@@ -88,7 +88,8 @@ XMMp   sourcem  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29
 XMMk   vcm      vcp  sourcem  vdda_i  sky130_fd_pr__pfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XQcm   gnd  gnd  vcm  sky130_fd_pr__pnp_05v5_W3p40L3p40
 * 2 pF holds the comparator's kickback to about 2 mV peak-to-peak
-XCcm   vcm  gnd  sky130_fd_pr__cap_mim_m3_1  w=32  l=32
+XCcma  vcm  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6
+XCcmb  vcm  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6
 
 * ==============================================================
 * Holding node vhold, replica-biased NMOS follower
@@ -106,7 +107,8 @@ XMHd   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9 
 XMHs   vhold   vbn       gnd    gnd  sky130_fd_pr__nfet_01v8  w=4   l=4  ad=1.16 as=1.16 pd=8.58   ps=8.58
 XMHt   vhold   vbn       gnd    gnd  sky130_fd_pr__nfet_01v8  w=4   l=4  ad=1.16 as=1.16 pd=8.58   ps=8.58
 * 2 pF takes the edge charge of the steering pair
-XChold vhold   gnd  sky130_fd_pr__cap_mim_m3_1  w=32  l=32
+XCholda  vhold  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6
+XCholdb  vhold  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6
 
 * ==============================================================
 * Gate-line bypass to vdda_i, PMOS in inversion

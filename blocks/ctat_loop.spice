@@ -60,8 +60,11 @@ XMO   vco     stage1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=24 l=4   ad=6.9
 XMSa  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMSb  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMSc  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
-* 5 pF, loop crossover 180 to 240 kHz
-XCc   stage1  miller  sky130_fd_pr__cap_mim_m3_1  w=50  l=50
+* 5 pF, loop crossover 180 to 240 kHz, four 25 um units
+XCca  stage1  miller  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+XCcb  stage1  miller  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+XCcc  stage1  miller  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+XCcd  stage1  miller  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
 * Rz one unit, near 1/gm2 (45 kohm): cancels the right-half-plane zero
 XRz   miller  vco     gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 

@@ -26,11 +26,19 @@ Cw_iref  iref   gnd  20f
 * ------------------------------------------------------------
 * Digital rail decoupling
 * ------------------------------------------------------------
-* 4 x 50 um x 50 um = 20 pF: a 2 pC logic burst moves vddd by 0.1 V at most
-Xcfd1    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=50 l=50
-Xcfd2    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=50 l=50
-Xcfd3    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=50 l=50
-Xcfd4    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=50 l=50
+* 12 x 29 um x 29 um = 20 pF: a 2 pC logic burst moves vddd by 0.1 V at most
+Xcfd1    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+Xcfd2    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+Xcfd3    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+Xcfd4    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+Xcfd5    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+Xcfd6    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+Xcfd7    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+Xcfd8    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+Xcfd9    vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+Xcfd10   vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+Xcfd11   vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+Xcfd12   vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
 
 * ------------------------------------------------------------
 * Clock buffer

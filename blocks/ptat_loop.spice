@@ -69,8 +69,11 @@ XMLb  stage1   load1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=8  l=8  ad=2.32
 XMO   vgo      stage1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=16 l=8   ad=4.64  as=4.64  pd=32.58 ps=32.58
 XMSa  vgo      vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMSb  vgo      vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
-* 6.3 pF, loop crossover 50 to 80 kHz
-XCc   stage1   miller  sky130_fd_pr__cap_mim_m3_1  w=56  l=56
+* 6.3 pF, loop crossover 50 to 80 kHz, four 28 um units
+XCca  stage1   miller  sky130_fd_pr__cap_mim_m3_1  w=28  l=28
+XCcb  stage1   miller  sky130_fd_pr__cap_mim_m3_1  w=28  l=28
+XCcc  stage1   miller  sky130_fd_pr__cap_mim_m3_1  w=28  l=28
+XCcd  stage1   miller  sky130_fd_pr__cap_mim_m3_1  w=28  l=28
 * nulling resistor above 1/gm of the second stage
 XRz1  miller   zero1   gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 XRz2  zero1    zero2   gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4

@@ -10,12 +10,17 @@
 * ------------------------------------------------------------
 * Integrating capacitor
 * ------------------------------------------------------------
-* 4 x 45 um x 45 um = 16.2 pF: dV = Iref*Ts/C_int = 1.9u*1.18u/14.4p = 0.16 V
+* 9 x 30 um x 30 um = 16.2 pF: dV = Iref*Ts/C_int = 1.9u*1.18u/14.4p = 0.16 V
 * at ff_hot with the cap 11 % low
-Xcint1   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=45 l=45
-Xcint2   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=45 l=45
-Xcint3   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=45 l=45
-Xcint4   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=45 l=45
+Xcint1   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+Xcint2   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+Xcint3   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+Xcint4   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+Xcint5   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+Xcint6   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+Xcint7   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+Xcint8   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+Xcint9   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 
 * ------------------------------------------------------------
 * PTAT current into vint
