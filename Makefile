@@ -12,18 +12,18 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all signoff test pytest sim ripple-half-step pending clean
+.PHONY: all signoff test pytest sim layout ripple-half-step pending clean
 
 # Main job: sign-off run of the channel, then its specification table
 all: signoff
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@status=0; signoff run signoff/lugatherm.toml || status=$$?; \
 	if [ -f $(TABLE) ]; then cat $(TABLE); fi; \
 	exit $$status
 
 # Tests: measurement code first, then every configuration
-test: pytest
+test: pytest layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -40,6 +40,16 @@ $(VENV)/ready:
 	/usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q numpy scipy pytest
 	touch $@
+
+# Drawn bias cell, written under build/layout
+LAYOUT_GDS := build/layout/bias_cell.gds
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/bias_cell.tcl
+	@mkdir -p build/layout
+	LAYOUT_OUT=build/layout magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 </dev/null
+	@grep '^bias_cell: ' build/layout.log || { tail -20 build/layout.log; rm -f $@; exit 1; }
 
 # One bench at one corner while designing: make sim BENCH=trim CORNER=ss_cold
 sim: $(VENV)/ready

@@ -56,7 +56,17 @@ XMNp   vbndiode vgp      vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1     l=4  
 XMNd   vbndiode vbndiode gnd      gnd     sky130_fd_pr__nfet_01v8  w=4     l=4   ad=1.16   as=1.16   pd=8.58  ps=8.58
 * The OTA output sinks on vbn copy vgp: unfiltered, that path feeds the
 * PTAT loop back positively near its crossover. Low-pass at 40 kHz.
-XRbn   vbndiode vbn      gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=74
+* ten units of the Rp resistor in series, 543 kohm
+XRbn1   vbndiode rbn1     gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRbn2   rbn1     rbn2     gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRbn3   rbn2     rbn3     gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRbn4   rbn3     rbn4     gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRbn5   rbn4     rbn5     gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRbn6   rbn5     rbn6     gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRbn7   rbn6     rbn7     gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRbn8   rbn7     rbn8     gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRbn9   rbn8     rbn9     gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRbn10  rbn9     vbn      gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 XCbn   gnd      vbn      gnd      gnd     sky130_fd_pr__nfet_01v8  w=40    l=20  ad=11.6   as=11.6   pd=80.58 ps=80.58
 * vbc: long diode, Vgs of the cascode plus 0.2 V
 XMCp   sourcec  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1     l=4   ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -117,11 +127,5 @@ XCholdb  vhold  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6
 XBgp   vdda_i  vgp  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 XBgc   vdda_i  vgc  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 XBcp   vdda_i  vcp  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
-
-* wire loads, estimates for lines across the cell
-Cw_vgp  vgp  gnd  50f
-Cw_vgc  vgc  gnd  30f
-Cw_vcp  vcp  gnd  50f
-Cw_vbn  vbn  gnd  30f
 
 .ends bias_mirrors

@@ -68,6 +68,4 @@ XCcd  stage1  miller  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
 * Rz one unit, near 1/gm2 (45 kohm): cancels the right-half-plane zero
 XRz   miller  vco     gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 
-Cw_force  force  gnd  20f
-
 .ends ctat_loop

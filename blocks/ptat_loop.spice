@@ -79,8 +79,4 @@ XRz1  miller   zero1   gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 XRz2  zero1    zero2   gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 XRz3  zero2    vgo     gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 
-* wire loads, estimates for a 3x3 array
-Cw_x  x  gnd  20f
-Cw_y  y  gnd  20f
-
 .ends ptat_loop
