@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all signoff test pytest sim layout ripple-half-step pending clean
+.PHONY: all signoff test pytest sim layout layout-png ripple-half-step pending clean
 
 # Main job: sign-off run of the channel, then its specification table
 all: signoff
@@ -50,6 +50,10 @@ $(LAYOUT_GDS): layout/bias_cell.tcl
 	LAYOUT_OUT=build/layout magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 </dev/null
 	@grep '^bias_cell: ' build/layout.log || { tail -20 build/layout.log; rm -f $@; exit 1; }
+
+# Picture of the drawn cell for the datasheet, committed
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/bias_cell_layout.png
 
 # One bench at one corner while designing: make sim BENCH=trim CORNER=ss_cold
 sim: $(VENV)/ready
