@@ -68,3 +68,35 @@ pending:
 
 clean:
 	rm -rf build
+
+# ==============================================================
+# Records outside CI: 200-seed offset and corner crossings
+# ==============================================================
+.PHONY: offset-200 crossings
+RECORD_JOBS  ?= 2
+CROSSINGS    := ss_cold_vmax,ff_hot_vmin,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_TOP ?= release
+
+# The offset bench over 200 seeds at tt, then its spread and the samples
+# that the working-branch guard retried or failed
+offset-200: $(VENV)/ready
+	@status=0; \
+	signoff sim signoff/lugatherm.toml offset --corner tt --samples 200 -j $(RECORD_JOBS) --out build/offset_200 || status=1; \
+	python3 benches/mismatch_spread.py build/offset_200/spec/offset --figure vos_mv || status=1; \
+	exit $$status
+
+# Each block's shortest bench at the crossings of benches/records.toml;
+# CROSSING_TOP names the shortest top-level bench, for the integrator, comparator and logic
+crossings: $(VENV)/ready
+	signoff sim benches/records.toml trim supply offset ptat_lg ctat_lg startup $(CROSSING_TOP) \
+		--corner $(CROSSINGS) -j $(RECORD_JOBS) --out build/crossings
+
+# ==============================================================
+# Start-up through a dip of the source, outside CI
+# ==============================================================
+.PHONY: startup-dip
+
+# The source dips to 0.8 V for 5 us at each corner, and the bench prints
+# the time until the currents are back within 1 % of their DC values
+startup-dip: $(VENV)/ready
+	signoff sim signoff/lugatherm.toml startup_dip --corner tt,ss_cold,ff_hot -j 2 --out build/startup_dip

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # ==============================================================
-# channel.py  Whole-channel conversion bench on transistors
+# channel.py  Whole-channel benches on transistors
 # ==============================================================
+import argparse
 import os
 import re
 import subprocess
@@ -11,8 +12,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from lugatherm.measure import (MeasureError, average_power, count_decisions, crossings, peak_to_peak,
-                               read_table, window_range)
+from lugatherm.measure import (MeasureError, average_power, count_samples, crossings, edge_delays, peak_to_peak,
+                               pulse_skew, ramp_capacitance, read_table, release_edge, settle_time, value_at,
+                               window_range)
 
 
 # ------------------------------------------------------------
@@ -28,21 +30,30 @@ SRC_R = float(os.environ["SIGNOFF_SRC_R"])
 CLK_F = float(os.environ["SIGNOFF_CLK_F"])
 COUNT_N = int(float(os.environ["SIGNOFF_COUNT_N"]))
 TS = 1.0 / CLK_F
+THRESHOLD = VDD / 2
 
-RESET_CLOCKS = 3
-EDGE = 1e-9
 DRIVE_R = 1e3
-MAX_STEP = 20e-9
 FINE_STEP = 0.25e-9
-FINE_AFTER_FALL = 10e-9
 FINE_AFTER_RISE = 40e-9
 
-# clk is low for the first half period, so its falling edges sit at k*Ts.
-# The flop sees rst high at the first falling edge (Ts), holds it for the
-# reset clocks and releases it on the falling edge at (1 + RESET_CLOCKS)*Ts.
+# conversion: 1 ns edges, rst released on the falling edge t_0 after
+# RESET_CLOCKS, run to just past the falling edge that closes period count_n
+EDGE = 1e-9
+RESET_CLOCKS = 3
+MAX_STEP = 20e-9
+FINE_AFTER_FALL = 10e-9
 T_RELEASE_EDGE = (1 + RESET_CLOCKS) * TS
-T_RST_SOURCE = T_RELEASE_EDGE - 0.75 * TS
-T_STOP = T_RELEASE_EDGE + (COUNT_N + 0.5) * TS
+
+# release: 10 ns edges, rst from a counter that launches it at clk rising
+SLOW_EDGE = 10e-9
+RELEASE_RESET_CLOCKS = 2
+RELEASE_PERIODS = 2
+
+# power-up: the counter's hold of rst, 128 clocks
+HOLD_CLOCKS = 128
+HOLD_MAX_STEP = 50e-9
+CAP_CHARGE_I = 1e-6
+CAP_CHARGE_T = 2e-6
 
 # Starting guesses near the working point, so Newton stays off the false
 # operating points of the xhigh_po voltage coefficient
@@ -50,12 +61,12 @@ NODESET = """.nodeset v({p}vdda_i)={{vdd-0.025}} v({p}xbias.vgp)={{vdd-1.15}} v(
 + v({p}xbias.vcp)={{vdd-1.5}} v({p}xbias.vbn)=0.55 v({p}xbias.xmirrors.vbc)=0.85
 + v({p}xbias.xptat.x)=0.68 v({p}xbias.xptat.y)=0.68 v({p}xbias.xctat.force)=0.66
 + v({p}xbias.xctat.emitter3)=0.66 v({p}xbias.xmirrors.sum)=0.65 v({p}vcm)=0.65
-.option rshunt=1e12
 """
 
 INCLUDES = """.include {header}
 .include {netlist}
 .include {root}/blocks/bias_cell.spice
+.option rshunt=1e12
 """.format(header=HEADER, netlist=NETLIST, root=ROOT)
 
 
@@ -83,8 +94,18 @@ def run_ngspice(name, deck):
     return text
 
 
+def echoed(log, names, what):
+    values = {}
+    for name in names:
+        match = re.search(r"^%s = (\S+)" % name, log, re.M)
+        if not match:
+            raise RuntimeError("%s printed no %s" % (what, name))
+        values[name] = float(match.group(1))
+    return values
+
+
 # ------------------------------------------------------------
-# Phase 1: current ratio of the bias cell
+# Bias cell current ratio
 # ------------------------------------------------------------
 def phase_ratio():
     deck = """channel phase 1: bias cell current ratio
@@ -110,13 +131,8 @@ quit
 .endc
 .end
 """.format(includes=INCLUDES, nodeset=NODESET.format(p=""))
-    log = run_ngspice("ratio", deck)
-    values = {}
-    for name in ("ratio_raw", "iptat_raw", "iref_raw", "vdda_i_raw", "vcm_raw", "vhold_raw"):
-        match = re.search(r"^%s = (\S+)" % name, log, re.M)
-        if not match:
-            raise RuntimeError("phase 1 printed no %s" % name)
-        values[name] = float(match.group(1))
+    values = echoed(run_ngspice("ratio", deck),
+                    ("ratio_raw", "iptat_raw", "iref_raw", "vdda_i_raw", "vcm_raw", "vhold_raw"), "phase 1")
     # a false operating point (zero-current state, a runaway poly resistor)
     # shows here as a dead current or a node off its range
     if not (values["iptat_raw"] > 0 and values["iref_raw"] > 0):
@@ -130,128 +146,277 @@ quit
 
 
 # ------------------------------------------------------------
-# Phase 2: whole channel transient
+# Top-level transients
 # ------------------------------------------------------------
-SAVED = ["v(clk)", "v(bs)", "v(xtop.rst_retimed)", "v(xtop.vint)",
-         "v(xtop.vcm)", "v(vdda)", "i(vanalog)"]
-
-
-def step_grid():
+def step_grid(windows):
     # A regenerating latch stalls under the trapezoidal rule once the step
     # exceeds its time constant, so the breakpoints of this unconnected PWL
-    # (repeated every clock) hold the step at FINE_STEP just after each edge.
-    times = list(np.arange(0, FINE_AFTER_FALL + FINE_STEP / 2, FINE_STEP))
-    times += list(TS / 2 + np.arange(0, FINE_AFTER_RISE + FINE_STEP / 2, FINE_STEP))
-    times.append(TS)
-    points = " ".join("%.6e %g" % (time, (k % 2) * 1e-3) for k, time in enumerate(times))
+    # (repeated every clock) hold the step fine just after the clock edges.
+    # windows: (start in the period, length, step)
+    times = set()
+    for start, length, step in windows:
+        times.update(np.round(start + np.arange(0, length + step / 2, step), 15))
+    times = sorted(times) + [TS]
+    points = " ".join("%.8e %g" % (time, (k % 2) * 1e-3) for k, time in enumerate(times))
     return "Vgrid    grid      0         PWL(%s) r=0\nRgrid    grid      0         1meg" % points
 
 
-def phase_transient(vint_start):
-    deck = """channel phase 2: whole lugatherm transient
+def top(name):
+    """A lugatherm top with its own supply path, on the shared clk_src and rst_src."""
+    return """Vsrc_{n}   src_{n}   0         {{vdd}}
+Rsrc_{n}   src_{n}   rail_{n}  {{src_r}}
+Vanalog_{n} rail_{n} vdda_{n}  0
+Vdigital_{n} rail_{n} vddd_{n} 0
+Rclk_{n}   clk_src   clk_{n}   {r}
+Rrst_{n}   rst_src   rst_{n}   {r}
+X{n}       vdda_{n} vddd_{n} 0 clk_{n} rst_{n} bs_{n}  lugatherm
+* counter flop input and wire
+Cload_{n}  bs_{n}    0         10f
+""".format(n=name, r=DRIVE_R)
+
+
+def clock(edge):
+    # low for the first half period, so falling edges start at k*Ts
+    return "Vclk     clk_src   0         PULSE(0 {{vdd}} {half} {edge} {edge} {high} {period})".format(
+        half=TS / 2, edge=edge, high=TS / 2 - edge, period=TS)
+
+
+def run_transient(name, body, saved, t_stop, max_step, grid, options=""):
+    deck = """channel {name}: lugatherm transient
 {includes}
 .include {root}/blocks/lugatherm.spice
 
-* supply through the source resistance
-Vsrc     src       0         {{vdd}}
-Rsrc     src       rail      {{src_r}}
-Vanalog  rail      vdda      0
-Vdigital rail      vddd      0
-
-* clock and reset through a source resistance
-Vclk     clk_src   0         PULSE(0 {{vdd}} {half} {edge} {edge} {high} {period})
-Rclk     clk_src   clk       {drive_r}
-Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
-Rrst     rst_src   rst       {drive_r}
-
-Xtop     vdda vddd 0 clk rst bs  lugatherm
-* counter flop input and wire
-Cload    bs        0         10f
-{nodeset}
-* Reset asserted and vint at vhold in the operating point. With the
-* retiming flop free, the operating point can pick rst low, and k*Iptat then
-* holds vint at the rail, which vhold cannot absorb within the reset clocks.
-.ic v(xtop.rst_retimed)={{vdd}} v(xtop.rstb_retimed)=0 v(xtop.vint)={vint_start}
+{body}
 
 * time-step grid
 {grid}
+{options}
 
 .save {saved}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {tstep} {tstop} 0 {tmax}
-wrdata channel.dat {saved}
+tran 1n {t_stop} 0 {max_step}
+wrdata {name}.dat {saved}
 quit
 .endc
 .end
-""".format(includes=INCLUDES, root=ROOT, half=TS / 2, edge=EDGE,
-           high=TS / 2 - EDGE, period=TS, drive_r=DRIVE_R,
-           t_rst=T_RST_SOURCE, t_rst_end=T_RST_SOURCE + EDGE,
-           saved=" ".join(SAVED), grid=step_grid(),
-           nodeset=NODESET.format(p="xtop."), vint_start=vint_start, tstep=1e-9, tstop=T_STOP, tmax=MAX_STEP)
-    run_ngspice("transient", deck)
-    table = read_table(os.path.join(RUN, "channel.dat"), SAVED)
+""".format(name=name, includes=INCLUDES, root=ROOT, body=body, grid=grid, saved=" ".join(saved),
+           options=options, t_stop=t_stop, max_step=max_step)
+    log = run_ngspice(name, deck)
+    table = read_table(os.path.join(RUN, name + ".dat"), saved)
     table["time"] = table.pop("scale")
-    return table
+    if table["time"][-1] < t_stop * (1 - 1e-6):
+        raise RuntimeError("%s stopped at %g s before %g s" % (name, table["time"][-1], t_stop))
+    return table, log
 
 
-def main():
-    os.chdir(RUN)
+# Logic edges under the default truncation-error tolerance come out
+# hundreds of ps early; at trtol=1 the Iref edge delays agree with a run
+# at a 10 ps step within 4 ps, at half that run's cost.
+EDGE_OPTIONS = ".option trtol=1"
 
-    bias = phase_ratio()
-    ratio = bias["ratio_raw"]
-    w = phase_transient(bias["vhold_raw"])
-    t = w["time"]
-    if t[-1] < T_STOP * (1 - 1e-6):
-        raise RuntimeError("transient stopped at %g s before %g s" % (t[-1], T_STOP))
-    if not 0.9 * VDD < w["v(vdda)"][0] <= VDD:
-        raise RuntimeError("false operating point: vdda at %g V" % w["v(vdda)"][0])
 
-    threshold = VDD / 2
-    releases = crossings(t, w["v(xtop.rst_retimed)"], threshold, falling=True)
-    releases = releases[(releases > T_RELEASE_EDGE) & (releases < T_RELEASE_EDGE + TS / 4)]
-    if releases.size != 1:
-        raise RuntimeError("retimed rst did not fall once just after the release edge")
-    t_release = releases[0]
-    t_end = t_release + COUNT_N * TS
+def check_supply(table, node):
+    if not 0.9 * VDD < table[node][0] <= VDD:
+        raise RuntimeError("false operating point: %s at %g V" % (node, table[node][0]))
 
-    # every change of bs must come from a decision inside the fine-step window
-    rises = np.concatenate(([-TS], crossings(t, w["v(clk)"], threshold, falling=False)))
-    changes = np.concatenate((crossings(t, w["v(bs)"], threshold, falling=False),
-                              crossings(t, w["v(bs)"], threshold, falling=True)))
-    changes = changes[(changes > t_release) & (changes < t_end)]
-    latency = changes - rises[np.searchsorted(rises, changes) - 1]
-    if latency.size and latency.max() > FINE_AFTER_RISE:
-        raise RuntimeError("a decision took %.3g s, longer than the fine-step window"
-                           % latency.max())
 
-    count = count_decisions(t, w["v(clk)"], w["v(bs)"], t_release, COUNT_N, threshold)
-    power = average_power(t, w["v(vdda)"], w["i(vanalog)"], t_release, t_end)
-    vcm_pp = peak_to_peak(t, w["v(xtop.vcm)"], t_release, t_end)
-    v0 = np.interp(t_release, t, w["v(xtop.vint)"]) - np.interp(t_release, t, w["v(xtop.vcm)"])
-    vint_min, vint_max = window_range(t, w["v(xtop.vint)"], t_release, t_end)
-
-    figures = [
-        ("count", count),
-        ("ratio", ratio),
-        ("count_err", count - COUNT_N * ratio),
-        ("p_analog_uw", power * 1e6),
-        ("vcm_pp_mv", vcm_pp * 1e3),
-        ("v0_minus_vcm_mv", v0 * 1e3),
-        ("vint_min_v", vint_min),
-        ("vint_max_v", vint_max),
-    ]
+def report(figures):
     for name, value in figures:
         if not np.isfinite(value):
             raise RuntimeError("%s could not be computed" % name)
         print("%s = %.6g" % (name, value))
+
+
+# ==============================================================
+# Conversion: count_n clocks after the release
+# ==============================================================
+def conversion():
+    bias = phase_ratio()
+    ratio = bias["ratio_raw"]
+    t_rst = T_RELEASE_EDGE - 0.75 * TS
+    t_stop = T_RELEASE_EDGE + COUNT_N * TS + 20e-9
+    body = """* supply, clock and reset through a source resistance
+{top}
+{clock}
+Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
+{nodeset}
+* rst sets the retiming flop and clears the bs flop from t = 0, so the
+* operating point holds the reset. vint starts at its reset level, as
+* after the counter's 128 power-up clocks with rst held; the powerup bench
+* shows the pull-back from either rail within them.
+.ic v(xtop.vint)={vint_start}""".format(top=top("top"), clock=clock(EDGE), t_rst=t_rst, t_rst_end=t_rst + EDGE,
+                                         nodeset=NODESET.format(p="xtop."), vint_start=bias["vhold_raw"])
+    saved = ["v(clk_top)", "v(bs_top)", "v(xtop.rst_retimed)", "v(xtop.bit)", "v(xtop.bs_gate)",
+             "v(xtop.vint)", "v(xtop.vcm)", "v(vdda_top)", "i(vanalog_top)"]
+    grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (TS / 2, FINE_AFTER_RISE, FINE_STEP)])
+    w, _ = run_transient("transient", body, saved, t_stop, MAX_STEP, grid, EDGE_OPTIONS)
+    t, clk, vint, vcm = w["time"], w["v(clk_top)"], w["v(xtop.vint)"], w["v(xtop.vcm)"]
+    check_supply(w, "v(vdda_top)")
+
+    t_0, t_rst = release_edge(t, clk, w["v(xtop.rst_retimed)"], THRESHOLD, TS / 4)
+    if abs(t_0 - T_RELEASE_EDGE) > TS / 4:
+        raise RuntimeError("rst was released at %g s, not on the falling edge at %g s" % (t_0, T_RELEASE_EDGE))
+    t_end = t_0 + COUNT_N * TS
+
+    # bs changes only after a falling edge, the latch only after a rising
+    # one, and each inside its fine-step window
+    falls = crossings(t, clk, THRESHOLD, falling=True)
+    rises = crossings(t, clk, THRESHOLD, falling=False)
+    changes = np.concatenate([crossings(t, w["v(bs_top)"], THRESHOLD, falling) for falling in (False, True)])
+    edge_delays(falls, changes[changes > t_0], FINE_AFTER_FALL)
+    decisions = np.concatenate([crossings(t, w["v(xtop.bit)"], THRESHOLD, falling) for falling in (False, True)])
+    latency = edge_delays(rises, decisions[(decisions > t_0) & (decisions < t_end)], FINE_AFTER_RISE)
+
+    # Iref pulse edges after clk falling
+    gate_rises = crossings(t, w["v(xtop.bs_gate)"], THRESHOLD, falling=False)
+    gate_falls = crossings(t, w["v(xtop.bs_gate)"], THRESHOLD, falling=True)
+    rise_delay = edge_delays(falls, gate_rises[gate_rises > t_0], FINE_AFTER_FALL)
+    fall_delay = edge_delays(falls, gate_falls[gate_falls > t_0], FINE_AFTER_FALL)
+
+    count = count_samples(t, clk, w["v(bs_top)"], t_0, COUNT_N, THRESHOLD, VDD / 4)
+    power = average_power(t, w["v(vdda_top)"], w["i(vanalog_top)"], t_0, t_end)
+    vint_min, vint_max = window_range(t, vint, t_0, t_end)
+    report([
+        ("count", count),
+        ("ratio", ratio),
+        ("count_err", count - COUNT_N * ratio),
+        ("p_analog_uw", power * 1e6),
+        ("vcm_pp_mv", peak_to_peak(t, vcm, t_0, t_end) * 1e3),
+        ("v0_minus_vcm_mv", (value_at(t, vint, t_0) - value_at(t, vcm, t_0)) * 1e3),
+        ("vint_min_v", vint_min),
+        ("vint_max_v", vint_max),
+        ("iref_rise_delay_ns", rise_delay.mean() * 1e9),
+        ("iref_fall_delay_ns", fall_delay.mean() * 1e9),
+        ("iref_skew_ns", pulse_skew(rise_delay, fall_delay) * 1e9),
+    ])
     print("iptat_ua = %.6g" % (bias["iptat_raw"] * 1e6), file=sys.stderr)
     print("iref_ua = %.6g" % (bias["iref_raw"] * 1e6), file=sys.stderr)
-    print("t_release_us = %.6g" % (t_release * 1e6), file=sys.stderr)
-    if latency.size:
-        print("decision_max_ns = %.4g" % (latency.max() * 1e9), file=sys.stderr)
+    print("t_0_us = %.6g" % (t_0 * 1e6), file=sys.stderr)
+    print("rst_lag_ns = %.4g" % ((t_rst - t_0) * 1e9), file=sys.stderr)
+    print("iref_edges = %d rising, %d falling" % (rise_delay.size, fall_delay.size), file=sys.stderr)
+    print("decision_max_ns = %.4g" % (latency.max() * 1e9), file=sys.stderr)
+
+
+# ==============================================================
+# Release with 10 ns clock edges
+# ==============================================================
+def release():
+    # rst falls as a counter clocked at clk rising would drop it, just after
+    # the rising edge half a period before t_0
+    t_release = (1 + RELEASE_RESET_CLOCKS) * TS
+    t_rst = t_release - TS / 2 + SLOW_EDGE
+    t_stop = t_release + RELEASE_PERIODS * TS + 50e-9
+    body = """* supply, clock and reset through a source resistance, 10 ns edges
+{top}
+{clock}
+Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
+{nodeset}""".format(top=top("top"), clock=clock(SLOW_EDGE), t_rst=t_rst, t_rst_end=t_rst + SLOW_EDGE,
+                     nodeset=NODESET.format(p="xtop."))
+    saved = ["v(clk_top)", "v(bs_top)", "v(xtop.rst_retimed)", "v(xtop.bs_gate)", "v(xtop.vint)",
+             "v(xtop.vcm)", "v(vdda_top)"]
+    grid = step_grid([(0, SLOW_EDGE + FINE_AFTER_FALL, FINE_STEP),
+                      (TS / 2, SLOW_EDGE + FINE_AFTER_RISE, FINE_STEP)])
+    w, _ = run_transient("release", body, saved, t_stop, MAX_STEP, grid, EDGE_OPTIONS)
+    t, clk, bs = w["time"], w["v(clk_top)"], w["v(bs_top)"]
+    check_supply(w, "v(vdda_top)")
+
+    t_0, t_rst = release_edge(t, clk, w["v(xtop.rst_retimed)"], THRESHOLD, TS / 4)
+    if abs(t_0 - t_release) > TS / 4:
+        raise RuntimeError("rst was released at %g s, not on the falling edge at %g s" % (t_0, t_release))
+    vint, vcm = w["v(xtop.vint)"], w["v(xtop.vcm)"]
+    report([
+        ("bs_peak_v", window_range(t, bs, t_0, t_0 + TS)[1]),
+        ("bs_gate_peak_v", window_range(t, w["v(xtop.bs_gate)"], t_0, t_0 + TS)[1]),
+        ("b0", count_samples(t, clk, bs, t_0, 1, THRESHOLD, VDD / 4)),
+        ("v0_minus_vcm_mv", (value_at(t, vint, t_0) - value_at(t, vcm, t_0)) * 1e3),
+    ])
+    print("rst_lag_ns = %.4g" % ((t_rst - t_0) * 1e9), file=sys.stderr)
+
+
+# ==============================================================
+# Power-up: vint pulled back from either rail while rst is held
+# ==============================================================
+def powerup():
+    bias = phase_ratio()
+
+    # reset level: the operating point with rst held and vint free
+    deck = """channel reset level: lugatherm with rst held
+{includes}
+.include {root}/blocks/lugatherm.spice
+{top}
+Vclk     clk_src   0         0
+Vrst     rst_src   0         {{vdd}}
+{nodeset}
+.control
+set num_threads=1
+op
+echo "reset_level = $&v(xtop.vint)"
+echo "vhold_level = $&v(xtop.vhold)"
+quit
+.endc
+.end
+""".format(includes=INCLUDES, root=ROOT, top=top("top"), nodeset=NODESET.format(p="xtop."))
+    levels = echoed(run_ngspice("reset_level", deck), ("reset_level", "vhold_level"), "reset level")
+    level = levels["reset_level"]
+
+    # Two tops start with vint at a rail and the rest at the operating
+    # point. vhold is set too: with vint alone held at 0 V through the
+    # reset gate, the operating point loads the follower with tens of uA
+    # and starts the cell off its working branch. A spare integrator with
+    # its switches off takes a known charge, which gives C_int here.
+    t_stop = HOLD_CLOCKS * TS + 20e-9
+    body = """* supply, clock and rst held high through a source resistance
+{low}
+{high}
+{clock}
+Vrst     rst_src   0         {{vdd}}
+{nodeset_low}
+{nodeset_high}
+.ic v(xlow.vint)=0 v(xhigh.vint)={vdda_i} v(xlow.vhold)={vhold} v(xhigh.vhold)={vhold}
+
+* spare integrator for C_int
+Vcapsup  capsup    0         {{vdd}}
+Vcaphold caphold   0         {{vdd/3}}
+Icap     0         capin     PWL(0 0 10n {charge_i} {charge_t} {charge_i} {charge_end} 0)
+Vcapin   capin     capvint   0
+Xcap     capsup capsup 0 capvint caphold caphold 0 0 0 capsup capvint  sd_integrator
+.ic v(capvint)={{vdd/3}}""".format(low=top("low"), high=top("high"), clock=clock(EDGE),
+                                    nodeset_low=NODESET.format(p="xlow."), nodeset_high=NODESET.format(p="xhigh."),
+                                    vdda_i=bias["vdda_i_raw"], vhold=levels["vhold_level"], charge_i=CAP_CHARGE_I, charge_t=CAP_CHARGE_T,
+                                    charge_end=CAP_CHARGE_T + 10e-9)
+    saved = ["v(xlow.vint)", "v(xhigh.vint)", "v(vdda_low)", "v(vdda_high)", "v(capvint)", "i(vcapin)"]
+    # No fine steps: a comparator that stalls under a long step while rst
+    # is held moves vdda_i by millivolts only, far inside the band.
+    w, _ = run_transient("powerup", body, saved, t_stop, HOLD_MAX_STEP, "")
+    t = w["time"]
+    check_supply(w, "v(vdda_low)")
+    check_supply(w, "v(vdda_high)")
+
+    c_int = ramp_capacitance(t, w["v(capvint)"], w["i(vcapin)"], 0, CAP_CHARGE_T + 100e-9)
+    step = bias["iref_raw"] * TS / c_int
+    figures = [("dv_mv", step * 1e3), ("reset_level_v", level)]
+    settled = []
+    for name in ("low", "high"):
+        vint = w["v(x%s.vint)" % name]
+        settled.append(settle_time(t, vint, level, step / 4) / TS)
+        figures.append(("settle_from_%s_clocks" % name, settled[-1]))
+        figures.append(("dist_128_%s_mv" % name, abs(value_at(t, vint, HOLD_CLOCKS * TS) - level) * 1e3))
+    figures.append(("settle_clocks", max(settled)))
+    report(figures)
+    print("c_int_pf = %.5g" % (c_int * 1e12), file=sys.stderr)
+    print("iref_ua = %.6g" % (bias["iref_raw"] * 1e6), file=sys.stderr)
+    print("vhold_level_v = %.6g" % levels["vhold_level"], file=sys.stderr)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mode", choices=("conversion", "release", "powerup"), default="conversion")
+    mode = parser.parse_args().mode
+    os.chdir(RUN)
+    {"conversion": conversion, "release": release, "powerup": powerup}[mode]()
 
 
 if __name__ == "__main__":

@@ -12,6 +12,9 @@ Xfilter   vdda    vdda_i  0  rail_filter
 Ehold     hold    0  vcm  0    1
 Vip       iptat   hold  0
 Vir       hold    iref  0
+* run temperature as a voltage
+Btemp     celsius 0     v = temper
+Rtemp     celsius 0     1meg
 
 * ==============================================================
 * Injection
@@ -19,11 +22,24 @@ Vir       hold    iref  0
 Vi  b  a  dc 0  ac 1
 Ii  0  a  dc 0  ac 0
 
+* ==============================================================
+* Operating point on the working branch, or an error
+* ==============================================================
+* 1 Tohm from every node to ground keeps Newton off the false points
+.option rshunt=1e12
 .control
-set num_threads=1
-save a b vcm i(Vi) i(Vip) i(Vir)
-op
+set bias_cell = ""
+.endc
+.include bias_guard.inc
+
+* The ac analysis solves its operating point again from the same
+* guesses at the temperature and gmin kept above, so it lands on the
+* same point.
+.control
 print v(a) v(b) i(Vip) i(Vir)
+let retries = branch_retries
+echo "retries = $&retries"
+save a b vcm i(Vi) i(Vip) i(Vir)
 ac dec 20 1 1e9
 let v1 = v(a)
 alter @Vi[acmag] = 0

@@ -15,17 +15,20 @@ Rtemp  celsius 0      1meg
 
 .include bias_nodeset.inc
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
+* 1 Tohm from every node to ground keeps Newton off those false points
+.option rshunt=1e12
+
+* operating point on the working branch, or an error
+.include bias_guard.inc
 
 .control
-set num_threads=1
-save xdut.xptat.y xdut.xptat.emitter2 celsius i(Vip) i(Vir)
-op
-let thermal_v = 1.380649e-23*(v(celsius) + 273.15)/1.602176634e-19
-let vos_mv = 1000*(v(xdut.xptat.y) - v(xdut.xptat.emitter2) - thermal_v*ln(8))
+let vos_mv = 1000*branch_vos(v(xdut.xptat.y) - v(xdut.xptat.emitter2), v(celsius))
 let iptat_a = i(Vip)
 let ratio_dc = i(Vip)/i(Vir)
+let retries = branch_retries
 echo "vos_mv = $&vos_mv"
 echo "iptat_a = $&iptat_a"
 echo "ratio_dc = $&ratio_dc"
+echo "retries = $&retries"
 .endc
 .end

@@ -18,9 +18,17 @@ Xdut    vdda  vdda_i  0  vcm  vhold  iptat  iref  bias_cell
 Ehold   hold    0        vcm  0  1
 Vip     iptat   hold     0
 Vir     hold    iref     0
+* run temperature as a voltage
+Btemp   celsius 0        v = temper
+Rtemp   celsius 0        1meg
 
 .include bias_nodeset.inc
 .option reltol=1e-5
+* 1 Tohm from every node to ground keeps Newton off those false points
+.option rshunt=1e12
+
+* operating point on the working branch, or an error
+.include bias_guard.inc
 
 .csparam tstop   = {12/clk_f}
 * step_div = 2 halves the time step for the convergence rerun
@@ -30,15 +38,22 @@ Vir     hold    iref     0
 .csparam pulse_a = {pulse_i}
 
 .control
-set num_threads=1
-save i(Vip) i(Vir) vdda_i
-
-let ratio_quiet = 0
+save i(Vip) i(Vir) vdda_i dc xdut.xptat.y xdut.xptat.emitter2 celsius
+setplot const
+let run_off = 0
 
 * quiet
 tran 1n $&tstop 0 $&tmax
 let ip = i(Vip)
 let ir = i(Vir)
+let last = length(time) - 1
+let vrp = v(xdut.xptat.y) - v(xdut.xptat.emitter2)
+let drop = v(dc) - v(vdda_i)
+let const.run_off = branch_off(ip[0], ir[0], vrp[0], celsius[0], drop[0]) + branch_off(ip[last], ir[last], vrp[last], celsius[last], drop[last])
+if run_off gt 0
+  echo "Error: the quiet run starts or ends off the working branch"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 wrdata ripple_quiet.dat ip ir
@@ -49,10 +64,20 @@ alter @Gpulse[gain] = $&pulse_a
 tran 1n $&tstop 0 $&tmax
 let ip = i(Vip)
 let ir = i(Vir)
+let last = length(time) - 1
+let vrp = v(xdut.xptat.y) - v(xdut.xptat.emitter2)
+let drop = v(dc) - v(vdda_i)
+let const.run_off = branch_off(ip[0], ir[0], vrp[0], celsius[0], drop[0]) + branch_off(ip[last], ir[last], vrp[last], celsius[last], drop[last])
+if run_off gt 0
+  echo "Error: the run with aggressors starts or ends off the working branch"
+  quit 1
+end
 meas tran rail_pp pp v(vdda_i) from=$&t8 to=$&tstop
 wrdata ripple_aggr.dat ip ir
 
 let rail_ripple_mv = 1000*rail_pp
+let retries = branch_retries
 echo "rail_ripple_mv = $&rail_ripple_mv"
+echo "retries = $&retries"
 .endc
 .end

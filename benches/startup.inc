@@ -1,12 +1,13 @@
 * ==============================================================
-* startup.inc  Bias cell start-up on a supply ramp from 0 V
+* startup.inc  Bias cell start-up from 0 V
 * ==============================================================
-* Body of the start-up benches; the including deck sets the ramp time
-* (param ramp).
+* The including deck gives the source Vsrc on node source, the length
+* of the run run_t and the largest time step step_t.
 .include ../blocks/bias_cell.spice
 
-* dc value for the operating point, ramp for the transient
-Vsrc   source  0      dc {vdd}  pwl(0 0 {ramp} {vdd})
+* ==============================================================
+* Cell and terminations
+* ==============================================================
 Rsrc   source  vdda   {src_r}
 Xdut   vdda  vdda_i  0  vcm  vhold  iptat  iref  bias_cell
 Ehold  hold    0      vcm  0  1
@@ -16,52 +17,65 @@ Vir    hold    iref   0
 Btemp  celsius 0      v = temper
 Rtemp  celsius 0      1meg
 
+* ==============================================================
+* DC reference on the working branch
+* ==============================================================
+* The nodesets guide the operating point only. Under uic ngspice also
+* starts the transient from them, on the working branch, so every
+* guessed node is given 0 V as its initial condition.
 .include bias_nodeset.inc
+.ic v(vdda_i)=0 v(xdut.vgp)=0 v(xdut.vgc)=0 v(xdut.vcp)=0 v(xdut.vbn)=0
++ v(xdut.xmirrors.vbc)=0 v(xdut.xptat.x)=0 v(xdut.xptat.y)=0 v(xdut.xctat.force)=0
++ v(xdut.xctat.emitter3)=0 v(xdut.xmirrors.sum)=0 v(vcm)=0
+* 1 Tohm from every node to ground keeps Newton off the false points
+.option rshunt=1e12
+* operating point on the working branch, or an error
+.include bias_guard.inc
 
 * Gear integration: the trapezoidal rule rings step to step by about
 * 0.5 % in the probe currents of the ideal termination after the start.
 .option method=gear
 
-.csparam tstop = {ramp*vdd_min/vdd + settle_t + 5u}
+* step_div = 2 halves the time step for the convergence rerun
+.param    step_div = 1
+.csparam  run_t    = {run_t}
+.csparam  step_t   = {step_t/step_div}
 
 .control
-set num_threads=1
-save source vcm vhold i(Vip) i(Vir) xdut.vgp xdut.vcp xdut.vbn xdut.vgc xdut.xmirrors.start
-+ xdut.xptat.y xdut.xptat.emitter2 celsius
-
-* final values
-op
+let dc_vos_mv = 1000*branch_vos(v(xdut.xptat.y) - v(xdut.xptat.emitter2), v(celsius))
+let standing_na = 1e9*abs(@m.xdut.xmirrors.xmuc.msky130_fd_pr__pfet_01v8[id])
+let injector_pa = 1e12*(abs(@m.xdut.xmirrors.xmig.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xmirrors.xmic.msky130_fd_pr__nfet_01v8[id]))
 let ip_dc_value = i(Vip)
 let ir_dc_value = i(Vir)
-* The reference must be the working branch: there V(Rp) = VT*ln(8) within
-* the loop's offset, while a dead cell holds no voltage across Rp.
-let thermal_v = 1.380649e-23*(v(celsius) + 273.15)/1.602176634e-19
-let dc_vos_mv = 1000*(v(xdut.xptat.y) - v(xdut.xptat.emitter2) - thermal_v*ln(8))
+let start_dc_mv = 1000*v(xdut.xmirrors.start)
 echo "dc_vos_mv = $&dc_vos_mv"
-let injector_vgp_a = @m.xdut.xmirrors.xmig.msky130_fd_pr__nfet_01v8[id]
-let injector_vcp_a = @m.xdut.xmirrors.xmic.msky130_fd_pr__nfet_01v8[id]
-let sense_a = @m.xdut.xmirrors.xmus.msky130_fd_pr__nfet_01v8[id]
 echo "ip_dc = $&ip_dc_value"
 echo "ir_dc = $&ir_dc_value"
-echo "injector_vgp_a = $&injector_vgp_a"
-echo "injector_vcp_a = $&injector_vcp_a"
-echo "startup_sense_a = $&sense_a"
-setplot const
-let ip_final = 0
-let ir_final = 0
-let const.ip_final = op1.ip_dc_value
-let const.ir_final = op1.ir_dc_value
+echo "standing_na = $&standing_na"
+echo "injector_pa = $&injector_pa"
+echo "start_dc_mv = $&start_dc_mv"
+let vos_dc_value = dc_vos_mv/1000
+set ip_final = $&ip_dc_value
+set ir_final = $&ir_dc_value
+set vos_final = $&vos_dc_value
 
-* ramp from 0 V
-tran 10n $&tstop 0 20n uic
+* ==============================================================
+* Transient from 0 V
+* ==============================================================
+save source i(Vip) i(Vir) celsius xdut.vgp xdut.vcp xdut.vbn xdut.vgc
++ xdut.xptat.y xdut.xptat.emitter2 vcm vhold xdut.xmirrors.start
+tran 10n $&run_t 0 $&step_t uic
 let ip = i(Vip)
 let ir = i(Vir)
 let vsrc = v(source)
-let ip_dc = ip_final*unitvec(length(time))
-let ir_dc = ir_final*unitvec(length(time))
+let vos = branch_vos(v(xdut.xptat.y) - v(xdut.xptat.emitter2), v(celsius))
+let ones = unitvec(length(time))
+let ip_dc = $ip_final*ones
+let ir_dc = $ir_final*ones
+let vos_dc = $vos_final*ones
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat ip ir vsrc ip_dc ir_dc
+wrdata startup.dat ip ir vsrc ip_dc ir_dc vos vos_dc
 
 * bias nodes at the end
 let last = length(time) - 1

@@ -37,16 +37,22 @@ Virhi   hold_hi    iref_hi  0
 * 1 Tohm from every node to ground keeps Newton off those false points
 .option rshunt=1e12
 
+* working-branch window, branch_off()
+.include bias_branch.inc
+
 .csparam tmin = {temp_min}
 .csparam tmax = {temp_max}
 
 .control
 set num_threads=1
 save i(Viplo) i(Virlo) i(Viphi) i(Virhi) xlo.xptat.x xlo.xptat.y xhi.xptat.x xhi.xptat.y
++ xlo.xptat.emitter2 xhi.xptat.emitter2 source_lo source_hi vdda_i_lo vdda_i_hi
 
 * temperature sweep, both copies at once
 * A point off the working branch (a false Newton solution of the
-* xhigh_po model) is solved again 1 mC higher, at most four times.
+* xhigh_po model) is solved again 1 mC higher and at twice the gmin,
+* at most four times. Each copy is held to the working-branch window
+* as well as to a sane ratio.
 setplot const
 let npoints = (tmax - tmin)/5 + 1
 let temps = tmin + 5*vector(npoints)
@@ -58,24 +64,41 @@ let dxys_hi = vector(npoints)
 let k = 0
 let attempt = 0
 let bad = 0
+let retries = 0
+let gk = 0
 while k lt npoints
   let tk = temps[k]
   let const.attempt = 0
   let const.bad = 1
+  let const.gk = retry_gmin(0)
   while bad gt 0
     option temp = $&tk
+    option gmin = $&gk
     op
     let rlo = i(Viplo)/i(Virlo)
     let rhi = i(Viphi)/i(Virhi)
-    let const.bad = (rlo lt 0.2) + (rlo gt 0.95) + (rhi lt 0.2) + (rhi gt 0.95)
+    let offlo = branch_off(i(Viplo), i(Virlo), v(xlo.xptat.y) - v(xlo.xptat.emitter2), tk, v(source_lo) - v(vdda_i_lo))
+    let offhi = branch_off(i(Viphi), i(Virhi), v(xhi.xptat.y) - v(xhi.xptat.emitter2), tk, v(source_hi) - v(vdda_i_hi))
+    let const.bad = (rlo lt 0.2) + (rlo gt 0.95) + (rhi lt 0.2) + (rhi gt 0.95) + offlo + offhi
     if bad gt 0
+      let iplo = i(Viplo)
+      let irlo = i(Virlo)
+      let iphi = i(Viphi)
+      let irhi = i(Virhi)
+      let droplo = v(source_lo) - v(vdda_i_lo)
+      let drophi = v(source_hi) - v(vdda_i_hi)
+      let voslo_mv = 1000*branch_vos(v(xlo.xptat.y) - v(xlo.xptat.emitter2), tk)
+      let voshi_mv = 1000*branch_vos(v(xhi.xptat.y) - v(xhi.xptat.emitter2), tk)
+      echo "off the working branch at $&tk C: iptat $&iplo, $&iphi A, iref $&irlo, $&irhi A, vos $&voslo_mv, $&voshi_mv mV, rail drop $&droplo, $&drophi V"
       if attempt gt 3
         echo "Error: no sane operating point at $&tk C"
         quit 1
       end
       destroy $curplot
       let const.attempt = attempt + 1
+      let const.retries = retries + 1
       let const.tk = tk + 1e-3
+      let const.gk = retry_gmin(attempt)
     end
   end
   let const.ratios_lo[k] = i(Viplo)/i(Virlo)
@@ -96,5 +119,6 @@ setscale temperature
 set wr_singlescale
 set wr_vecnames
 wrdata supply.dat ratio_lo ratio_hi dxy_lo dxy_hi
+echo "retries = $&retries"
 .endc
 .end

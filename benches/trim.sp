@@ -13,6 +13,9 @@ Xdut   vdda  vdda_i  0  vcm  vhold  iptat  iref  bias_cell
 Ehold  hold    0      vcm  0  1
 Vip    iptat   hold   0
 Vir    hold    iref   0
+* run temperature as a voltage
+Btemp  celsius 0      v = temper
+Rtemp  celsius 0      1meg
 
 * Starting guesses near the working point: a cold start of Newton can
 * land on a false point of the xhigh_po voltage coefficient, hundreds
@@ -25,16 +28,14 @@ Vir    hold    iref   0
 * 1 Tohm from every node to ground keeps Newton off those false points
 .option rshunt=1e12
 
+* operating point at the corner, on the working branch or an error
+.include bias_guard.inc
+
 .csparam tmin = {temp_min}
 .csparam tmax = {temp_max}
 
 .control
-set num_threads=1
-save source vcm vhold vdda_i i(Vip) i(Vir) i(Vsrc) xdut.vgp xdut.vgc xdut.vcp xdut.vbn
-+ xdut.xptat.x xdut.xptat.tail xdut.xctat.emitter3 xdut.xctat.tail xdut.xptat.source1 xdut.xmirrors.sinkr
-
 * operating point at the corner
-op
 let ip = i(Vip)
 let ir = i(Vir)
 let ratio_dc = ip/ir
@@ -65,8 +66,24 @@ echo "mirror_vsd_v = $&mirror_vsd_v"
 echo "sink_vds_v = $&sink_vds_v"
 
 * temperature sweep, 5 C steps
-* A point off the working branch (a false Newton solution of the
-* xhigh_po model) is solved again 1 mC higher, at most four times.
+* Each point starts from amplifier inputs guessed from the last good
+* point, its Vbe 2 mV/K lower. A point off the working branch (a false
+* Newton solution of the xhigh_po model) is solved again 1 mC higher
+* and at twice the gmin, at most four times.
+save source vdda_i i(Vip) i(Vir) xdut.xptat.x xdut.xptat.y xdut.xptat.emitter2 xdut.xctat.force xdut.xctat.emitter3
+set corner_plot = $curplot
+setplot const
+let last_temp = 0
+let last_x = 0
+let last_y = 0
+let last_force = 0
+let last_emitter3 = 0
+setplot $corner_plot
+let const.last_temp = branch_celsius
+let const.last_x = v(xdut.xptat.x)
+let const.last_y = v(xdut.xptat.y)
+let const.last_force = v(xdut.xctat.force)
+let const.last_emitter3 = v(xdut.xctat.emitter3)
 setplot const
 let npoints = (tmax - tmin)/5 + 1
 let temps = tmin + 5*vector(npoints)
@@ -74,26 +91,52 @@ let ratios = vector(npoints)
 let k = 0
 let attempt = 0
 let bad = 0
+let gk = 0
 while k lt npoints
   let tk = temps[k]
   let const.attempt = 0
   let const.bad = 1
+  let const.gk = retry_gmin(0)
+  let fall = 2e-3*(tk - last_temp)
+  let guess_x = last_x - fall
+  let guess_y = last_y - fall
+  let guess_force = last_force - fall
+  let guess_emitter3 = last_emitter3 - fall
+  alterparam guess_x = $&guess_x
+  alterparam guess_y = $&guess_y
+  alterparam guess_force = $&guess_force
+  alterparam guess_emitter3 = $&guess_emitter3
+  reset
   while bad gt 0
     option temp = $&tk
+    option gmin = $&gk
     op
     let value = i(Vip)/i(Vir)
-    let const.bad = (value lt 0.2) + (value gt 0.95)
+    let vrp = v(xdut.xptat.y) - v(xdut.xptat.emitter2)
+    let drop = v(source) - v(vdda_i)
+    let const.bad = (value lt 0.2) + (value gt 0.95) + branch_off(i(Vip), i(Vir), vrp, tk, drop)
     if bad gt 0
+      let ip = i(Vip)
+      let ir = i(Vir)
+      let vos_mv = 1000*branch_vos(vrp, tk)
+      echo "off the working branch at $&tk C: iptat $&ip A, iref $&ir A, vos $&vos_mv mV, rail drop $&drop V"
       if attempt gt 3
         echo "Error: no sane operating point at $&tk C"
         quit 1
       end
       destroy $curplot
       let const.attempt = attempt + 1
+      let const.branch_retries = branch_retries + 1
       let const.tk = tk + 1e-3
+      let const.gk = retry_gmin(attempt)
     end
   end
   let const.ratios[k] = i(Vip)/i(Vir)
+  let const.last_temp = tk
+  let const.last_x = v(xdut.xptat.x)
+  let const.last_y = v(xdut.xptat.y)
+  let const.last_force = v(xdut.xctat.force)
+  let const.last_emitter3 = v(xdut.xctat.emitter3)
   let const.k = k + 1
   destroy $curplot
 end
@@ -105,5 +148,7 @@ setscale temperature
 set wr_singlescale
 set wr_vecnames
 wrdata trim.dat ratio
+let retries = branch_retries
+echo "retries = $&retries"
 .endc
 .end

@@ -79,13 +79,21 @@ XMPs   vcp      vbn  gnd      gnd     sky130_fd_pr__nfet_01v8  w=4     l=4   ad=
 * ==============================================================
 * Start-up
 * ==============================================================
-* The pull-up's gate sits on vbc: fully on while the cell is off, 5 nA
-* at tt (29 nA at ff_hot) once vbc is up. The sense copy of the summed current then holds
-* the injectors off, so they pull vgp and vcp only from the zero state.
+* start follows the rail from 0 V: with vbn at ground the sense leaks
+* less than the pull-up, and the MIM carries start on fast ramps. The
+* injectors hold vgp and vcp at ground from a rail of about 0.5 V, and the
+* cell draws current from 0.8 V at ss_cold (pfet |Vt| near 0.95 V there).
+* Once the PTAT loop runs, the vbn sense holds start within 15 mV of
+* ground and the injectors below 3 pA.
+* pull-up, 0.2 nA at ss_cold, 5 nA at tt, 29 nA at ff_hot once vbc is up
 XMUa   pullup1  vbc    vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMUb   pullup2  vbc    pullup1  vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMUc   start    vbc    pullup2  vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMUs   start    sum    gnd      gnd     sky130_fd_pr__nfet_01v8  w=2     l=8   ad=0.58   as=0.58   pd=4.58  ps=4.58
+* 0.2 pF against 20 fF of injector gates
+XCUs   vdda_i   start  sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+* sense, a quarter of a vbn unit: 50 to 85 nA on the working branch
+XMUs   start    vbn    gnd      gnd     sky130_fd_pr__nfet_01v8  w=2     l=8   ad=0.58   as=0.58   pd=4.58  ps=4.58
+* injectors
 XMIg   vgp      start  gnd      gnd     sky130_fd_pr__nfet_01v8  w=1     l=1   ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMIc   vcp      start  gnd      gnd     sky130_fd_pr__nfet_01v8  w=1     l=1   ad=0.29   as=0.29   pd=2.58  ps=2.58
 

@@ -43,8 +43,13 @@ XQ2f  gnd  gnd  emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2g  gnd  gnd  emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2h  gnd  gnd  emitter2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Rp: one unit resistor, 54.3 kohm at tt, VT*ln(8)/1 uA
-XRp   y  emitter2  gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+* Rp: two legs of two units in series, one unit's 54.3 kohm
+* (VT*ln(8)/1 uA at tt) at half a unit's mismatch. An Rp/Rn error bends
+* the ratio's curve, which the two-point trim cannot take out.
+XRpa  y         rp_leg1   gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRpb  rp_leg1   emitter2  gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRpc  y         rp_leg2   gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
+XRpd  rp_leg2   emitter2  gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 
 * ==============================================================
 * OTA first stage, NMOS pair in weak inversion

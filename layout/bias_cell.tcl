@@ -204,6 +204,7 @@ set rows {
         {mim ccc_d 25 25  xctat_stage1 xctat_miller}
         {mim chold_a 22.6 22.6  vhold gnd}
         {mim chold_b 22.6 22.6  vhold gnd}
+        {mim cus   10 10  vdda_i start}
     }
     {
         {res rfa    5.73 6.3  vdda vdda_i}
@@ -224,14 +225,17 @@ set rows {
         {res rdum1  0.35 7.4  gnd gnd}
         {res rn1    0.35 7.4  force rn1}
         {res rn2    0.35 7.4  rn2 rn1}
+        {res rpa    0.35 7.4  y_ptat rp_leg1}
         {res rn3    0.35 7.4  rn2 rn3}
         {res rn4    0.35 7.4  rn4 rn3}
+        {res rpb    0.35 7.4  emitter2 rp_leg1}
         {res rn5    0.35 7.4  rn4 rn5}
-        {res rp     0.35 7.4  y_ptat emitter2}
         {res rn6    0.35 7.4  rn6 rn5}
         {res rn7    0.35 7.4  rn6 rn7}
+        {res rpc    0.35 7.4  y_ptat rp_leg2}
         {res rn8    0.35 7.4  rn8 rn7}
         {res rn9    0.35 7.4  rn8 rn9}
+        {res rpd    0.35 7.4  emitter2 rp_leg2}
         {res rn10   0.35 7.4  rn10 rn9}
         {res rn11   0.35 7.4  rn10 gnd}
         {res rdum2  0.35 7.4  gnd gnd}
@@ -281,7 +285,7 @@ set rows {
         {mos n mhd    10 1  vdda_i gatehold vhold}
         {mos n mhs    4 4   vhold vbn gnd}
         {mos n mht    4 4   vhold vbn gnd}
-        {mos n mus    2 8   start sum gnd}
+        {mos n mus    2 8   start vbn gnd}
         {mos n mig    1 1   vgp start gnd}
         {mos n mic    1 1   vcp start gnd}
     }
@@ -316,8 +320,10 @@ set rows {
         {mos p mkd  1 4  sourcek vgp vdda_i}
     }
     {
-        {mos p m1k  8 1     x_ptat vcp source1}
-        {mos p m2k  8 1     y_ptat vcp source2}
+        {mos p m1k_a  4 1   x_ptat vcp source1}
+        {mos p m2k_a  4 1   y_ptat vcp source2}
+        {mos p m2k_b  4 1   y_ptat vcp source2}
+        {mos p m1k_b  4 1   x_ptat vcp source1}
         {mos p mqk  4 1     xctat_emitter3 vcp sourceq}
         {mos p m4k  8 1     force vcp source4}
         {mos p mak  6 1     sum vcp sourcea}

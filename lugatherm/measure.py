@@ -2,6 +2,7 @@
 # measure.py  Figures from ngspice wrdata tables
 # ==============================================================
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -266,6 +267,94 @@ def startup_error(t, ip, ir, vsrc, ip_dc, ir_dc, vdd, vdd_min, ramp_t, settle_t)
     }
 
 
+def _constant(column, name, positive=True):
+    """The value of a column that the deck wrote as a constant."""
+    if np.ptp(column) > 1e-9 * max(abs(column[0]), 1e-30) or (positive and column[0] <= 0):
+        raise MeasureError(f"{name} must be a {'positive ' if positive else ''}constant column")
+    return float(column[0])
+
+
+def _settled_from(t, inside):
+    """First sample from which every later one is inside, or None if the last is not."""
+    if not inside[-1]:
+        return None
+    outside = np.flatnonzero(~inside)
+    return float(t[0] if not outside.size else t[outside[-1] + 1])
+
+
+def branch_time(t, ip, ir, vos, ip_dc, ir_dc, vos_dc, t_cross, current_tol, vos_tol):
+    """Time from t_cross to the working branch, s, and whether the run ends on it.
+
+    The cell is on its working branch where k*Iptat and Iref are each within
+    current_tol of their DC values and V(Rp) - VT*ln(8) is within vos_tol of
+    its DC value. It reaches the branch at the first sample from which every
+    later one is on it. A run that ends off the branch gives its own end less
+    t_cross, which the true time exceeds, and False.
+    """
+    t, ip, ir, vos, ip_dc, ir_dc, vos_dc = _arrays(t, ip, ir, vos, ip_dc, ir_dc, vos_dc, what="branch")
+    _increasing(t, "branch")
+    if not (current_tol > 0 and vos_tol > 0):
+        raise MeasureError(f"branch: tolerances {current_tol:g} and {vos_tol:g} V")
+    _covers(t, t_cross, t_cross, "branch: vdd_min crossing")
+    ip_final = _constant(ip_dc, "branch: ip_dc")
+    ir_final = _constant(ir_dc, "branch: ir_dc")
+    vos_final = _constant(vos_dc, "branch: vos_dc", positive=False)
+
+    inside = ((np.abs(ip / ip_final - 1) <= current_tol) & (np.abs(ir / ir_final - 1) <= current_tol)
+              & (np.abs(vos - vos_final) <= vos_tol))
+    t_on = _settled_from(t, inside)
+    if t_on is None:
+        return float(t[-1] - t_cross), False
+    return t_on - t_cross, True
+
+
+def recovery_time(t, ip, ir, vsrc, ip_dc, ir_dc, vdd_min, tol=0.01):
+    """Return to the DC values after a dip of the source.
+
+    Measured from the source's last rise through vdd_min to the first sample
+    from which k*Iptat, Iref and their ratio all stay within tol of their DC
+    values. The cell must be within tol where the source leaves its top
+    before the dip, and the waveform must end within it. Returns a dict: recovery_us, dip_floor_v,
+    iptat_floor_pct (the lowest k*Iptat, percent of its DC value).
+    """
+    t, ip, ir, vsrc, ip_dc, ir_dc = _arrays(t, ip, ir, vsrc, ip_dc, ir_dc, what="recovery")
+    _increasing(t, "recovery")
+    if not (vdd_min > 0 and tol > 0):
+        raise MeasureError(f"recovery: vdd_min {vdd_min:g} V, tolerance {tol:g}")
+    ip_final = _constant(ip_dc, "recovery: ip_dc")
+    ir_final = _constant(ir_dc, "recovery: ir_dc")
+
+    # dip of the source
+    above = vsrc >= vdd_min * (1 - 1e-6)
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if not falls.size or not rises.size or rises[-1] < falls[0]:
+        raise MeasureError(f"recovery: the source does not dip below vdd_min = {vdd_min:g} V and return")
+    top = np.flatnonzero(vsrc[:falls[0] + 1] >= np.max(vsrc[:falls[0] + 1]) * (1 - 1e-6))[-1]
+    t_fall = float(t[top])
+    k = rises[-1]
+    t_back = float(np.interp(vdd_min * (1 - 1e-6), vsrc[k:k + 2], t[k:k + 2]))
+
+    # distance from the DC values
+    ratio_final = ip_final / ir_final
+    worst = np.maximum.reduce([np.abs(ip / ip_final - 1), np.abs(ir / ir_final - 1),
+                               np.abs(ip / np.where(ir == 0, np.inf, ir) / ratio_final - 1)])
+    inside = worst <= tol
+    if not inside[top]:
+        raise MeasureError(f"recovery: the currents are {100 * worst[top]:.3g} % off their DC values"
+                           f" when the dip begins at {t_fall * 1e6:.4g} us")
+    after = t >= t_back
+    t_on = _settled_from(t[after], inside[after])
+    if t_on is None:
+        raise MeasureError(f"recovery: the currents are still {100 * worst[-1]:.3g} % off their DC values at the end,"
+                           f" {(t[-1] - t_back) * 1e6:.4g} us after the source returns")
+    return {
+        "recovery_us": (t_on - t_back) * 1e6,
+        "dip_floor_v": float(np.min(vsrc[(t >= t_fall) & (t <= t_back)])),
+        "iptat_floor_pct": float(100 * np.min(ip[t >= t_fall]) / ip_final),
+    }
+
+
 # ==============================================================
 # Loop gain
 # ==============================================================
@@ -367,3 +456,249 @@ def peak_to_peak(t, y, t0, t1):
     """max - min of y over [t0, t1]."""
     low, high = window_range(t, y, t0, t1)
     return high - low
+
+
+# ==============================================================
+# Conversion framing
+# ==============================================================
+def release_edge(t, clk, rst, threshold, max_lag):
+    """Falling clock crossing t_0 that releases the reset, and the fall of rst after it.
+
+    rst must fall exactly once, and no later than max_lag after the last
+    falling crossing of clk before it. Returns (t_0, t_rst).
+    """
+    t, clk, rst = _arrays(t, clk, rst, what="release")
+    if not max_lag > 0:
+        raise MeasureError(f"release: lag limit {max_lag:g} s")
+    falls = crossings(t, rst, threshold, falling=True)
+    rises = crossings(t, rst, threshold, falling=False)
+    if falls.size != 1:
+        raise MeasureError(f"release: rst falls {falls.size} times, once expected")
+    if np.any(rises > falls[0]):
+        raise MeasureError(f"release: rst rises again at {rises[rises > falls[0]][0]:g} s")
+    edges = crossings(t, clk, threshold, falling=True)
+    edges = edges[edges <= falls[0]]
+    if not edges.size:
+        raise MeasureError(f"release: no falling clock edge before rst falls at {falls[0]:g} s")
+    lag = falls[0] - edges[-1]
+    if lag > max_lag:
+        raise MeasureError(f"release: rst falls {lag:.4g} s after the last falling clock edge, at most {max_lag:g} s allowed")
+    return float(edges[-1]), float(falls[0])
+
+
+def count_samples(t, clk, bs, t_start, n, threshold, margin):
+    """Ones of bs at the first n rising crossings of clk after t_start.
+
+    A sample within margin of threshold is undecided and raises, as does a
+    waveform that ends before the n-th rising edge.
+    """
+    t, clk, bs = _arrays(t, clk, bs, what="samples")
+    if n < 1 or not margin >= 0:
+        raise MeasureError(f"samples: {n} samples, margin {margin:g}")
+    edges = crossings(t, clk, threshold, falling=False)
+    edges = edges[edges > t_start]
+    if len(edges) < n:
+        raise MeasureError(f"samples: {len(edges)} rising clock edges after {t_start:g} s, {n} needed")
+    values = np.interp(edges[:n], t, bs)
+    undecided = np.flatnonzero(np.abs(values - threshold) < margin)
+    if undecided.size:
+        k = undecided[0]
+        raise MeasureError(f"samples: bs is {values[k]:.4g} at the rising edge {edges[k]:g} s, within {margin:g} of {threshold:g}")
+    return int(np.count_nonzero(values > threshold))
+
+
+def edge_delays(references, edges, max_delay):
+    """Delay of each edge after the latest reference time at or before it.
+
+    An edge with no reference within max_delay before it raises: it belongs
+    to another clock edge, or its reference is missing.
+    """
+    references = np.sort(np.asarray(references, dtype=float))
+    edges = np.asarray(edges, dtype=float)
+    if references.ndim != 1 or edges.ndim != 1:
+        raise MeasureError("edge delays: times must be one-dimensional")
+    if not (np.all(np.isfinite(references)) and np.all(np.isfinite(edges))):
+        raise MeasureError("edge delays: NaN or infinite time")
+    if not edges.size:
+        raise MeasureError("edge delays: no edge")
+    if not max_delay > 0:
+        raise MeasureError(f"edge delays: limit {max_delay:g} s")
+    index = np.searchsorted(references, edges, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError(f"edge delays: an edge at {edges[index < 0][0]:g} s precedes every reference")
+    delays = edges - references[index]
+    late = np.flatnonzero(delays > max_delay)
+    if late.size:
+        k = late[0]
+        raise MeasureError(f"edge delays: the edge at {edges[k]:g} s comes {delays[k]:.4g} s after its reference,"
+                           f" more than {max_delay:g} s")
+    return delays
+
+
+def pulse_skew(rise_delays, fall_delays):
+    """Largest |rise delay - fall delay| over every pair of a pulse's edges."""
+    rise = np.asarray(rise_delays, dtype=float)
+    fall = np.asarray(fall_delays, dtype=float)
+    if rise.ndim != 1 or fall.ndim != 1 or not rise.size or not fall.size:
+        raise MeasureError("skew: both edges need at least one delay")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise MeasureError("skew: NaN or infinite delay")
+    return float(max(abs(rise.max() - fall.min()), abs(fall.max() - rise.min())))
+
+
+# ==============================================================
+# Integrator power-up
+# ==============================================================
+def value_at(t, y, time):
+    """y at time, interpolated; the waveform must reach it."""
+    t, y = _arrays(t, y, what="value")
+    _increasing(t, "value")
+    _covers(t, time, time, "value")
+    return float(np.interp(time, t, y))
+
+
+def settle_time(t, y, level, band):
+    """Time from which y stays within band of level to the end of the waveform.
+
+    Returns t[0] if y never leaves the band; raises if y ends outside it.
+    """
+    t, y = _arrays(t, y, what="settling")
+    _increasing(t, "settling")
+    if not band > 0:
+        raise MeasureError(f"settling: band {band:g}")
+    distance = np.abs(y - level) - band
+    if distance[-1] > 0:
+        raise MeasureError(f"settling: {abs(y[-1] - level):.4g} from the level at the end ({t[-1]:g} s),"
+                           f" band {band:g}")
+    outside = np.flatnonzero(distance > 0)
+    if not outside.size:
+        return float(t[0])
+    k = outside[-1]
+    return float(t[k] + distance[k] * (t[k + 1] - t[k]) / (distance[k] - distance[k + 1]))
+
+
+def ramp_capacitance(t, v, i, t0, t1):
+    """Charge over [t0, t1] divided by the voltage change of the node it flows into."""
+    t, v, i = _arrays(t, v, i, what="capacitance")
+    times, current = _window(t, i, t0, t1, "capacitance")
+    charge = trapezoid(current, times)
+    step = np.interp(t1, t, v) - np.interp(t0, t, v)
+    if charge <= 0:
+        raise MeasureError(f"capacitance: charge {charge:.4g} C into the node; it must be positive")
+    if step <= 0:
+        raise MeasureError(f"capacitance: the node moves {step:.4g} V for {charge:.4g} C: a swapped sign")
+    return float(charge / step)
+
+
+# ==============================================================
+# Mismatch runs
+# ==============================================================
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+
+
+def log_figures(text):
+    """Figures printed as "name = number" in a run's log, by name.
+
+    Other lines are left alone. A figure printed twice or with a value that
+    is not a finite number raises.
+    """
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = _FIGURE.match(line)
+        if not match:
+            continue
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasureError(f"log line {number}: {name} = {field!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"log line {number}: {name} is {field}")
+        if name in figures:
+            raise MeasureError(f"log line {number}: {name} printed twice")
+        figures[name] = value
+    return figures
+
+
+def sample_outcome(text, figure, retries="retries"):
+    """(value, retries) of one mismatch sample's log, or None for a failed run.
+
+    A run failed when its log holds an error line or lacks the figure. A run
+    that printed the figure but not its retry count is garbled and raises.
+    """
+    if any(_ERROR.match(line) for line in text.splitlines()):
+        return None
+    figures = log_figures(text)
+    if figure not in figures:
+        return None
+    if retries not in figures:
+        raise MeasureError(f"{figure} printed without {retries}")
+    count = figures[retries]
+    if count < 0 or count != int(count):
+        raise MeasureError(f"{retries} = {count:g} is not a count")
+    return figures[figure], int(count)
+
+
+def mismatch_summary(outcomes):
+    """Spread and counts over the outcomes of a mismatch run.
+
+    outcomes holds sample_outcome() results, None for a failed sample.
+    Sigma is the sample standard deviation (n - 1). Returns a dict:
+    samples, failed, retried, retries, mean, sigma, low, high.
+    """
+    outcomes = list(outcomes)
+    if not outcomes:
+        raise MeasureError("mismatch run: no samples")
+    good = [outcome for outcome in outcomes if outcome is not None]
+    if len(good) < 2:
+        raise MeasureError(f"mismatch run: {len(good)} of {len(outcomes)} samples gave a value, at least 2 needed")
+    values = np.array([value for value, _ in good], dtype=float)
+    counts = np.array([count for _, count in good])
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("mismatch run: NaN or infinite value")
+    return {
+        "samples": len(outcomes),
+        "failed": len(outcomes) - len(good),
+        "retried": int(np.count_nonzero(counts)),
+        "retries": int(counts.sum()),
+        "mean": float(values.mean()),
+        "sigma": float(values.std(ddof=1)),
+        "low": float(values.min()),
+        "high": float(values.max()),
+    }
+
+
+def resistor_ratio_error(ratio, epsilon, a_over_k):
+    """Current ratio D with Rp/Rn scaled by (1 + epsilon).
+
+    With Iref = a*Iptat + b*Ictat and Ictat/Iptat proportional to Rp/Rn,
+    1/D = a/k + (1/D - a/k)*(1 + epsilon). The CTAT share 1/D - a/k must be
+    positive at every point.
+    """
+    ratio = np.asarray(ratio, dtype=float)
+    if ratio.ndim != 1 or not ratio.size or not np.all(np.isfinite(ratio)):
+        raise MeasureError("resistor ratio: ratios must be a finite, non-empty sweep")
+    if not (a_over_k > 0 and epsilon > -1):
+        raise MeasureError(f"resistor ratio: a/k = {a_over_k:g}, epsilon = {epsilon:g}")
+    share = 1 / ratio - a_over_k
+    if np.any(ratio <= 0) or np.any(share <= 0):
+        raise MeasureError(f"resistor ratio: D from {ratio.min():.4g} to {ratio.max():.4g} leaves no CTAT share"
+                           f" with a/k = {a_over_k:g}")
+    return 1 / (a_over_k + share * (1 + epsilon))
+
+
+def residual_shift(temp, ratio, ratio_reference, t1, t2, temp_min=None, temp_max=None):
+    """Largest change of the trimmed residual, C, between two ratio sweeps.
+
+    Each sweep gets its own two-point trim at t1 and t2; the figure is the
+    largest |residual - reference residual| over temp_min..temp_max.
+    """
+    temp, ratio, ratio_reference = _arrays(temp, ratio, ratio_reference, what="residual shift")
+    temp, ratio, ratio_reference = _by_temperature(temp, ratio, ratio_reference)
+    temp, ratio, ratio_reference = _in_range(temp, temp_min, temp_max, ratio, ratio_reference)
+    residuals = []
+    for sweep in (ratio, ratio_reference):
+        gain, offset = trim_gain(temp, sweep, t1, t2)
+        residuals.append(gain * sweep + offset - temp)
+    return float(np.max(np.abs(residuals[0] - residuals[1])))

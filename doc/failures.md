@@ -111,3 +111,170 @@ under the trapezoidal rule, so the rows read whichever phase fell at the
 check time (0.33 % at tt on the 1 ms ramp, where the mean of two steps was
 0.02 %). Fix: Gear integration in benches/startup.inc, which reads 0.02 %.
 
+
+## 12. The start-up benches began on the working branch
+
+Under uic, ngspice takes the .nodeset values of bias_nodeset.inc as initial
+conditions, so the start-up transients began with vgp, vcp, vbn, x and y at
+their working values while the source stood at 0 V. In the bench startup at
+ss_cold on a 100 us ramp (`--at ramp_t=1e-4`), vbn still held 0.51 V at
+5 us and x 0.55 V above a 0.09 V rail, and the cell started on the charge
+left in those nodes. The few nA of trickle and the 0.4 to 0.5 V on vbc and
+sum in entry 10 came from this state, not from a dead cell. Fix:
+benches/startup.inc gives every node of the nodesets an .ic of 0 V, which
+leaves the operating point unchanged (k*Iptat 0.7935 uA at ss_cold either
+way). From a true 0 V start a cell whose injectors are grounded stays off on
+the 1 us, 20 us and 1 ms ramps at every corner, so no ramp starts it by
+coupling.
+
+## 13. The first start-up missed a partly running cell
+
+From a true 0 V start at ss_cold (bench startup, 100 us ramp), the first
+start-up pulled vgp down only at a 1.45 V source, after which the cell sat
+at 3 to 6 % of its current for more than 55 us after the ramp's end, with
+the CTAT loop off for most of it. Its sense device, on sum, took the cell for
+running: sum follows the current by a diode's log law and read 0.48 to
+0.54 V at 3 to 12 % of the current. The pull-up could not beat it, since a
+pfet_01v8 of W/L 1/4 at ss_cold carries only 3.6 nA at Vsg 0.9 V and 21 nA
+at 1.0 V. Fix: the same 2/8 um sense device moved to vbn, which copies
+the PTAT current through a plain diode, and a 10 x 10 um MIM from vdda_i to
+start, which carries start with a fast ramp. At ss_cold on the 1 ms ramp the
+injectors now hold vgp and vcp at ground from a 0.5 V rail, the cell draws
+current from 0.8 V, the sense releases the injectors at 1.07 V and the cell
+is on its working branch from 1.36 V. The standing current of the pull-up
+stays at 0.19, 5.0 and 29 nA (ss_cold, tt, ff_hot), and the injectors carry
+below 3 pA on the working branch. This closes entry 10.
+
+Five other start-ups were tried in the bench startup and dropped:
+- a sense and pull-up on vbndiode, ahead of the 543 kohm filter, left start
+  halfway (0.4 to 0.8 V) for 10 us after the kick, so the injectors fought
+  the amplifiers; a 10 us ramp at tt reached the branch 22 us after vdd_min;
+- injectors returning to vbndiode instead of ground pinned vgp and vcp
+  together, which held M1 in triode and the cell at 4 to 30 % of its current
+  at tt until the release; a 100 us ramp reached the branch 11 us (tt) and
+  18 us (ss_cold) after vdd_min;
+- a switch that bypassed the vbn filter while start was high put the 6.8 pF
+  of Cbn on vbndiode, so vcp stayed up and the cell started only at 1.5 V
+  on a 10 us ramp at tt, after which vbn's overshoot pulled vcp to 50 mV
+  and held k*Iptat 10 % low for 10 us;
+- a full vbn unit (4/4 um) as the sense sent the bench's tt operating point
+  to a false point of the xhigh_po model (vdda_i 5.0 V from a 1.8 V source);
+- the coupling capacitor drawn as a pfet with its gate on vdda_i coupled
+  nothing, and start reached 0.2 V on a 30 us ramp.
+
+## 14. Ramps under 50 us reach the working branch after vdd_min
+
+The working branch (k*Iptat and Iref within 10 % of their DC values and
+V(Rp) - VT*ln(8) within 5 mV of its DC value) needs a source of at least
+1.36 V at ss_cold, 1.30 V at tt and 1.18 V at ff_hot (bench startup_slow),
+and the cell needs about 8 us from its start to reach it: the vbn filter's
+3.7 us time constant and the PTAT loop's crossover of 44 to 73 kHz (bench
+ptat_lg). A 10 us ramp passes from those levels to vdd_min in 1.6 us
+(ss_cold), 1.8 us (tt) and 2.2 us (ff_hot). The cell reaches its branch
+10.2, 6.6 and 9.0 us after vdd_min on the 1 us ramp and 8.3, 5.2 and 6.7 us
+after it on the 10 us ramp. A 40 us ramp is still 2.0 us late at ss_cold,
+and a 50 us ramp is on time at every corner (by 0.06 us at ss_cold). The row
+startup_branch therefore holds the ramps of 100 us, 300 us and 1 ms, and the
+1 us and 10 us ramps are held by the rows startup_ramps, whose currents are
+within 0.002 % of their DC values at settle_t.
+
+## 15. Offset samples on a dead cell, printed as figures
+
+In the bench offset at tt, 2 of the 30 samples of the locked row converged
+without an error to a dead cell (k*Iptat -6 pA, vos -53.8 mV), so the row read
+a sigma of 13.9 mV against 1.5 mV. The bench had neither the 1 Tohm shunts
+nor the retry of the trim bench, and printed whatever point Newton returned.
+With the shunts those two samples re-solve, but two others land on false
+points that look sane in vos alone (Iref 14 uA with 148 mV across the rail
+filter, and Iref -30 mA with 4 V across it). Fix: benches/bias_guard.inc,
+included by offset, ripple and both loop-gain benches, holds every operating
+point to a working-branch window (k*Iptat, Iref, V(Rp) - VT*ln 8, the rail
+drop), solves a point outside it again 1 mC higher, and ends the run with an
+error after four retries. Each bench prints its retries. The 30 samples then
+read 1.08 mV with two retried samples.
+
+## 16. Supply bench accepting a false point at 50 C
+
+After Rbn was split into units, the bench supply at tt read a shift of
+112.8 C. The copy at vdd_max settled at 50 C on a false point with k*Iptat
+13.9 uA and Iref 15.2 uA, a ratio of 0.91 that the bench's ratio check (0.2
+to 0.95) let through. Fix: each copy is also held to the working-branch
+window of benches/bias_branch.inc at every temperature, so that point is
+solved again. The shift reads 0.055 C with one retry.
+
+## 17. Retries that return to the same false point
+
+In the row trim_error_mismatch, sample 27 at 60 C landed on a false point
+(vbn at 7e7 V through the Rbn units, k*Iptat 58 nA) at 60.000, 60.001,
+60.002, 60.003 and 60.004 C, so the guard failed the sample after four
+retries. Each fresh operating point starts from nodesets that put both
+amplifier inputs at their 27 C Vbe with no offset between them, 60 mV off at
+60 C. Newton from there falls back to gmin stepping, whose path a 1 mC step
+hardly moves. With the four inputs at the sample's own values from 55 C the
+point converges directly. Fix: those four nodesets are parameters in
+benches/bias_nodeset.inc, and the trim sweep starts each temperature from the
+last good point, its Vbe lowered by 2 mV/K (alterparam, then reset, which
+keeps the sample's mismatch). A retry also doubles gmin. Over 30 samples no
+sample fails and 4 are retried; the nominal trim error moves by less than
+1e-5 C.
+
+## 18. Rp/Rn mismatch used the budget line of the resistor ratio
+
+With Rp as one resistor unit (2.88 % sigma) against Rn's eleven, Rp/Rn had a
+3.0 % sigma. Rerun with the resistors' mismatch alone (bench trim_resistors
+of benches/records.toml, the same 30 seeds at tt), the resistors gave 70 % of
+the variance of the trim error, and the closed form left 0.092 C at 3 sigma
+after the trim, against 0.10 C in the error budget. Fix: Rp is two legs of
+two units in series, which keeps its value and halves its mismatch. The
+closed form then leaves 0.050 C, and the largest trim error over 30 samples
+went from 0.127 C to 0.106 C. doc/mismatch.md has the figures.
+
+## 19. Iref steering drivers skew the pulse edges behind the bs flop
+
+With the bs flop at the falling edge in place, the first drivers (bs_gate
+from an or2 of bs and a buf_1 copy, bsb_gate from the matching nand2) made
+bs_gate fall one buffer delay later than it rises. A bench of the flop and
+its drivers alone, not kept, gave a skew of -0.14 ns at tt, -0.24 ns at
+ss_cold and -0.08 ns at ff_hot, against the 0.1 ns of the row
+iref_edge_skew. Fix: bs_gate follows the flop through two clkbuf_1 cells,
+whose rise and fall delays match, and bsb_gate, a nand2 of the flop output
+and a third clkbuf_1 after bs_gate, wraps both edges. The same bench gave
+18, 35 and 23 ps, with 90 to 180 ps of overlap at each change. The channel
+bench reads 0.020 ns at tt, 0.049 ns at ss_cold and 0.017 ns at ff_hot.
+
+## 20. Logic edges early under the default step control
+
+In that driver bench the delay from clk falling to bs_gate came out as
+0.25 ns at tt with a 2 ns maximum step and 0.65 ns with a 10 ps step. The
+channel bench's 0.25 ns step window after the falling edge does not settle
+it either. A 10 ps window there gave the right delays but took the channel
+run at tt from 6 to 13 minutes. Fix: `.option trtol=1` in the channel and
+release transients, without the 10 ps window. At tt the Iref edge delays
+then agree with the 10 ps run within 4 ps (0.673 against 0.670 ns, skew
+0.020 against 0.016 ns), with the same count.
+
+## 21. Release race lets the stale decision into bs
+
+The bench release (10 ns edges on clk and rst, rst dropped just after the
+rising edge before the release) run on the previous top at tt gave bs at
+1.84 V in the first period and b_0 = 1. vint sits 0.46 mV above vcm during
+reset, so the comparator's last reset decision is 1, and the retiming flop
+on its own clkinv_1 released the latch while the comparator still showed
+it. Fix: the latch's set and reset pass through and2 gates on clk_buf, the
+bs flop (dfrtn_1 on clk_buf) is cleared by the retimed rst, and the
+retiming flop (dfsbp_1) is clocked from clk_buf and set by rst at once. The
+bench now reads bs below 2 uV in the first period at every corner. At
+ss_cold vint sits 3.9 mV below vcm during reset, so the last reset decision
+is 0 there and the bench does not stress the race at that corner.
+
+## 22. Power-up bench from 0 V held off its working branch
+
+The first power-up bench held vint at 0 V by an .ic alone. The operating
+point then joined that held node to vhold through the reset gate, and the
+follower drew about 0.35 mA, 71 mV across src_r. The cell left its
+working branch and vint from 0 V reached its reset level only after
+74 clocks at tt, against 15 from the rail. No such state exists after a power-up, where vint at 0 V
+is a charge, not a source. Fix in the bench: vhold starts at its reset
+level too, so only the charge of C_int at 0 V is shared at t = 0. vint from
+0 V then settles in 0.3 clocks and from vdda_i in 14 clocks, at every
+corner.
