@@ -1,17 +1,17 @@
 * ==============================================================
 * bias_guard.inc  Bias cell operating point on its working branch
 * ==============================================================
-* Solves the operating point of the cell named by bias_cell ("xdut."
-* unless the deck sets it), on nets source, vdda_i and celsius and the
-* probes Vip and Vir. A point off the working branch is solved again
+* Solves the operating point of the cell, on nets source, vdda_i and
+* celsius and the probes Vip and Vir; rp_probe is the voltage across Rp
+* (cell xdut unless the deck sets it). A point off the working branch is solved again
 * 1 mC higher and at twice the gmin, at most four times, and then ends
 * the run with an error, so the sample prints no figure. Later analyses
 * keep the temperature and gmin that gave the working branch.
 
 .control
 set num_threads=1
-if $?bias_cell = 0
-  set bias_cell = "xdut."
+if $?rp_probe = 0
+  set rp_probe = "v(xdut.xptat.y) - v(xdut.xptat.emitter2)"
 end
 .endc
 
@@ -27,7 +27,7 @@ while branch_bad gt 0
   op
   let branch_ip = i(Vip)
   let branch_ir = i(Vir)
-  let branch_vrp = v({$bias_cell}xptat.y) - v({$bias_cell}xptat.emitter2)
+  let branch_vrp = $rp_probe
   let branch_celsius = v(celsius)
   let branch_drop = v(source) - v(vdda_i)
   let const.branch_bad = branch_off(branch_ip, branch_ir, branch_vrp, branch_celsius, branch_drop)

@@ -55,19 +55,28 @@ HOLD_MAX_STEP = 50e-9
 CAP_CHARGE_I = 1e-6
 CAP_CHARGE_T = 2e-6
 
+# The drawn bias cell comes as one flat subcircuit whose inner nets keep
+# the schematic's names with "_" for the hierarchy (xptat_x for xptat.x).
+# A configuration that lists the children instead gets the parent here.
+with open(NETLIST) as netlist_file:
+    NETLIST_TEXT = netlist_file.read()
+BIAS_FLAT = not re.search(r"(?im)^\s*\.subckt\s+ptat_loop\b", NETLIST_TEXT)
+BIAS_LISTED = re.search(r"(?im)^\s*\.subckt\s+bias_cell\b", NETLIST_TEXT) is not None
+SEP = "_" if BIAS_FLAT else "."
+
 # Starting guesses near the working point, so Newton stays off the false
 # operating points of the xhigh_po voltage coefficient
 NODESET = """.nodeset v({p}vdda_i)={{vdd-0.025}} v({p}xbias.vgp)={{vdd-1.15}} v({p}xbias.vgc)={{vdd-1.15}}
-+ v({p}xbias.vcp)={{vdd-1.5}} v({p}xbias.vbn)=0.55 v({p}xbias.xmirrors.vbc)=0.85
-+ v({p}xbias.xptat.x)=0.68 v({p}xbias.xptat.y)=0.68 v({p}xbias.xctat.force)=0.66
-+ v({p}xbias.xctat.emitter3)=0.66 v({p}xbias.xmirrors.sum)=0.65 v({p}vcm)=0.65
++ v({p}xbias.vcp)={{vdd-1.5}} v({p}xbias.vbn)=0.55 v({p}xbias.xmirrors{s}vbc)=0.85
++ v({p}xbias.xptat{s}x)=0.68 v({p}xbias.xptat{s}y)=0.68 v({p}xbias.xctat{s}force)=0.66
++ v({p}xbias.xctat{s}emitter3)=0.66 v({p}xbias.xmirrors{s}sum)=0.65 v({p}vcm)=0.65
 """
 
 INCLUDES = """.include {header}
 .include {netlist}
-.include {root}/blocks/bias_cell.spice
-.option rshunt=1e12
-""".format(header=HEADER, netlist=NETLIST, root=ROOT)
+{parent}.option rshunt=1e12
+""".format(header=HEADER, netlist=NETLIST,
+           parent="" if BIAS_LISTED else ".include %s/blocks/bias_cell.spice\n" % ROOT)
 
 
 # ------------------------------------------------------------
@@ -130,7 +139,7 @@ echo "vhold_raw = $&v(vhold)"
 quit
 .endc
 .end
-""".format(includes=INCLUDES, nodeset=NODESET.format(p=""))
+""".format(includes=INCLUDES, nodeset=NODESET.format(p="", s=SEP))
     values = echoed(run_ngspice("ratio", deck),
                     ("ratio_raw", "iptat_raw", "iref_raw", "vdda_i_raw", "vcm_raw", "vhold_raw"), "phase 1")
     # a false operating point (zero-current state, a runaway poly resistor)
@@ -248,7 +257,7 @@ Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
 * after the counter's 128 power-up clocks with rst held; the powerup bench
 * shows the pull-back from either rail within them.
 .ic v(xtop.vint)={vint_start}""".format(top=top("top"), clock=clock(EDGE), t_rst=t_rst, t_rst_end=t_rst + EDGE,
-                                         nodeset=NODESET.format(p="xtop."), vint_start=bias["vhold_raw"])
+                                         nodeset=NODESET.format(p="xtop.", s=SEP), vint_start=bias["vhold_raw"])
     saved = ["v(clk_top)", "v(bs_top)", "v(xtop.rst_retimed)", "v(xtop.bit)", "v(xtop.bs_gate)",
              "v(xtop.vint)", "v(xtop.vcm)", "v(vdda_top)", "i(vanalog_top)"]
     grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (TS / 2, FINE_AFTER_RISE, FINE_STEP)])
@@ -314,7 +323,7 @@ def release():
 {clock}
 Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
 {nodeset}""".format(top=top("top"), clock=clock(SLOW_EDGE), t_rst=t_rst, t_rst_end=t_rst + SLOW_EDGE,
-                     nodeset=NODESET.format(p="xtop."))
+                     nodeset=NODESET.format(p="xtop.", s=SEP))
     saved = ["v(clk_top)", "v(bs_top)", "v(xtop.rst_retimed)", "v(xtop.bs_gate)", "v(xtop.vint)",
              "v(xtop.vcm)", "v(vdda_top)"]
     grid = step_grid([(0, SLOW_EDGE + FINE_AFTER_FALL, FINE_STEP),
@@ -358,7 +367,7 @@ echo "vhold_level = $&v(xtop.vhold)"
 quit
 .endc
 .end
-""".format(includes=INCLUDES, root=ROOT, top=top("top"), nodeset=NODESET.format(p="xtop."))
+""".format(includes=INCLUDES, root=ROOT, top=top("top"), nodeset=NODESET.format(p="xtop.", s=SEP))
     levels = echoed(run_ngspice("reset_level", deck), ("reset_level", "vhold_level"), "reset level")
     level = levels["reset_level"]
 
@@ -384,7 +393,7 @@ Icap     0         capin     PWL(0 0 10n {charge_i} {charge_t} {charge_i} {charg
 Vcapin   capin     capvint   0
 Xcap     capsup capsup 0 capvint caphold caphold 0 0 0 capsup capvint  sd_integrator
 .ic v(capvint)={{vdd/3}}""".format(low=top("low"), high=top("high"), clock=clock(EDGE),
-                                    nodeset_low=NODESET.format(p="xlow."), nodeset_high=NODESET.format(p="xhigh."),
+                                    nodeset_low=NODESET.format(p="xlow.", s=SEP), nodeset_high=NODESET.format(p="xhigh.", s=SEP),
                                     vdda_i=bias["vdda_i_raw"], vhold=levels["vhold_level"], charge_i=CAP_CHARGE_I, charge_t=CAP_CHARGE_T,
                                     charge_end=CAP_CHARGE_T + 10e-9)
     saved = ["v(xlow.vint)", "v(xhigh.vint)", "v(vdda_low)", "v(vdda_high)", "v(capvint)", "i(vcapin)"]

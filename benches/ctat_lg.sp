@@ -13,6 +13,9 @@ Xmirrors  vdda_i  0  vgp  vcp  b    vbn  vcm  vhold  iptat  iref  bias_mirrors
 + v(xmirrors.vbc)=0.85 v(xptat.x)=0.68 v(xptat.y)=0.68 v(xctat.force)=0.66
 + v(xctat.emitter3)=0.66 v(xmirrors.sum)=0.65 v(vcm)=0.65
 
-.include ../blocks/bias_cell.spice
+.include ../blocks/rail_filter.spice
+.include ../blocks/ptat_loop.spice
+.include ../blocks/ctat_loop.spice
+.include ../blocks/bias_mirrors.spice
 .include loop_gain.inc
 .end

@@ -28,7 +28,7 @@ Ii  0  a  dc 0  ac 0
 * 1 Tohm from every node to ground keeps Newton off the false points
 .option rshunt=1e12
 .control
-set bias_cell = ""
+set rp_probe = "v(xptat.y) - v(xptat.emitter2)"
 .endc
 .include bias_guard.inc
 

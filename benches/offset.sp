@@ -1,11 +1,12 @@
 * ==============================================================
 * offset.sp  PTAT loop input-referred offset, self-biased cell
 * ==============================================================
-.include ../blocks/bias_cell.spice
+* held on the schematic
+.include bias_schematic.inc
 
 Vsrc   source  0      {vdd}
 Rsrc   source  vdda   {src_r}
-Xdut   vdda  vdda_i  0  vcm  vhold  iptat  iref  bias_cell
+Xdut   vdda  vdda_i  0  vcm  vhold  iptat  iref  bias_schematic
 Ehold  hold    0      vcm  0  1
 Vip    iptat   hold   0
 Vir    hold    iref   0

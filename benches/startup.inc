@@ -43,16 +43,12 @@ Rtemp  celsius 0      1meg
 
 .control
 let dc_vos_mv = 1000*branch_vos(v(xdut.xptat.y) - v(xdut.xptat.emitter2), v(celsius))
-let standing_na = 1e9*abs(@m.xdut.xmirrors.xmuc.msky130_fd_pr__pfet_01v8[id])
-let injector_pa = 1e12*(abs(@m.xdut.xmirrors.xmig.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xmirrors.xmic.msky130_fd_pr__nfet_01v8[id]))
 let ip_dc_value = i(Vip)
 let ir_dc_value = i(Vir)
 let start_dc_mv = 1000*v(xdut.xmirrors.start)
 echo "dc_vos_mv = $&dc_vos_mv"
 echo "ip_dc = $&ip_dc_value"
 echo "ir_dc = $&ir_dc_value"
-echo "standing_na = $&standing_na"
-echo "injector_pa = $&injector_pa"
 echo "start_dc_mv = $&start_dc_mv"
 let vos_dc_value = dc_vos_mv/1000
 set ip_final = $&ip_dc_value

@@ -85,7 +85,7 @@ operating point with rst asserted and vint at vhold's level from the DC run
 start with vdda above the source. A power-up without rst asserted still
 leaves the first conversion wrong.
 
-## 10. Start-up acts only at the top of the supply at ss_cold (open)
+## 10. Start-up acts only at the top of the supply at ss_cold (closed by entry 13)
 
 On the 1 ms ramp of the bench startup_slow, the cell at ss_cold is still
 off when the source reaches 1.62 V, and 50 us later k*Iptat is 0.93 % from
@@ -278,3 +278,32 @@ is a charge, not a source. Fix in the bench: vhold starts at its reset
 level too, so only the charge of C_int at 0 V is shared at t = 0. vint from
 0 V then settles in 0.3 clocks and from vdda_i in 14 clocks, at every
 corner.
+
+## 23. Layout: every port shorted to the substrate
+
+The first run of `layout/bias_cell.tcl` placed every MOS on top of the
+others, because the placement procedure took its arguments in another order
+than the device table gave them (type and name swapped), so each device got
+default sizes at one point. LVS (`signoff extract signoff/bias_cell.toml
+bias_cell`) reported every port shorted to the substrate. Fix: the procedure
+takes the table's order.
+
+## 24. Layout: substrate not tied to gnd
+
+With the devices placed, LVS found an extra net, the substrate, holding the
+NMOS bodies and the pnp bases and collectors. The NMOS guard rings were taps
+on the substrate but none was wired to gnd. Fix: every guard ring gets
+metal1 on its left side and a stub to its body net (gnd for NMOS, vdda_i for
+PMOS).
+
+## 25. Layout: DRC of the first complete cell
+
+KLayout and Magic found four kinds of errors: N-well spacing between the
+PMOS units of a row (each generated device has its own well), diffusion
+spacing of 0.26 um between the collector rings of the pnp array at a 6.7 um
+pitch, MIM capacitors 0.6 um apart (a cap must be 1.34 um from unrelated
+metal3, which includes its neighbour's bottom plate), and isolated metal3
+via pads of 0.16 um2 against the 0.24 um2 minimum area. Fixes: one N-well
+over each PMOS row (every PMOS body is vdda_i), the pnp array at the kit's
+6.44 um step so that neighbouring collector rings merge, 1.6 um between MIM
+units, and 0.5 um metal3 pads.
