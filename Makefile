@@ -72,7 +72,7 @@ clean:
 # ==============================================================
 # Records outside CI: 200-seed offset and corner crossings
 # ==============================================================
-.PHONY: offset-200 crossings
+.PHONY: offset-200 crossings conversion-512
 RECORD_JOBS  ?= 2
 CROSSINGS    := ss_cold_vmax,ff_hot_vmin,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_TOP ?= release
@@ -84,6 +84,11 @@ offset-200: $(VENV)/ready
 	signoff sim signoff/lugatherm.toml offset --corner tt --samples 200 -j $(RECORD_JOBS) --out build/offset_200 || status=1; \
 	python3 benches/mismatch_spread.py build/offset_200/spec/offset --figure vos_mv || status=1; \
 	exit $$status
+
+# A 512-clock conversion of the whole channel at ss_cold, where vcm and
+# vhold carry the idle Iref longest
+conversion-512: $(VENV)/ready layout
+	signoff sim signoff/lugatherm.toml channel --corner ss_cold --at count_n=512 --out build/conversion_512
 
 # Each block's shortest bench at the crossings of benches/records.toml;
 # CROSSING_TOP names the shortest top-level bench, for the integrator, comparator and logic

@@ -1,0 +1,296 @@
+Lugatherm design review
+=======================
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan, and the first cut was reviewed again, run outside
+its benches' own stimulus. Each finding below is a failing case worked
+through with numbers. The table gives its severity, the fix or the reason for
+none, the test or run that covers it, and what that run showed. Figures name
+their run and their source. ``CI`` is ``signoff run signoff/lugatherm.toml``
+as ``make test`` runs it, in which every bench of the bias cell simulates the
+extracted layout and the loop-gain benches, the offset bench and the
+start-up standing current use the schematic. Runs named ``make X`` are
+records outside CI.
+
+1. Review of the plan
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - what it showed
+   * - R1
+     - vcm carried the idle Iref and the reset charge, so at ss_cold the
+       density settled about 1.3 % high
+     - serious
+     - separate low-impedance node vhold for the idle Iref and the reset;
+       vcm drives gates only; benches terminate iptat and iref on a bench
+       copy of vcm
+     - ``channel`` prints ``vcm_pp_mv`` at every corner (CI); the 512-clock
+       conversion at ss_cold
+     - @R1@
+   * - R2
+     - reset release and the first counted decision on one edge; three
+       framings of the window
+     - serious
+     - bs held at 0 while rst; rst released after a falling edge; one
+       framing, count = b_0 + ... + b_(N-1) with b_0 = 0
+     - ``channel`` counts bs at the N rising edges after the release and
+       prints ``v0_minus_vcm_mv``; ``release`` (C2)
+     - count_err +0.014, -0.097 and +0.478 (ss_cold, tt, ff_hot, CI); v_0 -
+       vcm -3.8, +0.5 and +9.3 mV; b_0 = 0 at every corner (``release``)
+   * - R3
+     - bs counted on the edge that changes it; the counter never ran in the
+       transient
+     - serious
+     - bs changes after the falling edge and is sampled at the rising edge;
+       the counter runs inside the channel transient
+     - the decimation counter, its flow and its co-simulation in
+       ``channel`` are not built yet (``signoff/pending``)
+     - open
+   * - R4
+     - start-up missed the cascode biases; the start-up bench could pass by
+       coupling; t(vdd_min) undefined at ss_cold
+     - serious
+     - start-up pulls vgp and vcp; t_x = ramp_t*vdd_min/vdd on the source;
+       final value from the DC operating point; bias nodes printed
+     - rows startup, startup_iptat, startup_iref, startup_dc_branch (CI);
+       see C4
+     - startup 0.014 % at worst (ss_cold), startup_iptat 0.013 %,
+       startup_iref 0.0005 %, startup_dc_branch 0.73 to 0.88 mV (CI). The
+       first start-up benches began on the working branch, since under uic
+       ngspice starts from the nodesets, so their figures showed no start;
+       see C4
+   * - R5
+     - supply filter outside the judged cell and sized at nominal; ripple
+       budget assumed a cancellation
+     - serious
+     - R_fa and C_fa inside ``bias_cell``, vdda_i exported, R_fa*C_fa >=
+       60 ns at ff_hot
+     - row ripple_shift on the extracted cell at every corner (CI); ``make
+       ripple-half-step``
+     - shift 0.0034 % at worst (tt) with 17.6 to 23.0 mV of ripple on
+       vdda_i (CI); at half the time step 0.00015 % (ss_cold), 0.0021 % (tt)
+       and 0.0020 % (ff_hot) (``make ripple-half-step``, extracted), so
+       the figure sits at the integration's noise floor, a hundredth of the
+       limit
+   * - R6
+     - offset budget left out the amplifier's load; 30 samples estimate
+       sigma to +-13 %
+     - serious
+     - design sigma <= 1.2 mV, loads long and in strong inversion, M1/M2 in
+       strong inversion; bench on the self-biased cell
+     - row ptat_offset, 30 seeds at tt, schematic (CI); ``make offset-200``
+     - sigma 0.98 mV over 30 seeds at tt (CI, schematic); 1.13 mV over 200
+       seeds with none failed and one retried (``make offset-200``,
+       schematic)
+   * - R7
+     - 70 dB of amplifier gain missed the supply budget's 35 uV
+     - serious
+     - <= 35 uV input-referred change of the PTAT loop from vdd_min to
+       vdd_max
+     - ``supply`` prints ``dxy_shift_uv`` at every corner (CI)
+     - V(x) - V(y) moved 10.8, 12.3 and 14.2 uV (ss_cold, tt, ff_hot, CI)
+       against 35 uV; supply_shift 0.023 C at worst
+   * - R8
+     - Vbe estimates 0.13 to 0.18 V high
+     - serious
+     - corrected numbers; input-pair type chosen on the operating point at
+       both extremes
+     - ``trim`` prints the tails and common modes at every corner (CI);
+       ``doc/operating-points.md``
+     - NMOS pairs with tails at 0.142 V (ff_hot) to 0.196 V (ss_cold) (CI,
+       extracted); ``doc/operating-points.md``
+   * - R9
+     - integrator step over 0.2 V at ff_hot
+     - moderate
+     - C_int >= 12 pF (16.2 pF, nine MIM units)
+     - ``channel`` prints ``vint_min_v`` and ``vint_max_v`` at every corner
+       (CI)
+     - vint 0.495 to 0.771 V over all corners, widest range 0.227 V at
+       ff_hot, which is 1.5 dV with dV = 0.152 V (CI)
+   * - S1
+     - the start-up row passes when the cell never starts, since a dead
+       cell's ratio is steady
+     - serious
+     - each of Iptat and Iref is held to its DC operating point too, and the
+       DC point is shown to be the working branch
+     - rows startup_iptat, startup_iref, startup_dc_branch (CI); fault
+       ``startup_injectors_grounded``
+     - startup_iptat and startup_iref met at every corner (0.013 % at worst,
+       ss_cold); with the injectors' gates grounded in schematic and layout,
+       startup_slow_iptat reads about 100 % at every corner (fault
+       ``startup_injectors_grounded``, CI)
+
+2. Review of the first cut
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - what it showed
+   * - C1
+     - ss, 70 C, 1.62 V: a 0 resolved in 18 ns and a 1 in 6 to 12 ns, so
+       the Iref pulse after a run of ones was 13 ns long (about -3.1e-3 in
+       D)
+     - serious
+     - a flop at clk falling, clocked from the comparator's buffered clock,
+       samples the latch into bs; the steering follows the flop through
+       matched clock buffers, the dump switch wrapping both edges
+     - row iref_edge_skew (own, <= 0.1 ns) on ``channel`` at every corner
+       (CI)
+     - skew 0.048, 0.020 and 0.017 ns (ss_cold, tt, ff_hot, CI), with rise
+       and fall delays after clk falling of 1.08 and 1.05 ns at ss_cold
+   * - C2
+     - with 10 ns clock edges the release raced the comparator's
+       precharge, so bs was 1 in the first half clock and b_0 = 1
+     - serious
+     - latch set and reset gated by the buffered clock; bs flop cleared by
+       the retimed rst; retiming flop set at once by rst
+     - row release_bs_low (own) on ``release``, 10 ns edges on clk and rst,
+       at every corner (CI)
+     - bs at most 1.7 uV in the first period and b_0 = 0 at every corner
+       (CI); the first cut's top gave bs = 1.84 V and b_0 = 1 at tt on the
+       same bench
+   * - C3
+     - six MIM capacitors above the generator's 30 um, which clamps them
+       and fails LVS
+     - serious
+     - every cap_mim_m3_1 at most 30 x 30 um, as separate instances (C_int
+       nine units)
+     - ``signoff run signoff/bias_cell.toml`` (LVS of the drawn cell);
+       ptat_lg and ctat_lg after the split (CI)
+     - DRC clean and LVS match of the drawn cell (SIGNOFF PASS of
+       ``signoff/bias_cell.toml``); stability rows met, see C7
+   * - C4
+     - ss_cold: the cell idled through a 100 us ramp and was 84 % off
+       50 us after vdd_min
+     - serious
+     - start-up sense moved from the summed current to vbn, 0.2 pF MIM from
+       vdda_i to the start node; the start-up benches start every node at
+       0 V (the first benches started on the working branch, entry 12 of
+       ``doc/failures.md``)
+     - own rows startup_ramps* (1 us to 1 ms), startup_branch (100 us to
+       1 ms), startup_branch_fast (1 and 10 us), startup_mismatch_* (30
+       samples, ss_cold), startup_standing (CI); ``make startup-dip``
+     - on ramps of 100 us to 1 ms the cell is on its branch 7.5 to 182 us
+       before vdd_min at every corner, and at least 125 us before it in each
+       of 30 samples at ss_cold (1 ms ramp); within 1 % of its DC point 50 us
+       after vdd_min on every ramp from 1 us to 1 ms (0.017 % at worst);
+       standing current 0.19, 5.0 and 29 nA (ss_cold, tt, ff_hot, schematic).
+       The 1 us and 10 us ramps reach the branch 4.8 to 10.7 us after vdd_min
+       (startup_branch_fast, unmet, listed in ``signoff/pending``). After a 5
+       us dip to 0.8 V the currents are back within 1 % in 16 to 21 us
+       (``make startup-dip``, schematic)
+   * - C5
+     - offset bench under mismatch: three samples voided, one silent sample
+       at Iptat = -6 pA and vos = -2.7e7 mV
+     - serious
+     - nodesets, 1 Tohm shunts and retries in every bias bench, and a
+       working-branch window (Iptat, Iref, V(Rp) - VT ln 8, vdda_i) that
+       fails the run
+     - every bias bench prints ``retries`` (CI); ``make offset-200``
+     - every bias bench solves an off-branch point again and fails a run that
+       stays off; the benches print ``retries`` (CI); 200 offset samples with
+       none failed and one retried (``make offset-200``, schematic)
+   * - C6
+     - vhold sank only 0.7 uA beyond the dumped Iref, so a power-up with
+       rst low left vint at the rail for the first conversion
+     - serious
+     - the counter holds rst from its own reset and for 128 clocks; vhold
+       pulls vint back well inside them
+     - row powerup_pull_back (own) on ``powerup`` at every corner (CI); the
+       channel run from the supply ramp with the counter waits for the
+       counter
+     - vint back within dV/4 of its reset level within 14.1 clocks at worst
+       (ss_cold), from 0 V within 0.5 clocks (CI)
+   * - C7
+     - the loop-gain benches fed vdda_i straight through 200 ohm, leaving
+       R_fa and C_fa out of the loop judged
+     - moderate
+     - ``ptat_lg`` and ``ctat_lg`` run behind ``rail_filter``
+     - rows ptat_stability and ctat_stability at every corner (CI)
+     - ptat_stability 71.5, 72.4 and 72.9 deg, ctat_stability 63.2, 64.6 and
+       67.3 deg (ss_cold, tt, ff_hot, CI)
+   * - C8
+     - the kit's xhigh_po is silent in .noise and loses its temperature
+       coefficient
+     - moderate
+     - the model adds the resistors' 4kTR; the datasheet states the
+       currents with the coefficient applied
+     - the model and the datasheet are not written yet; the crossings' res
+       corners (``doc/crossings.md``) cover the current shift
+     - noise share open; every row met at ss with res low and ff with res
+       high
+   * - C9
+     - one Rp unit at 2.9 % sigma left about 0.09 C at 3 sigma after trim
+     - margin
+     - Rp drawn from four units, two legs of two in series (one unit's
+       value, so Rn keeps eleven units), interdigitated with Rn
+     - own rows trim_error_mismatch and trim_error_mismatch_sigma, 30
+       samples at tt (CI); ``doc/mismatch.md``
+     - trim error at most 0.111 C over 30 samples with a sigma of 0.020 C
+       (CI, extracted); the resistors' share of its variance fell from 70 %
+       to about 40 % (``doc/mismatch.md``, schematic)
+
+3. Review of the revised framing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - what it showed
+   * - C10
+     - half a period between decision and Iref pulse adds half a step of
+       hysteresis, so the stated bound was wrong
+     - moderate
+     - bound |count - N D| <= 1.5 max(D, 1 - D) + |v_0 - vcm - Vos|/dV;
+       quantisation takes 0.13 C of the budget
+     - ``channel`` vint range and count_err at every corner (CI); the
+       model's test of the bound waits for the model
+     - count_err within +0.48 counts at every corner, vint within 1.5 dV of
+       its range (CI)
+   * - C11
+     - the model's leak pulled vint toward 0 V instead of the bench's level
+     - moderate
+     - the leak acts on v - v_ref, the reset gate's off conductance a term
+       of its own
+     - waits for the model (``signoff/pending``)
+     - open
+   * - C12
+     - the counter in the channel run doubles its length
+     - moderate
+     - the three corners run in parallel; the model's fault aimed at the
+       shortest row its parameter moves
+     - CI wall time on a clean clone; the counter is not in the channel
+       run yet
+     - @C12@
+   * - C13
+     - the power-up hold was not tied to the cell having started
+     - serious
+     - the counter's own reset is released only with the source above
+       vdd_min (a datasheet condition), and the cell is on its working
+       branch before vdd_min on ramps of 50 us and longer
+     - own rows startup_branch and startup_mismatch_branch (CI); the 1 ms
+       ramp run with the counter waits for the counter
+     - startup_branch and startup_mismatch_branch met (the branch at least
+       7.5 us and 125 us before vdd_min); the release condition and the 1 ms
+       run with the counter wait for the counter

@@ -19,99 +19,165 @@ decided 1, so the density of ones is D = k*Iptat/Iref, about 0.58 at 0 C and
 0.72 at 70 C.
 
 ```
- source --- src_r 200 ohm ---+--- vdda ---> bias_cell
-                             |               R_fa, C_fa -> vdda_i
-                             |               ptat_loop   Q1:Q2 = 1:8, Rp, Miller OTA -> vgp
-                             |               ctat_loop   Q3, Rn, Miller OTA with Rz  -> vgc
-                             |               bias_mirrors  a*Iptat + b*Ictat -> Iref sink,
-                             |                             k*Iptat source, vcp, vbn,
-                             |                             start-up, vcm, vhold
+ source --- src_r 200 ohm ---+--- vdda ---> bias_cell (drawn)
+                             |               rail_filter  R_fa, C_fa -> vdda_i
+                             |               ptat_loop    Q1:Q2 = 1:8, Rp, Miller OTA -> vgp
+                             |               ctat_loop    Q3, Rn, Miller OTA with Rz  -> vgc
+                             |               bias_mirrors a*Iptat + b*Ictat -> Iref sink,
+                             |                            k*Iptat source, vcp, vbn,
+                             |                            start-up, vcm, vhold
                              |                  | iptat   | iref   | vhold      | vcm
                              |                  v         v        v            v
                              |               sd_integrator                   strongarm
                              |               vint on C_int (MIM),            vint against vcm
                              |               Iref steered to vint or vhold,  at the rising clock
                              |               reset gate vint-vhold                | outp, outn
-                             |                  ^ bs, bsb, rst, rstb               v
+                             |                  ^ bs_gate, bsb_gate, rst, rstb    v
                              +--- vddd ---> logic (sky130_fd_sc_hd): clock buffer, SR latch
-                                            held at bs = 0 by rst, make-before-break
-                                            drivers, rst retimed to the falling clock edge
+                                            gated by the clock, bs flop at the falling edge,
+                                            matched steering drivers, rst retimed to the
+                                            falling edge
 ```
 
-A conversion holds rst high for 3 clocks, which parks vint on vhold and bs at
-0. rst falls on a falling clock edge, and the ones of bs sampled at the next
-count_n falling edges are counted. The blocks are hand-written SPICE
-subcircuits in `blocks/`, one a file, with the reason for each size beside the
-device. `docs/operating-points.md` gives the headroom at each corner,
-`docs/review.md` the design review and the runs that answer it, and
-`docs/failures.md` the design failures met and their fixes.
+The comparator decides at the rising clock edge and the SR latch, whose set
+and reset pass only while the buffered clock is high, holds the decision. A
+flop at the falling edge samples the latch into bs, and the Iref steering
+follows that flop through matched clock buffers, so both edges of every Iref
+pulse trail the falling edge by the same delay whatever the sign of the
+decision. While rst is high the bs flop and the latch are cleared and the
+reset gate holds vint at vhold. rst is released after a falling edge t_0,
+and the ones of bs sampled at the next count_n rising edges are counted, so
+count = b_0 + ... + b_(N-1) with b_0 = 0. The start-up senses vbn and pulls
+vgp and vcp low from a rail of about 0.5 V, so the cell is on its working
+branch before the source reaches vdd_min on every ramp of 50 us or longer.
+
+The blocks are hand-written SPICE subcircuits in `blocks/`, one a file, with
+the reason for each size beside the device. The bias cell is drawn by
+`layout/bias_cell.tcl` in Magic from the kit's device generators: a 5 x 5
+pnp array with Q1 at the centre, its eight Q2 units around it and a ring of
+dummies, Q3 and the other pnps beside it, Rp (four units) interleaved with
+Rn (eleven units) between end dummies, the PMOS mirror units interdigitated
+with the core's M1 and M2 units in the middle, the amplifier pairs, loads and
+the M1/M2 cascodes split in halves about a common centre, every device in its
+own guard ring, and the MIM units in rows of their own. Each row of devices
+has a channel of metal2 tracks below and above it, reached by metal1 stubs,
+and metal3 trunks at the left join a net's tracks. `make layout` writes the
+GDS under `build/layout` and `doc/bias_cell_layout.png` shows it.
+
+`doc/operating-points.md` gives the headroom at each corner,
+`doc/design_review.rst` the design review and the runs that answer it,
+`doc/failures.md` the design failures met and their fixes,
+`doc/extraction.md` the schematic and extracted figures side by side,
+`doc/mismatch.md` the offset and trim spread, and `doc/crossings.md` the
+corner crossings.
 
 ## 2. Results
 
 The table holds every row of the specification and the project's own rows,
-with the worst figure over the corners where the row applies. Each figure
-comes from `make test` (the sign-off run of `signoff/lugatherm.toml`) on the
-schematic: no block is drawn yet, so nothing is extracted, and the model does
-not exist yet. The same figures are in `build/signoff/lugatherm/spec/table.md`
-after a run. `make sim BENCH=bench CORNER=corner` runs a row's bench alone;
-the benches of the model, the counter and its flow are not written yet.
+with the worst figure over the corners, ramps or samples where the row
+applies. Every figure comes from one run of `make test` (`signoff run
+signoff/lugatherm.toml`) on a clean clone. The source column says what was
+simulated. The bias cell's benches run its extracted layout, and the
+whole-channel benches run the extracted bias cell with the integrator,
+comparator and logic as schematics. The loop-gain benches break the loops
+inside the cell, so they run the children's schematics behind the rail
+filter, and the offset and the start-up's standing current run the
+schematic, the first because the specification holds it there and the second
+because it probes devices by name. The model does not exist yet. The same
+figures are in `build/signoff/lugatherm/spec/table.md` after a run, and
+`doc/extraction.md` sets the schematic and extracted figures of the bias cell
+side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench alone.
 
 | row | limit | worst figure | at | source | bench |
 |---|---|---|---|---|---|
-| trim_error | <= 2.0 C | 0.063 C | ss_cold | schematic | trim |
-| supply_shift | <= 0.5 C | 0.057 C | ss_cold | schematic | supply |
-| ripple_shift | <= 0.2 % | 0.0028 % | tt | schematic | ripple |
-| ptat_offset | sigma <= 1.5 mV | 1.08 mV | tt, 30 seeds | schematic | offset |
-| startup | <= 1 % | 0.037 % | ss_cold | schematic | startup |
-| analog_power | <= 25 uW | 18.7 uW | tt | schematic | channel |
-| function_typical | -2 to 2 counts | -0.08 counts | tt | schematic | channel |
-| function_corners | -2 to 2 counts | -0.51 counts | ff_hot | schematic | channel |
+| trim_error | <= 2.0 C | 0.063 C | ss_cold | extracted | trim |
+| supply_shift | <= 0.5 C | 0.023 C | ss_cold | extracted | supply |
+| ripple_shift | <= 0.2 % | 0.0034 % | tt | extracted | ripple |
+| ptat_offset | sigma <= 1.5 mV | 0.98 mV | tt, 30 seeds | schematic | offset |
+| startup | <= 1 % | 0.014 % | ss_cold | extracted | startup |
+| analog_power | <= 25 uW | 18.7 uW | tt | extracted bias cell | channel |
+| function_typical | -2 to 2 counts | -0.10 counts | tt | extracted bias cell | channel |
+| function_corners | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell | channel |
 | model_agreement | <= 1 count | not measured | | model not written | channel |
 | noise (stretch) | <= 0.1 C | not measured | | model not written | model |
-| ptat_stability | >= 45 deg | 77.0 deg | ss_cold | schematic | ptat_lg |
-| ctat_stability | >= 45 deg | 63.3 deg | ss_cold | schematic | ctat_lg |
+| ptat_stability | >= 45 deg | 71.5 deg | ss_cold | schematic | ptat_lg |
+| ctat_stability | >= 45 deg | 63.2 deg | ss_cold | schematic | ctat_lg |
 | counter_bench | 0 checks | not measured | | counter not written | counter |
 | counter_reset | 0 bits | not measured | | counter not written | counter |
 | counter_setup_slack | >= 0 ns | not measured | | counter not written | flow |
 | counter_hold_slack | >= 0 ns | not measured | | counter not written | flow |
 | counter_route | 0 violations | not measured | | counter not written | flow |
-| startup_iptat (own) | <= 1 % | 0.071 % | ss_cold | schematic | startup |
-| startup_iref (own) | <= 1 % | 0.034 % | ss_cold | schematic | startup |
-| startup_dc_branch (own) | -10 to 10 mV | 0.82 mV | ff_hot | schematic | startup |
-| startup_slow (own) | <= 1 % | 0.40 % | ss_cold | schematic | startup_slow |
-| startup_slow_iptat (own) | <= 1 % | 0.93 % | ss_cold | schematic | startup_slow |
-| startup_slow_iref (own) | <= 1 % | 0.53 % | ss_cold | schematic | startup_slow |
+| startup_iptat (own) | <= 1 % | 0.013 % | ss_cold | extracted | startup |
+| startup_iref (own) | <= 1 % | 0.0005 % | ff_hot | extracted | startup |
+| startup_dc_branch (own) | -10 to 10 mV | 0.88 mV | ff_hot | extracted | startup |
+| startup_slow (own) | <= 1 % | 0.0031 % | ff_hot | extracted | startup_slow |
+| startup_slow_iptat (own) | <= 1 % | 0.011 % | tt | extracted | startup_slow |
+| startup_slow_iref (own) | <= 1 % | 0.0093 % | tt | extracted | startup_slow |
+| startup_ramps (own) | <= 1 % | 0.016 % | ss_cold, 1 us ramp | extracted | startup |
+| startup_ramps_iptat (own) | <= 1 % | 0.017 % | ss_cold, 1 us ramp | extracted | startup |
+| startup_ramps_iref (own) | <= 1 % | 0.0093 % | tt, 1 ms ramp | extracted | startup |
+| startup_branch (own) | <= 0 us | -7.5 us | ss_cold, 100 us ramp | extracted | startup |
+| startup_branch_fast (own) | <= 0 us | +10.7 us, unmet | ff_hot, 1 us ramp | extracted | startup |
+| startup_mismatch_branch (own) | <= 0 us | -125 us | ss_cold, 30 samples | extracted | startup_samples |
+| startup_mismatch_ratio (own) | <= 1 % | 0.0022 % | ss_cold, 30 samples | extracted | startup_samples |
+| startup_mismatch_iptat (own) | <= 1 % | 0.0028 % | ss_cold, 30 samples | extracted | startup_samples |
+| startup_mismatch_iref (own) | <= 1 % | 0.0016 % | ss_cold, 30 samples | extracted | startup_samples |
+| startup_standing (own) | <= 50 nA | 29 nA | ff_hot | schematic | startup_standing |
+| trim_error_mismatch (own) | <= 2.0 C | 0.111 C | tt, 30 samples | extracted | trim |
+| trim_error_mismatch_sigma (own) | sigma <= 0.667 C | 0.020 C | tt, 30 samples | extracted | trim |
+| iref_edge_skew (own) | <= 0.1 ns | 0.048 ns | ss_cold | extracted bias cell | channel |
+| release_bs_low (own) | <= 0.18 V | 1.7 uV | ss_cold | extracted bias cell | release |
+| powerup_pull_back (own) | <= 128 clocks | 14.1 clocks | ss_cold | extracted bias cell | powerup |
 
-Every row not yet met or not yet built stands in `signoff/pending`, with its
-reason, together with the parts of the specification not built yet.
+The drawn cell's own configuration, `signoff/bias_cell.toml`, signs off
+with DRC, LVS, the extraction, the planted layout fault and two rows on its
+DC ratio, 0.578 at 0 C (at least 0.1) and 0.723 at 70 C (at most 0.9),
+extracted, at every corner. Every row not yet met or not yet built stands in
+`signoff/pending`, with its reason, together with the parts of the
+specification not built yet. The row startup_branch_fast is unmet, because
+ramps of 1 us and 10 us leave the cell too little time between its lowest
+working supply and vdd_min (`doc/failures.md`, entry 14).
 
 ## 3. Tools and set-up
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice 45, and the SKY130 kit under `$PDK_ROOT`. `signoff run`
-prints a verdict as its last line, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list. Python
-packages (numpy, scipy, pytest, from PyPI) go into `build/venv` on the first
-`make`.
+command), ngspice 45, Magic (the layout is drawn and extracted with it;
+signoff also runs Netgen and KLayout for LVS and DRC), and the SKY130 kit
+under `$PDK_ROOT`. `signoff run` prints a verdict as its last line, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list. Python packages (numpy, scipy, pytest, from PyPI) go into
+`build/venv` on the first `make`; the layout picture uses the klayout module
+of `$PYTHON_EXE`.
+
+The commands are listed in the table below.
 
 | command | what it does |
 |---|---|
-| `make` | sign-off run of `signoff/lugatherm.toml`, then the specification table |
-| `make test` | pytest of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make` | layout, sign-off run of `signoff/lugatherm.toml`, then the specification table |
+| `make test` | pytest of the measurement code, the layout, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | the bias cell's GDS under `build/layout` |
 | `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner |
+| `make layout-png` | `doc/bias_cell_layout.png` from the drawn cell |
 | `make ripple-half-step CORNER=tt` | the ripple bench at half its time step, a convergence check outside CI |
+| `make startup-dip` | the bias cell through a 5 us dip of the source to 0.8 V, at each corner, outside CI |
+| `make offset-200` | the offset bench over 200 seeds at tt, outside CI |
+| `make crossings` | each block's shortest bench at the corner crossings of `benches/records.toml`, outside CI |
 | `make pending` | the open items |
 
 `.ci/run` installs the Debian packages it needs (make, patch, python3-venv),
-runs `make test` and prints `signoff/pending`.
+checks that signoff, ngspice and Magic are there, runs `make test` and prints
+`signoff/pending`.
 
 ## 4. Files
 
+The repository holds the files below.
+
 | path | contents |
 |---|---|
-| `blocks/` | ptat_loop, ctat_loop, bias_mirrors, bias_cell, sd_integrator, strongarm, lugatherm |
-| `benches/` | ngspice decks, their post scripts, and the channel command bench |
+| `blocks/` | rail_filter, ptat_loop, ctat_loop, bias_mirrors, bias_cell, sd_integrator, strongarm, lugatherm |
+| `layout/` | the Magic script of the bias cell, its picture script, the wiring-capacitance report |
+| `benches/` | ngspice decks, their post scripts, the channel command bench, the configuration of the records outside CI |
 | `lugatherm/` | measurement functions that turn bench output into figures |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the channel's configuration, the drawn cell's configuration, the pending list |
 | `tests/` | pytest tests, `cases/` (decks with closed-form answers and their output), `faults/` (planted faults) |
-| `docs/` | operating points, design review, design failures |
+| `doc/` | design review, design failures, operating points, extraction, mismatch, crossings, layout picture |

@@ -9,7 +9,7 @@ to 0.73 V: a PMOS pair with its tail would need about 1.6 V above that at
 their tails at every corner. The table below gives the operating point at
 each corner's own supply and temperature. It comes from the operating point
 that the trim bench prints (`make sim BENCH=trim CORNER=...`), on the
-schematic.
+extracted layout of the bias cell.
 
 | node or voltage | ss_cold (1.62 V, 0 C) | tt (1.8 V, 27 C) | ff_hot (1.98 V, 70 C) |
 |---|---|---|---|
@@ -17,14 +17,14 @@ schematic.
 | PTAT amplifier common mode, V(x) | 0.729 V | 0.680 V | 0.599 V |
 | PTAT amplifier tail Vds | 0.183 V | 0.171 V | 0.142 V |
 | CTAT amplifier common mode, Vbe(Q3) | 0.713 V | 0.662 V | 0.578 V |
-| CTAT amplifier tail Vds | 0.202 V | 0.191 V | 0.166 V |
-| Vsd of the PMOS mirror units (M1) | 0.324 V | 0.389 V | 0.480 V |
+| CTAT amplifier tail Vds | 0.196 V | 0.187 V | 0.162 V |
+| Vsd of the PMOS mirror units (M1) | 0.337 V | 0.401 V | 0.493 V |
 | Vds of the Iref sink's lower device | 0.157 V | 0.175 V | 0.209 V |
 | vcm | 0.696 V | 0.643 V | 0.558 V |
 | vhold | 0.717 V | 0.668 V | 0.587 V |
-| k*Iptat | 0.794 uA | 1.002 uA | 1.349 uA |
-| Iref | 1.373 uA | 1.582 uA | 1.866 uA |
-| current ratio D | 0.5778 | 0.6334 | 0.7228 |
+| k*Iptat | 0.794 uA | 1.003 uA | 1.350 uA |
+| Iref | 1.374 uA | 1.583 uA | 1.867 uA |
+| current ratio D | 0.5780 | 0.6336 | 0.7228 |
 
 ## 2. Integrator range
 
