@@ -429,16 +429,6 @@ def crossings(t, y, threshold, falling):
     return t[k] + (threshold - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
 
 
-def count_decisions(t, clk, bs, t_release, n, threshold):
-    """Ones of bs at the first n falling crossings of clk strictly after t_release."""
-    t, clk, bs = _arrays(t, clk, bs, what="decisions")
-    edges = crossings(t, clk, threshold, falling=True)
-    edges = edges[edges > t_release]
-    if len(edges) < n:
-        raise MeasureError(f"decisions: {len(edges)} falling clock edges after {t_release:g} s, {n} needed")
-    return int(np.count_nonzero(np.interp(edges[:n], t, bs) > threshold))
-
-
 def average_power(t, v, i, t0, t1):
     """Time average of v*i over [t0, t1], trapezoid."""
     t, v, i = _arrays(t, v, i, what="power")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lugatherm.measure import (MeasureError, average_power, count_decisions, crossings, offset_shift, peak_to_peak,
+from lugatherm.measure import (MeasureError, average_power, crossings, offset_shift, peak_to_peak,
                                phase_margin, ptat_slope, read_table, ripple_shift, startup_error,
                                supply_shift, tian_loop_gain, trim_error, trim_gain, window_range)
 
@@ -466,55 +466,6 @@ def test_phase_margin_rejects_falling_frequency():
 # ==============================================================
 # Channel transient
 # ==============================================================
-PERIOD = 1e-6
-
-
-def channel_waves(bits, edge=1e-9, delay=5e-9, high=1.8):
-    """clk rising at k*PERIOD, falling half a period later; bs takes bits[k] delay after rising edge k."""
-    t = np.arange(0, len(bits) * PERIOD, 0.5e-9)
-    phase = t % PERIOD
-    clk = high * np.clip(np.minimum(phase / edge, (PERIOD / 2 + edge - phase) / edge), 0, 1)
-    index = np.floor((t - delay) / PERIOD).astype(int)
-    bs = np.where(index >= 0, high * np.asarray(bits)[np.clip(index, 0, None)], 0.0)
-    return t, clk, bs
-
-
-BITS = [0, 1, 0, 0, 1, 0, 0, 0, 1, 0, 1]
-
-
-def test_count_decisions_samples_falling_edges():
-    # counted bits 1..8 of BITS: three ones; sampling at rising edges would give bits 0..7, two ones
-    t, clk, bs = channel_waves(BITS)
-    assert count_decisions(t, clk, bs, 0.7 * PERIOD, 8, 0.9) == 3
-    assert count_decisions(t, clk, bs, 0.7 * PERIOD, 10, 0.9) == 4
-
-
-def test_count_decisions_strictly_after_release():
-    # a release just after the falling crossing of period 1 drops that decision
-    t, clk, bs = channel_waves(BITS)
-    crossing = 1 * PERIOD + PERIOD / 2 + 0.5e-9
-    assert count_decisions(t, clk, bs, crossing - 1e-12, 2, 0.9) == 1
-    assert count_decisions(t, clk, bs, crossing + 1e-15, 2, 0.9) == 0
-    assert count_decisions(t, clk, bs, crossing + 0.1e-9, 3, 0.9) == 1
-
-
-def test_count_decisions_release_on_an_edge():
-    # falling crossings at exactly 1.5, 5.5 and 9.5
-    t = np.arange(12.0)
-    clk = np.array([1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0], float)
-    bs = np.array([0, 1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 1], float)
-    assert count_decisions(t, clk, bs, 1.4, 3, 0.5) == 2
-    assert count_decisions(t, clk, bs, 1.5, 2, 0.5) == 1
-    with pytest.raises(ValueError):
-        count_decisions(t, clk, bs, 1.5, 3, 0.5)
-
-
-def test_count_decisions_rejects_truncated_waveform():
-    t, clk, bs = channel_waves(BITS)
-    with pytest.raises(ValueError, match="falling clock edges"):
-        count_decisions(t, clk, bs, 0.7 * PERIOD, 11, 0.9)
-
-
 def test_average_power_of_known_product():
     t = np.linspace(0, 10e-6, 10001)
     v = 1.8 + 0.1 * t / 10e-6

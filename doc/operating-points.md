@@ -28,19 +28,20 @@ extracted layout of the bias cell.
 
 ## 2. Integrator range
 
-The integrator node vint swings about vcm by one step of
-Iref*Ts/C_int, which stays within the 0.2 V budget with C_int = 16.2 pF: the
-widest range, 0.15 V, is at ff_hot. The channel bench prints the range of vint
-over the 128 counted clocks of a conversion, on the schematic of the whole
-channel (`make sim BENCH=channel CORNER=...`, the run of the results table in
-the README).
+The integrator node vint moves about vcm within 1.5 steps of
+dV = Iref*Ts/C_int, since each Iref pulse follows its decision by half a
+period. The step stays within the 0.2 V budget with C_int = 16.2 pF: it is
+0.152 V at ff_hot, where vint covers its widest range, 0.227 V. The channel
+bench prints the range of vint over the 128 counted clocks of a conversion,
+with the bias cell extracted and the integrator, comparator and logic as
+schematics (`make test`, the run of the results table in the README).
 
 | figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| vint minimum | 0.660 V | 0.602 V | 0.516 V |
-| vint maximum | 0.746 V | 0.714 V | 0.665 V |
-| vcm peak-to-peak over the conversion | 1.29 mV | 1.59 mV | 1.88 mV |
-| V(vint) - V(vcm) at the release | -4.2 mV | +0.2 mV | +9.1 mV |
+| vint minimum | 0.642 V | 0.581 V | 0.495 V |
+| vint maximum | 0.771 V | 0.751 V | 0.721 V |
+| vcm peak-to-peak over the conversion | 1.20 mV | 1.46 mV | 1.75 mV |
+| V(vint) - V(vcm) at the release | -3.8 mV | +0.5 mV | +9.3 mV |
 
 vint stays at least 0.35 V above ground, where the Iref sink and its steering
 switch keep their compliance, and at least 0.35 V below vdda_i, where the
