@@ -34,7 +34,12 @@ records outside CI.
        copy of vcm
      - ``channel`` prints ``vcm_pp_mv`` at every corner (CI); the 512-clock
        conversion at ss_cold
-     - @R1@
+     - vcm moved 1.20, 1.46 and 1.75 mV peak-to-peak over a 128-clock
+       conversion (ss_cold, tt, ff_hot, CI); over 512 clocks at ss_cold
+       1.20 mV, with count_err +0.058 counts (296 against 295.94) and vint
+       0.640 to 0.772 V (``make conversion-512``, extracted bias cell; the
+       target exits non-zero while the model, whose model_diff the channel
+       rows read, is missing)
    * - R2
      - reset release and the first counted decision on one edge; three
        framings of the window

@@ -162,6 +162,7 @@ The commands are listed in the table below.
 | `make startup-dip` | the bias cell through a 5 us dip of the source to 0.8 V, at each corner, outside CI |
 | `make offset-200` | the offset bench over 200 seeds at tt, outside CI |
 | `make crossings` | each block's shortest bench at the corner crossings of `benches/records.toml`, outside CI |
+| `make conversion-512` | a 512-clock conversion of the whole channel at ss_cold, outside CI |
 | `make pending` | the open items |
 
 `.ci/run` installs the Debian packages it needs (make, patch, python3-venv),
