@@ -287,8 +287,8 @@ records outside CI.
        shortest row its parameter moves
      - CI wall time on a clean clone; the counter is not in the channel
        run yet
-     - ``.ci/run`` on a clean clone took 12.0 min on 8 cores (52 min of
-       CPU) without the counter in the channel run; the channel transient
+     - ``.ci/run`` on a clean clone took 10.8 to 12.0 min on 8 cores
+       (49 to 52 min of CPU) without the counter in the channel run; the channel transient
        with the extracted bias cell takes about 10 min a corner, the three
        corners in parallel
    * - C13

@@ -162,7 +162,7 @@ Five other start-ups were tried in the bench startup and dropped:
 - the coupling capacitor drawn as a pfet with its gate on vdda_i coupled
   nothing, and start reached 0.2 V on a 30 us ramp.
 
-## 14. Ramps under 50 us reach the working branch after vdd_min
+## 14. Ramps under 50 us reach the working branch after vdd_min (open)
 
 The working branch (k*Iptat and Iref within 10 % of their DC values and
 V(Rp) - VT*ln(8) within 5 mV of its DC value) needs a source of at least
@@ -173,10 +173,14 @@ ptat_lg). A 10 us ramp passes from those levels to vdd_min in 1.6 us
 (ss_cold), 1.8 us (tt) and 2.2 us (ff_hot). The cell reaches its branch
 10.2, 6.6 and 9.0 us after vdd_min on the 1 us ramp and 8.3, 5.2 and 6.7 us
 after it on the 10 us ramp. A 40 us ramp is still 2.0 us late at ss_cold,
-and a 50 us ramp is on time at every corner (by 0.06 us at ss_cold). The row
-startup_branch therefore holds the ramps of 100 us, 300 us and 1 ms, and the
-1 us and 10 us ramps are held by the rows startup_ramps, whose currents are
-within 0.002 % of their DC values at settle_t.
+and a 50 us ramp is on time at every corner (by 0.06 us at ss_cold). No fix
+is in place. The row startup_branch holds the ramps of 100 us, 300 us and
+1 ms, which it meets. The 1 us and 10 us ramps have the row
+startup_branch_fast, which stays unmet and listed in signoff/pending (4.8 to
+10.7 us after vdd_min on the extracted cell). The rows startup_ramps hold
+their currents within 0.02 % of the DC values at settle_t. A faster
+branch needs a shorter vbn filter or a faster PTAT loop during start, and
+both trade against the loop's margin (failure entry 3).
 
 ## 15. Offset samples on a dead cell, printed as figures
 
