@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+# ==============================================================
+# flow.py  Decimation counter through the stock ORFS flow
+# ==============================================================
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from lugatherm.logic_reports import (ReportError, corner_slacks, drc_markers, flow_metric, route_checks,
+                                     worst_slacks)
+
+ROOT = os.getcwd()
+RUN = os.environ["SIGNOFF_DIR"]
+WORK = os.path.join(RUN, "orfs")
+CONFIG = os.path.join(ROOT, "flow", "config.mk")
+TIMEOUT_S = 540
+METRIC_TOLERANCE_NS = 0.01
+
+FOLDER = os.path.join("sky130hd", "decim_counter", "base")
+REPORTS = os.path.join(WORK, "reports", FOLDER)
+LOGS = os.path.join(WORK, "logs", FOLDER)
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise RuntimeError("the flow wrote no %s" % os.path.relpath(path, RUN))
+    with open(path) as f:
+        return f.read()
+
+
+def main():
+    flow_home = os.environ.get("FLOW_HOME", "")
+    if not os.path.isfile(os.path.join(flow_home, "Makefile")):
+        raise RuntimeError("FLOW_HOME (%r) holds no ORFS Makefile" % flow_home)
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set")
+    for tool in ("make", "yosys", "openroad"):
+        if shutil.which(tool) is None:
+            raise RuntimeError("%s is not on PATH" % tool)
+
+    # ------------------------------------------------------------
+    # Flow, in a work folder of this run
+    # ------------------------------------------------------------
+    # WORK_HOME keeps every result out of FLOW_HOME, the stock flow's own tree
+    os.makedirs(WORK, exist_ok=True)
+    log_path = os.path.join(RUN, "flow.log")
+    start = time.monotonic()
+    with open(log_path, "w") as log:
+        done = subprocess.run(["make", "-f", os.path.join(flow_home, "Makefile"),
+                               "DESIGN_CONFIG=" + CONFIG, "WORK_HOME=" + WORK, "FLOW_HOME=" + flow_home],
+                              cwd=WORK, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+    minutes = (time.monotonic() - start) / 60
+    if done.returncode != 0:
+        raise RuntimeError("the flow exited with %d (see %s)" % (done.returncode, log_path))
+
+    # ------------------------------------------------------------
+    # Timing of the routed design
+    # ------------------------------------------------------------
+    # 6_corner_slack.rpt comes from the flow's final report session, after
+    # it read the extracted SPEF, with both corners and the 5 % derate of
+    # the SDC. signoff judges the figures printed here.
+    slacks = corner_slacks(read(os.path.join(REPORTS, "6_corner_slack.rpt")))
+    setup, hold = worst_slacks(slacks)
+
+    metrics = read(os.path.join(LOGS, "6_report.json"))
+    for name, value in (("setup", setup), ("hold", hold)):
+        metric = flow_metric(metrics, "finish__timing__%s__ws" % name)
+        if abs(metric - value) > METRIC_TOLERANCE_NS:
+            raise RuntimeError("worst %s slack %.4f ns against %.4f ns in the flow's metrics" % (name, value, metric))
+
+    # ------------------------------------------------------------
+    # Routing
+    # ------------------------------------------------------------
+    markers = drc_markers(read(os.path.join(REPORTS, "5_route_drc.rpt")))
+    router = flow_metric(read(os.path.join(LOGS, "5_2_route.json")), "detailedroute__route__drc_errors")
+    if router != markers:
+        raise RuntimeError("%d DRC markers in the report against %d in the router's metrics" % (markers, router))
+    checks = route_checks(read(os.path.join(REPORTS, "6_route_check.rpt")))
+
+    cells = flow_metric(metrics, "finish__design__instance__count__stdcell")
+    taps = flow_metric(metrics, "finish__design__instance__count__class:tap_cell")
+
+    for corner in ("slow", "fast"):
+        print("%s: setup %.3f ns, hold %.3f ns" % (corner, slacks[(corner, "setup_slack_ns")],
+                                                   slacks[(corner, "hold_slack_ns")]), file=sys.stderr)
+    print("setup_slack_ns = %.4f" % setup)
+    print("hold_slack_ns = %.4f" % hold)
+    print("violations = %d" % (markers + checks["antenna_nets"] + checks["unrouted_nets"]))
+    print("cells = %d" % (cells - taps))
+    print("flow took %.1f minutes" % minutes, file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ReportError, OSError, subprocess.TimeoutExpired) as error:
+        print("flow bench: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,72 @@
+# ==============================================================
+# constraint.sdc  Timing of the decimation counter
+# ==============================================================
+current_design decim_counter
+
+# ------------------------------------------------------------
+# Clock
+# ------------------------------------------------------------
+set period 1179.941
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty -setup 0.5  [get_clocks clk]
+set_clock_uncertainty -hold  0.05 [get_clocks clk]
+
+# 5 % on cells and nets, early and late
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ------------------------------------------------------------
+# Drivers and loads
+# ------------------------------------------------------------
+# bs leaves the channel through its buf_2, and the tag's logic drives the rest
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2    -pin X [get_ports {bs short_read por_n}]
+set_load 0.010 [all_outputs]
+
+# ------------------------------------------------------------
+# bs, launched at clk falling
+# ------------------------------------------------------------
+# The channel's bs flop is clocked at clk falling. From clk falling to bs,
+# both at vdd/2, the 512-clock conversion at ss_cold (make conversion-512,
+# extracted bias cell, its transient.dat) gives 1.027 to 1.056 ns, and the
+# channel bench at ff_hot (extracted bias cell) gives 0.441 to 0.464 ns.
+# The counter samples bs at clk rising, half a period after its launch.
+set_input_delay -clock clk -clock_fall -max 1.10 [get_ports bs]
+set_input_delay -clock clk -clock_fall -min 0.40 [get_ports bs]
+
+# ------------------------------------------------------------
+# short_read, from the tag's logic at clk rising
+# ------------------------------------------------------------
+set_input_delay -clock clk -max 2.00 [get_ports short_read]
+set_input_delay -clock clk -min 0.20 [get_ports short_read]
+
+# ------------------------------------------------------------
+# rst, captured by the channel at clk falling
+# ------------------------------------------------------------
+# The top's dfsbp_1 retiming flop takes rst at D on clk falling, and its
+# inverse at SET_B. At ss_100C_1v60 its D setup is 0.15 ns with sharp edges
+# and 0.83 ns for a 2.5 ns edge on D. Its SET_B recovery is below 0.16 ns,
+# plus the inverter ahead of SET_B, so 1.0 ns covers both. Its hold is below
+# 0.04 ns at ff_n40C_1v95.
+set_output_delay -clock clk -clock_fall -max  1.00 [get_ports rst]
+set_output_delay -clock clk -clock_fall -min -0.05 [get_ports rst]
+
+# ------------------------------------------------------------
+# count and valid, to the tag's logic at clk rising
+# ------------------------------------------------------------
+# A dfxtp_1 at the far end needs 0.26 to 1.30 ns of setup at ss_100C_1v60
+# and less than 0.02 ns of hold at ff_n40C_1v95.
+set_output_delay -clock clk -max  1.30 [get_ports {count[*] valid}]
+set_output_delay -clock clk -min -0.05 [get_ports {count[*] valid}]
+
+# ------------------------------------------------------------
+# por_n
+# ------------------------------------------------------------
+# The tag's power-on reset asserts the counter at any time and is released
+# through the two-flop synchroniser, whose first stage may go metastable by
+# design. Its paths are false, and the synchroniser's output is timed as an
+# ordinary clocked reset.
+set_false_path -from [get_ports por_n]
+
+# check_setup asks a delay of every input, although no path uses this one
+set_input_delay -clock clk 0 [get_ports por_n]

@@ -1,0 +1,122 @@
+# ==============================================================
+# logic_reports.py  Figures from the counter's simulations and flow
+# ==============================================================
+import json
+import math
+import re
+
+SLACK_NAMES = ("setup_slack_ns", "hold_slack_ns")
+ROUTE_NAMES = ("antenna_nets", "unrouted_nets")
+
+
+class ReportError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------
+# Icarus benches
+# ------------------------------------------------------------
+def bench_figure(text, name):
+    """The count that a bench prints once as 'name = N'."""
+    values = re.findall(r"(?m)^%s = (.*)$" % re.escape(name), text)
+    if len(values) != 1:
+        raise ReportError("%d lines '%s = ...' in the bench log" % (len(values), name))
+    value = values[0].strip()
+    if not re.fullmatch(r"\d+", value):
+        raise ReportError("%s = %r is not a count" % (name, value))
+    return int(value)
+
+
+def case_conversions(text):
+    """Conversions that a case file of the counter bench holds."""
+    headers = re.findall(r"(?m)^conversion\s", text)
+    if not headers:
+        raise ReportError("the case file holds no conversion")
+    if len(re.findall(r"(?m)^end\s*$", text)) != len(headers):
+        raise ReportError("the case file has %d conversions and a different number of ends" % len(headers))
+    return len(headers)
+
+
+# ------------------------------------------------------------
+# Flow reports
+# ------------------------------------------------------------
+def corner_slacks(text, corners=("slow", "fast")):
+    """{(corner, name): ns} from the final report's per-corner slack table."""
+    table = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 or fields[1] not in SLACK_NAMES:
+            raise ReportError("line %d of the slack report is not 'corner name value': %r" % (number, line))
+        corner, name, value = fields
+        if corner not in corners:
+            raise ReportError("line %d names corner %r, not one of %s" % (number, corner, ", ".join(corners)))
+        try:
+            slack = float(value)
+        except ValueError:
+            raise ReportError("line %d holds %r as a slack" % (number, value)) from None
+        if not math.isfinite(slack):
+            raise ReportError("line %d holds a slack of %r" % (number, value))
+        if (corner, name) in table:
+            raise ReportError("%s %s is reported twice" % (corner, name))
+        table[(corner, name)] = slack
+
+    missing = [" ".join(key) for key in ((c, n) for c in corners for n in SLACK_NAMES) if key not in table]
+    if missing:
+        raise ReportError("the slack report lacks %s" % ", ".join(missing))
+    return table
+
+
+def worst_slacks(table):
+    """Worst setup and hold slack over the corners of a corner_slacks table."""
+    setup = min(value for (corner, name), value in table.items() if name == "setup_slack_ns")
+    hold = min(value for (corner, name), value in table.items() if name == "hold_slack_ns")
+    return setup, hold
+
+
+def route_checks(text):
+    """{'antenna_nets': N, 'unrouted_nets': N} from the final report's route check."""
+    counts = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in ROUTE_NAMES or not fields[1].isdigit():
+            raise ReportError("line %d of the route check is not 'name count': %r" % (number, line))
+        if fields[0] in counts:
+            raise ReportError("%s is reported twice" % fields[0])
+        counts[fields[0]] = int(fields[1])
+    missing = [name for name in ROUTE_NAMES if name not in counts]
+    if missing:
+        raise ReportError("the route check lacks %s" % ", ".join(missing))
+    return counts
+
+
+def drc_markers(text):
+    """Markers in the detailed router's DRC report, which is empty when clean.
+
+    Each marker is three lines: its violation type, its sources and its box.
+    """
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if len(lines) % 3:
+        raise ReportError("the DRC report has %d lines, not whole markers of three" % len(lines))
+    for start in range(0, len(lines), 3):
+        kind, sources, box = lines[start:start + 3]
+        if not (kind.startswith("violation type:") and sources.startswith("srcs:") and box.startswith("bbox =")):
+            raise ReportError("marker %d of the DRC report is garbled: %r" % (start // 3 + 1, kind))
+    return len(lines) // 3
+
+
+def flow_metric(text, key):
+    """One number from a metrics file of the flow (JSON)."""
+    try:
+        metrics = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ReportError("metrics file is not JSON: %s" % error) from None
+    if not isinstance(metrics, dict) or key not in metrics:
+        raise ReportError("metrics file lacks %s" % key)
+    value = metrics[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReportError("%s = %r is not a number" % (key, value))
+    return float(value)

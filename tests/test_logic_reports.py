@@ -1,0 +1,156 @@
+# ==============================================================
+# test_logic_reports.py  Readers of the counter's logs and reports
+# ==============================================================
+import json
+
+import pytest
+
+from lugatherm.logic_reports import (ReportError, bench_figure, case_conversions, corner_slacks, drc_markers,
+                                     flow_metric, route_checks, worst_slacks)
+
+# ------------------------------------------------------------
+# Texts in the formats the benches and the flow write
+# ------------------------------------------------------------
+BENCH_LOG = """conversions = 12
+checks = 94
+failures = 3
+benches/counter_tb.sv:353: $finish called at 30105630659 (1ps)
+"""
+
+SLACKS = """slow  setup_slack_ns   582.4922
+slow  hold_slack_ns      0.2372
+fast  setup_slack_ns   586.7087
+fast  hold_slack_ns      0.0980
+"""
+
+# the same figures with the worst of each pair at the other corner
+SLACKS_SWAPPED = """slow  setup_slack_ns   586.7087
+slow  hold_slack_ns      0.0980
+fast  setup_slack_ns   582.4922
+fast  hold_slack_ns      0.2372
+"""
+
+ROUTE = """antenna_nets   2
+unrouted_nets  1
+"""
+
+DRC = """violation type: Short
+\tsrcs: net _041_ net _042_
+\tbbox = ( 20.1, 31.4 ) - ( 20.3, 31.6 ) on Layer met1
+violation type: Metal Spacing
+\tsrcs: net _007_ net VDD
+\tbbox = ( 12.0, 8.2 ) - ( 12.1, 8.4 ) on Layer met2
+"""
+
+CASE = """# comment
+conversion a short_read 1 count 0 por -1
+0101
+end
+conversion b short_read 0 count 1 por -1
+1
+end
+"""
+
+
+# ------------------------------------------------------------
+# Bench logs and case files
+# ------------------------------------------------------------
+def test_bench_figure_reads_its_line():
+    assert bench_figure(BENCH_LOG, "failures") == 3
+    assert bench_figure(BENCH_LOG, "conversions") == 12
+
+
+@pytest.mark.parametrize("text", ["checks = 94\n", BENCH_LOG + "failures = 0\n", "failures = 3.5\n",
+                                  "failures = -1\n", "failures = \n", "failures=3\n"])
+def test_bench_figure_refuses_missing_doubled_or_garbled(text):
+    with pytest.raises(ReportError):
+        bench_figure(text, "failures")
+
+
+def test_case_conversions_counts_headers():
+    assert case_conversions(CASE) == 2
+
+
+@pytest.mark.parametrize("text", ["", "# only a comment\n", CASE[:CASE.rindex("end")]])
+def test_case_conversions_refuses_empty_or_cut(text):
+    with pytest.raises(ReportError):
+        case_conversions(text)
+
+
+# ------------------------------------------------------------
+# Corner slacks
+# ------------------------------------------------------------
+def test_corner_slacks_read_every_figure():
+    table = corner_slacks(SLACKS)
+    assert table[("slow", "setup_slack_ns")] == pytest.approx(582.4922)
+    assert table[("fast", "hold_slack_ns")] == pytest.approx(0.0980)
+    assert len(table) == 4
+
+
+@pytest.mark.parametrize("text", [SLACKS, SLACKS_SWAPPED])
+def test_worst_slack_is_the_lower_corner_in_either_order(text):
+    setup, hold = worst_slacks(corner_slacks(text))
+    assert setup == pytest.approx(582.4922)
+    assert hold == pytest.approx(0.0980)
+
+
+def test_worst_slack_keeps_a_negative_sign():
+    setup, hold = worst_slacks(corner_slacks(SLACKS.replace("0.0980", "-0.0980")))
+    assert hold == pytest.approx(-0.0980)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SLACKS.replace("fast  hold_slack_ns      0.0980\n", ""),
+    SLACKS.replace("0.2372", "nan"),
+    SLACKS.replace("0.2372", "0.2.372"),
+    SLACKS.replace("fast  setup", "typ   setup"),
+    SLACKS + "fast  hold_slack_ns      0.5\n",
+    SLACKS + "slow  hold_slack_ns\n",
+    SLACKS.replace("setup_slack_ns", "setup_slack"),
+])
+def test_corner_slacks_refuse_missing_garbled_or_doubled(text):
+    with pytest.raises(ReportError):
+        corner_slacks(text)
+
+
+# ------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------
+def test_route_checks_read_both_counts():
+    assert route_checks(ROUTE) == {"antenna_nets": 2, "unrouted_nets": 1}
+
+
+@pytest.mark.parametrize("text", ["", "antenna_nets   2\n", ROUTE.replace("1", "one"), ROUTE + "antenna_nets 0\n",
+                                  ROUTE.replace("2", "-2")])
+def test_route_checks_refuse_missing_or_garbled(text):
+    with pytest.raises(ReportError):
+        route_checks(text)
+
+
+def test_drc_markers_counts_whole_markers():
+    assert drc_markers(DRC) == 2
+    assert drc_markers("") == 0
+    assert drc_markers("\n\n") == 0
+
+
+@pytest.mark.parametrize("text", ["[ERROR DRT-0001] cannot route\n", DRC.rsplit("\n", 2)[0] + "\n",
+                                  DRC.replace("srcs:", "sources:")])
+def test_drc_markers_refuse_cut_or_garbled(text):
+    with pytest.raises(ReportError):
+        drc_markers(text)
+
+
+# ------------------------------------------------------------
+# Flow metrics
+# ------------------------------------------------------------
+def test_flow_metric_reads_a_number():
+    text = json.dumps({"finish__timing__setup__ws": 582.492, "finish__timing__hold__ws": 0.0980416})
+    assert flow_metric(text, "finish__timing__hold__ws") == pytest.approx(0.0980416)
+
+
+@pytest.mark.parametrize("text", ["", "{", json.dumps({"other": 1.0}), json.dumps({"key": "1.0"}),
+                                  json.dumps({"key": True}), json.dumps([1.0])])
+def test_flow_metric_refuses_missing_or_garbled(text):
+    with pytest.raises(ReportError):
+        flow_metric(text, "key")
