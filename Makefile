@@ -72,7 +72,7 @@ clean:
 # ==============================================================
 # Records outside CI: 200-seed offset and corner crossings
 # ==============================================================
-.PHONY: offset-200 crossings conversion-512
+.PHONY: offset-200 crossings conversion-512 channel-ramp-1ms
 RECORD_JOBS  ?= 2
 CROSSINGS    := ss_cold_vmax,ff_hot_vmin,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_TOP ?= release
@@ -85,8 +85,14 @@ offset-200: $(VENV)/ready
 	python3 benches/mismatch_spread.py build/offset_200/spec/offset --figure vos_mv || status=1; \
 	exit $$status
 
+# The whole channel with the counter from its own reset on a 1 ms supply
+# ramp at ss_cold, where the start-up has the least headroom
+channel-ramp-1ms: $(VENV)/ready layout
+	signoff sim signoff/lugatherm.toml channel --corner ss_cold --at ramp_t=1e-3 --out build/channel_ramp_1ms
+
 # A 512-clock conversion of the whole channel at ss_cold, where vcm and
-# vhold carry the idle Iref longest
+# vhold carry the idle Iref longest; 512 is no window of the counter, so
+# the bench drives rst itself
 conversion-512: $(VENV)/ready layout
 	signoff sim signoff/lugatherm.toml channel --corner ss_cold --at count_n=512 --out build/conversion_512
 
@@ -105,3 +111,50 @@ crossings: $(VENV)/ready
 # the time until the currents are back within 1 % of their DC values
 startup-dip: $(VENV)/ready
 	signoff sim signoff/lugatherm.toml startup_dip --corner tt,ss_cold,ff_hot -j 2 --out build/startup_dip
+
+# ==============================================================
+# Datasheet curves
+# ==============================================================
+.PHONY: plots
+PLOT_RUNS    := build/plots
+PLOT_CORNERS := ss_cold,tt,ff_hot
+PLOT_JOBS    ?= 2
+
+# Only doc/plots.py imports matplotlib, so it has a stamp of its own and
+# CI's environment goes without it
+$(VENV)/plots-ready: $(VENV)/ready
+	$(VENV)/bin/pip install -q matplotlib
+	touch $@
+
+# The ratio over temperature and the start-up on the extracted bias cell,
+# then the model's trimmed error and noise spectrum
+plots: $(VENV)/plots-ready layout model-trim-4096 model-noise
+	signoff sim signoff/lugatherm.toml trim --corner $(PLOT_CORNERS) --samples 0 -j $(PLOT_JOBS) --out $(PLOT_RUNS)/trim
+	signoff sim signoff/lugatherm.toml startup_curve --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out $(PLOT_RUNS)/startup
+	python3 doc/plots.py --trim $(PLOT_RUNS)/trim/spec/trim --startup $(PLOT_RUNS)/startup/spec/startup_curve \
+		--model-trim build/model_trim_4096 --noise build/model_noise/spec/model/tt/noise_spectrum.csv --out doc
+
+# ==============================================================
+# Model records outside CI
+# ==============================================================
+.PHONY: model-trim-4096 missing-clock model-noise
+MODEL_CORNERS := tt,ss_cold,ff_hot
+MODEL_TEMPS   := 0,10,20,30,40,50,60,70
+MODEL_JOBS    ?= 2
+
+# The 4096-clock trimmed error over temperature at each corner's process
+# and supply, the model's parameters simulated at every point
+model-trim-4096: $(VENV)/ready layout
+	signoff sim signoff/lugatherm.toml model_reading --corner $(MODEL_CORNERS) --at temp=$(MODEL_TEMPS) \
+		-j $(MODEL_JOBS) --out build/model_trim_4096/runs
+	python3 benches/model_records.py trim build/model_trim_4096/runs/spec/model_reading \
+		--corners $(MODEL_CORNERS) --out build/model_trim_4096
+
+# Counts that a reader's pause of 1 to 10 us adds, at each corner
+missing-clock: $(VENV)/ready layout
+	signoff sim signoff/lugatherm.toml model_reading --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out build/missing_clock
+	python3 benches/model_records.py pause build/missing_clock/spec/model_reading --corners $(MODEL_CORNERS)
+
+# The model bench at tt, whose noise_spectrum.csv the datasheet plots
+model-noise: $(VENV)/ready layout
+	signoff sim signoff/lugatherm.toml model --corner tt --out build/model_noise

@@ -3,6 +3,7 @@
 # channel.py  Whole-channel benches on transistors
 # ==============================================================
 import argparse
+import contextlib
 import os
 import re
 import subprocess
@@ -12,9 +13,14 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from lugatherm.measure import (MeasureError, average_power, count_samples, crossings, edge_delays, peak_to_peak,
-                               pulse_skew, ramp_capacitance, read_table, release_edge, settle_time, value_at,
-                               window_range)
+from lugatherm import ngspice
+from lugatherm.model import convert
+from lugatherm.ngspice import echoed
+
+from lugatherm.measure import (MeasureError, average_power, bus_value, count_samples, counter_release, crossings,
+                               edge_delays, peak_to_peak, pulse_skew, ramp_capacitance, read_table, release_edge,
+                               settle_time, value_at, window_range)
+from model_params import block_params
 
 
 # ------------------------------------------------------------
@@ -29,6 +35,8 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 SRC_R = float(os.environ["SIGNOFF_SRC_R"])
 CLK_F = float(os.environ["SIGNOFF_CLK_F"])
 COUNT_N = int(float(os.environ["SIGNOFF_COUNT_N"]))
+RAMP_T = float(os.environ["SIGNOFF_RAMP_T"])
+VDD_MIN = float(os.environ["SIGNOFF_VDD_MIN"])
 TS = 1.0 / CLK_F
 THRESHOLD = VDD / 2
 
@@ -36,13 +44,23 @@ DRIVE_R = 1e3
 FINE_STEP = 0.25e-9
 FINE_AFTER_RISE = 40e-9
 
-# conversion: 1 ns edges, rst released on the falling edge t_0 after
-# RESET_CLOCKS, run to just past the falling edge that closes period count_n
+# conversion: 1 ns edges, run to just past the falling edge that closes
+# period count_n; with rst from the bench, released on the falling edge t_0
+# after RESET_CLOCKS
 EDGE = 1e-9
 RESET_CLOCKS = 3
 MAX_STEP = 20e-9
 FINE_AFTER_FALL = 10e-9
 T_RELEASE_EDGE = (1 + RESET_CLOCKS) * TS
+
+# counter: its windows (count_n to short_read), its power-up hold and the
+# synchroniser on por_n
+COUNTER_WINDOWS = {128: 1, 4096: 0}
+COUNTER_SYNC_CLOCKS = 2
+COUNTER_HOLD_CLOCKS = 128
+COUNTER_BITS = 13
+FINE_LEAD_CLOCKS = 2
+PULL_BACK_BAND = 1e-3
 
 # release: 10 ns edges, rst from a counter that launches it at clk rising
 SLOW_EDGE = 10e-9
@@ -82,35 +100,8 @@ INCLUDES = """.include {header}
 # ------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------
-FAILURES = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|"
-                      r"no convergence|transient op|gmin stepping failed|"
-                      r"source stepping failed).*$")
-
-
 def run_ngspice(name, deck):
-    deck_path = os.path.join(RUN, name + ".sp")
-    log_path = os.path.join(RUN, name + ".log")
-    with open(deck_path, "w") as f:
-        f.write(deck)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=RUN,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = open(log_path).read()
-    bad = FAILURES.search(text)
-    if result.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else "exit code %d" % result.returncode
-        raise RuntimeError("%s failed: %s (see %s)" % (name, reason, log_path))
-    return text
-
-
-def echoed(log, names, what):
-    values = {}
-    for name in names:
-        match = re.search(r"^%s = (\S+)" % name, log, re.M)
-        if not match:
-            raise RuntimeError("%s printed no %s" % (what, name))
-        values[name] = float(match.group(1))
-    return values
+    return ngspice.run(RUN, name, deck)
 
 
 # ------------------------------------------------------------
@@ -157,22 +148,27 @@ quit
 # ------------------------------------------------------------
 # Top-level transients
 # ------------------------------------------------------------
-def step_grid(windows):
+def step_grid(windows, start=0.0):
     # A regenerating latch stalls under the trapezoidal rule once the step
     # exceeds its time constant, so the breakpoints of this unconnected PWL
-    # (repeated every clock) hold the step fine just after the clock edges.
+    # (repeated every clock from start, a falling edge) hold the step fine
+    # just after the clock edges.
     # windows: (start in the period, length, step)
+    start = max(0.0, round(start / TS) * TS)
     times = set()
-    for start, length, step in windows:
-        times.update(np.round(start + np.arange(0, length + step / 2, step), 15))
-    times = sorted(times) + [TS]
+    for offset, length, step in windows:
+        times.update(np.round(offset + np.arange(0, length + step / 2, step), 15))
+    times = [start + time for time in sorted(times)] + [start + TS]
     points = " ".join("%.8e %g" % (time, (k % 2) * 1e-3) for k, time in enumerate(times))
-    return "Vgrid    grid      0         PWL(%s) r=0\nRgrid    grid      0         1meg" % points
+    if start > 0:
+        points = "0 0 " + points
+    return "Vgrid    grid      0         PWL(%s) r=%.8e\nRgrid    grid      0         1meg" % (points, start)
 
 
-def top(name):
+def top(name, ramp_t=None):
     """A lugatherm top with its own supply path, on the shared clk_src and rst_src."""
-    return """Vsrc_{n}   src_{n}   0         {{vdd}}
+    source = "PWL(0 0 %g {vdd})" % ramp_t if ramp_t else "{vdd}"
+    return """Vsrc_{n}   src_{n}   0         {source}
 Rsrc_{n}   src_{n}   rail_{n}  {{src_r}}
 Vanalog_{n} rail_{n} vdda_{n}  0
 Vdigital_{n} rail_{n} vddd_{n} 0
@@ -181,7 +177,7 @@ Rrst_{n}   rst_src   rst_{n}   {r}
 X{n}       vdda_{n} vddd_{n} 0 clk_{n} rst_{n} bs_{n}  lugatherm
 * counter flop input and wire
 Cload_{n}  bs_{n}    0         10f
-""".format(n=name, r=DRIVE_R)
+""".format(n=name, r=DRIVE_R, source=source)
 
 
 def clock(edge):
@@ -190,7 +186,7 @@ def clock(edge):
         half=TS / 2, edge=edge, high=TS / 2 - edge, period=TS)
 
 
-def run_transient(name, body, saved, t_stop, max_step, grid, options=""):
+def run_transient(name, body, saved, t_stop, max_step, grid, options="", start=""):
     deck = """channel {name}: lugatherm transient
 {includes}
 .include {root}/blocks/lugatherm.spice
@@ -206,13 +202,13 @@ def run_transient(name, body, saved, t_stop, max_step, grid, options=""):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n {t_stop} 0 {max_step}
+tran 1n {t_stop} 0 {max_step} {start}
 wrdata {name}.dat {saved}
 quit
 .endc
 .end
 """.format(name=name, includes=INCLUDES, root=ROOT, body=body, grid=grid, saved=" ".join(saved),
-           options=options, t_stop=t_stop, max_step=max_step)
+           options=options, t_stop=t_stop, max_step=max_step, start=start)
     log = run_ngspice(name, deck)
     table = read_table(os.path.join(RUN, name + ".dat"), saved)
     table["time"] = table.pop("scale")
@@ -242,7 +238,158 @@ def report(figures):
 # ==============================================================
 # Conversion: count_n clocks after the release
 # ==============================================================
+def counter_model():
+    """Compile the decimation counter for d_cosim in the run folder."""
+    sources = [os.path.join(ROOT, "benches", "counter_cosim.sv"), os.path.join(ROOT, "rtl", "decim_counter.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", "counter.vvp"] + sources, cwd=RUN,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or not os.path.exists(os.path.join(RUN, "counter.vvp")):
+        raise RuntimeError("iverilog failed on the counter: %s" % result.stdout.strip())
+
+
+def counter_stage(short_read):
+    """The counter on the top's clk and bs, driving its rst through the same source resistance."""
+    bits = " ".join("count%d" % k for k in reversed(range(COUNTER_BITS)))
+    levels = " ".join("q%d" % k for k in reversed(range(COUNTER_BITS)))
+    return """* decimation counter (Icarus through d_cosim), its own reset por from the bench
+Vpor     por       0         PWL(0 0 {t_por} 0 {t_por_end} {{vdd}})
+Vshort   short     0         {short}
+Aindig   [clk_top por short bs_top] [clk_d por_d short_d bs_d] counter_in
+Acount   [clk_d por_d short_d bs_d] [rst_d valid_d {bits}] counter
+Aoutdig  [rst_d valid_d {bits}] [rst_src valid {levels}] counter_out
+.model counter    d_cosim     simulation="ivlng" sim_args=["counter.vvp"]
+.model counter_in adc_bridge  in_low={threshold} in_high={threshold}
+.model counter_out dac_bridge out_low=0 out_high={vdd} t_rise={edge} t_fall={edge}
+""".format(t_por=counter_por_time(), t_por_end=counter_por_time() + EDGE, short=VDD * short_read,
+           bits=bits, levels=levels, threshold=THRESHOLD, vdd=VDD, edge=EDGE)
+
+
+def counter_por_time():
+    # the tag's power-on reset lets go at the end of the ramp, with the
+    # source at its final value, vdd_min or above
+    if VDD < VDD_MIN:
+        raise RuntimeError("supply %g V is below vdd_min %g V" % (VDD, VDD_MIN))
+    return RAMP_T
+
+
+def counter_count(w, t_0):
+    """The counter's count and valid after the conversion."""
+    valid = crossings(w["time"], w["v(valid)"], THRESHOLD, falling=False)
+    expected = t_0 + (COUNT_N - 0.5) * TS
+    if valid.size != 1 or abs(valid[0] - expected) > TS / 4:
+        raise RuntimeError("valid rose at %s s, once at %g s expected" % (valid, expected))
+    return bus_value([w["v(q%d)" % k][-1] for k in range(COUNTER_BITS)], THRESHOLD, VDD / 4)
+
+
 def conversion():
+    if COUNT_N not in COUNTER_WINDOWS:
+        return conversion_bench_reset()
+    bias = phase_ratio()
+    ratio = bias["ratio_raw"]
+    counter_model()
+    t_expected = counter_release(counter_por_time(), TS, COUNTER_SYNC_CLOCKS, COUNTER_HOLD_CLOCKS)
+    t_stop = t_expected + COUNT_N * TS + 20e-9
+
+    # From 0 V on every node: the source ramps over ramp_t and the counter
+    # holds rst from its own reset, so vint starts at ground and is pulled
+    # back by vhold inside the hold.
+    body = """* supply ramp, clock and the counter's rst through a source resistance
+{top}
+{clock}
+{counter}""".format(top=top("top", RAMP_T), clock=clock(EDGE), counter=counter_stage(COUNTER_WINDOWS[COUNT_N]))
+    saved = ["v(clk_top)", "v(bs_top)", "v(xtop.rst_retimed)", "v(xtop.bit)", "v(xtop.bs_gate)",
+             "v(xtop.vint)", "v(xtop.vcm)", "v(vdda_top)", "i(vanalog_top)", "v(valid)"]
+    saved += ["v(q%d)" % k for k in range(COUNTER_BITS)]
+    grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (TS / 2, FINE_AFTER_RISE, FINE_STEP)],
+                     start=t_expected - FINE_LEAD_CLOCKS * TS)
+    w, _ = run_transient("transient", body, saved, t_stop, MAX_STEP, grid, EDGE_OPTIONS, "uic")
+    t, clk, vint, vcm = w["time"], w["v(clk_top)"], w["v(xtop.vint)"], w["v(xtop.vcm)"]
+    if not 0.9 * VDD < w["v(vdda_top)"][-1] <= VDD:
+        raise RuntimeError("supply at the end of the run: %g V" % w["v(vdda_top)"][-1])
+
+    # the release, up to the rising edge where the counter raises rst again
+    t_por = counter_por_time()
+    window = (t > t_por) & (t < t_expected + (COUNT_N - 1) * TS)
+    t_0, t_rst = release_edge(t[window], clk[window], w["v(xtop.rst_retimed)"][window], THRESHOLD, TS / 4)
+    if abs(t_0 - t_expected) > TS / 4:
+        raise RuntimeError("rst was released at %g s, not on the falling edge at %g s" % (t_0, t_expected))
+    t_end = t_0 + COUNT_N * TS
+    t_last = t_0 + (COUNT_N - 0.5) * TS
+    figures, timing = conversion_figures(w, t_0, t_end, t_last)
+
+    count = counter_count(w, t_0)
+    sampled = count_samples(t, clk, w["v(bs_top)"], t_0, COUNT_N, THRESHOLD, VDD / 4)
+    if sampled != count:
+        raise RuntimeError("the counter counted %d, bs at the rising edges has %d ones" % (count, sampled))
+    level = value_at(t, vint, t_0)
+    pull_back = settle_time(t[(t >= t_por) & (t <= t_0)], vint[(t >= t_por) & (t <= t_0)], level, PULL_BACK_BAND)
+    v0_minus_vcm = value_at(t, vint, t_0) - value_at(t, vcm, t_0)
+    report([("count", count), ("ratio", ratio), ("count_err", count - COUNT_N * ratio)] + figures
+           + [("pull_back_clocks", (pull_back - t_por) / TS)] + model_figures(count, v0_minus_vcm))
+    diagnostics(bias, t_0, t_rst, timing)
+    print("por_release_us = %.6g" % (t_por * 1e6), file=sys.stderr)
+
+
+def conversion_figures(w, t_0, t_end, t_last):
+    """Power, vcm ripple, v_0, vint range and the Iref edge delays of one conversion."""
+    t, clk, vint, vcm = w["time"], w["v(clk_top)"], w["v(xtop.vint)"], w["v(xtop.vcm)"]
+
+    # bs changes only after a falling edge, the latch only after a rising
+    # one, and each inside its fine-step window, up to the last sample
+    falls = crossings(t, clk, THRESHOLD, falling=True)
+    rises = crossings(t, clk, THRESHOLD, falling=False)
+    inside = lambda times: times[(times > t_0) & (times < t_last)]
+    changes = np.concatenate([crossings(t, w["v(bs_top)"], THRESHOLD, falling) for falling in (False, True)])
+    bs_delay = edge_delays(falls, inside(changes), FINE_AFTER_FALL)
+    decisions = np.concatenate([crossings(t, w["v(xtop.bit)"], THRESHOLD, falling) for falling in (False, True)])
+    latency = edge_delays(rises, inside(decisions), FINE_AFTER_RISE)
+
+    # Iref pulse edges after clk falling
+    gate_rises = crossings(t, w["v(xtop.bs_gate)"], THRESHOLD, falling=False)
+    gate_falls = crossings(t, w["v(xtop.bs_gate)"], THRESHOLD, falling=True)
+    rise_delay = edge_delays(falls, inside(gate_rises), FINE_AFTER_FALL)
+    fall_delay = edge_delays(falls, inside(gate_falls), FINE_AFTER_FALL)
+
+    power = average_power(t, w["v(vdda_top)"], w["i(vanalog_top)"], t_0, t_end)
+    vint_min, vint_max = window_range(t, vint, t_0, t_end)
+    figures = [
+        ("p_analog_uw", power * 1e6),
+        ("vcm_pp_mv", peak_to_peak(t, vcm, t_0, t_end) * 1e3),
+        ("v0_minus_vcm_mv", (value_at(t, vint, t_0) - value_at(t, vcm, t_0)) * 1e3),
+        ("vint_min_v", vint_min),
+        ("vint_max_v", vint_max),
+        ("iref_rise_delay_ns", rise_delay.mean() * 1e9),
+        ("iref_fall_delay_ns", fall_delay.mean() * 1e9),
+        ("iref_skew_ns", pulse_skew(rise_delay, fall_delay) * 1e9),
+    ]
+    timing = {"rise": rise_delay, "fall": fall_delay, "decision": latency, "bs": bs_delay}
+    return figures, timing
+
+
+def model_figures(count, v0_minus_vcm):
+    """The model's count over the same clocks from the same v_0 and b_0 = 0, its parameters from block runs here."""
+    # block_params prints its cross-checks on stderr, where they would be
+    # read as this bench's figures, so they go to a log of their own
+    with open(os.path.join(RUN, "model_params.log"), "w") as log, contextlib.redirect_stderr(log):
+        params = block_params(RUN, HEADER, NETLIST, ROOT)
+    result = convert(params, v0=params.v_cm + v0_minus_vcm, n=COUNT_N, b0=0)
+    print("model_ratio = %.6g" % params.ratio, file=sys.stderr)
+    print("model_metastable = %d" % result.metastable, file=sys.stderr)
+    return [("model_count", result.count), ("model_diff", abs(result.count - count))]
+
+
+def diagnostics(bias, t_0, t_rst, timing):
+    print("iptat_ua = %.6g" % (bias["iptat_raw"] * 1e6), file=sys.stderr)
+    print("iref_ua = %.6g" % (bias["iref_raw"] * 1e6), file=sys.stderr)
+    print("t_0_us = %.6g" % (t_0 * 1e6), file=sys.stderr)
+    print("rst_lag_ns = %.4g" % ((t_rst - t_0) * 1e9), file=sys.stderr)
+    print("iref_edges = %d rising, %d falling" % (timing["rise"].size, timing["fall"].size), file=sys.stderr)
+    print("decision_max_ns = %.4g" % (timing["decision"].max() * 1e9), file=sys.stderr)
+    print("bs_delay_ns = %.4g to %.4g" % (timing["bs"].min() * 1e9, timing["bs"].max() * 1e9), file=sys.stderr)
+
+
+def conversion_bench_reset():
+    """A conversion of any length, with rst from the bench instead of the counter."""
     bias = phase_ratio()
     ratio = bias["ratio_raw"]
     t_rst = T_RELEASE_EDGE - 0.75 * TS
@@ -262,51 +409,20 @@ Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
              "v(xtop.vint)", "v(xtop.vcm)", "v(vdda_top)", "i(vanalog_top)"]
     grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (TS / 2, FINE_AFTER_RISE, FINE_STEP)])
     w, _ = run_transient("transient", body, saved, t_stop, MAX_STEP, grid, EDGE_OPTIONS)
-    t, clk, vint, vcm = w["time"], w["v(clk_top)"], w["v(xtop.vint)"], w["v(xtop.vcm)"]
+    t, clk = w["time"], w["v(clk_top)"]
     check_supply(w, "v(vdda_top)")
 
     t_0, t_rst = release_edge(t, clk, w["v(xtop.rst_retimed)"], THRESHOLD, TS / 4)
     if abs(t_0 - T_RELEASE_EDGE) > TS / 4:
         raise RuntimeError("rst was released at %g s, not on the falling edge at %g s" % (t_0, T_RELEASE_EDGE))
     t_end = t_0 + COUNT_N * TS
-
-    # bs changes only after a falling edge, the latch only after a rising
-    # one, and each inside its fine-step window
-    falls = crossings(t, clk, THRESHOLD, falling=True)
-    rises = crossings(t, clk, THRESHOLD, falling=False)
-    changes = np.concatenate([crossings(t, w["v(bs_top)"], THRESHOLD, falling) for falling in (False, True)])
-    edge_delays(falls, changes[changes > t_0], FINE_AFTER_FALL)
-    decisions = np.concatenate([crossings(t, w["v(xtop.bit)"], THRESHOLD, falling) for falling in (False, True)])
-    latency = edge_delays(rises, decisions[(decisions > t_0) & (decisions < t_end)], FINE_AFTER_RISE)
-
-    # Iref pulse edges after clk falling
-    gate_rises = crossings(t, w["v(xtop.bs_gate)"], THRESHOLD, falling=False)
-    gate_falls = crossings(t, w["v(xtop.bs_gate)"], THRESHOLD, falling=True)
-    rise_delay = edge_delays(falls, gate_rises[gate_rises > t_0], FINE_AFTER_FALL)
-    fall_delay = edge_delays(falls, gate_falls[gate_falls > t_0], FINE_AFTER_FALL)
-
+    figures, timing = conversion_figures(w, t_0, t_end, t_end)
     count = count_samples(t, clk, w["v(bs_top)"], t_0, COUNT_N, THRESHOLD, VDD / 4)
-    power = average_power(t, w["v(vdda_top)"], w["i(vanalog_top)"], t_0, t_end)
-    vint_min, vint_max = window_range(t, vint, t_0, t_end)
-    report([
-        ("count", count),
-        ("ratio", ratio),
-        ("count_err", count - COUNT_N * ratio),
-        ("p_analog_uw", power * 1e6),
-        ("vcm_pp_mv", peak_to_peak(t, vcm, t_0, t_end) * 1e3),
-        ("v0_minus_vcm_mv", (value_at(t, vint, t_0) - value_at(t, vcm, t_0)) * 1e3),
-        ("vint_min_v", vint_min),
-        ("vint_max_v", vint_max),
-        ("iref_rise_delay_ns", rise_delay.mean() * 1e9),
-        ("iref_fall_delay_ns", fall_delay.mean() * 1e9),
-        ("iref_skew_ns", pulse_skew(rise_delay, fall_delay) * 1e9),
-    ])
-    print("iptat_ua = %.6g" % (bias["iptat_raw"] * 1e6), file=sys.stderr)
-    print("iref_ua = %.6g" % (bias["iref_raw"] * 1e6), file=sys.stderr)
-    print("t_0_us = %.6g" % (t_0 * 1e6), file=sys.stderr)
-    print("rst_lag_ns = %.4g" % ((t_rst - t_0) * 1e9), file=sys.stderr)
-    print("iref_edges = %d rising, %d falling" % (rise_delay.size, fall_delay.size), file=sys.stderr)
-    print("decision_max_ns = %.4g" % (latency.max() * 1e9), file=sys.stderr)
+    v0_minus_vcm = value_at(t, w["v(xtop.vint)"], t_0) - value_at(t, w["v(xtop.vcm)"], t_0)
+    report([("count", count), ("ratio", ratio), ("count_err", count - COUNT_N * ratio)] + figures
+           + model_figures(count, v0_minus_vcm))
+    diagnostics(bias, t_0, t_rst, timing)
+    print("rst from the bench: count_n = %d is no window of the counter" % COUNT_N, file=sys.stderr)
 
 
 # ==============================================================

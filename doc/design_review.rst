@@ -37,9 +37,9 @@ records outside CI.
      - vcm moved 1.20, 1.46 and 1.75 mV peak-to-peak over a 128-clock
        conversion (ss_cold, tt, ff_hot, CI); over 512 clocks at ss_cold
        1.20 mV, with count_err +0.058 counts (296 against 295.94) and vint
-       0.640 to 0.772 V (``make conversion-512``, extracted bias cell; the
-       target exits non-zero while the model, whose model_diff the channel
-       rows read, is missing)
+       0.640 to 0.772 V (``make conversion-512``, extracted bias cell, rst
+       from the bench, since 512 clocks is no window of the counter); the
+       model, from the same v_0, also counts 296 (``doc/model.md``)
    * - R2
      - reset release and the first counted decision on one edge; three
        framings of the window
@@ -56,9 +56,15 @@ records outside CI.
      - serious
      - bs changes after the falling edge and is sampled at the rising edge;
        the counter runs inside the channel transient
-     - the decimation counter, its flow and its co-simulation in
-       ``channel`` are not built yet (``signoff/pending``)
-     - open
+     - ``channel`` runs ``rtl/decim_counter.sv`` in Icarus through d_cosim,
+       rst from the counter and the count from its outputs (CI); ``counter``
+       and ``flow`` (CI); the planted fault counter_wrong_edge
+     - count 74, 81 and 93 from the counter's own outputs, equal to bs at
+       the rising edges, count_err +0.014, -0.097 and +0.478 counts
+       (ss_cold, tt, ff_hot, CI); bs launched at the falling edge and
+       sampled at the rising edge in the flow's timing, setup slack 582.5 ns,
+       hold slack 0.098 ns; the counter clocked on the falling edge fails
+       113 checks of ``counter``
    * - R4
      - start-up missed the cascode biases; the start-up bench could pass by
        coupling; t(vdd_min) undefined at ss_cold
@@ -217,10 +223,15 @@ records outside CI.
      - the counter holds rst from its own reset and for 128 clocks; vhold
        pulls vint back well inside them
      - row powerup_pull_back (own) on ``powerup`` at every corner (CI); the
-       channel run from the supply ramp with the counter waits for the
-       counter
+       channel transient from 0 V on the supply ramp with rst from the
+       counter, rows channel_from_ramp and channel_pull_back (own, CI);
+       ``make channel-ramp-1ms``
      - vint back within dV/4 of its reset level within 14.1 clocks at worst
-       (ss_cold), from 0 V within 0.5 clocks (CI)
+       (ss_cold), from 0 V within 0.5 clocks (CI); from 0 V with the supply,
+       within 1 mV of its release level 18.1, 11.9 and 5.9 clocks after the
+       counter's own reset, and count_err +0.014 and +0.478 counts at
+       ss_cold and ff_hot (CI); on the 1 ms ramp at ss_cold count 74,
+       count_err +0.014 (``make channel-ramp-1ms``)
    * - C7
      - the loop-gain benches fed vdda_i straight through 200 ohm, leaving
        R_fa and C_fa out of the loop judged
@@ -235,10 +246,12 @@ records outside CI.
      - moderate
      - the model adds the resistors' 4kTR; the datasheet states the
        currents with the coefficient applied
-     - the model and the datasheet are not written yet; the crossings' res
-       corners (``doc/crossings.md``) cover the current shift
-     - noise share open; every row met at ss with res low and ff with res
-       high
+     - ``model`` prints the resistors' share of the noise (CI);
+       ``doc/datasheet.md``, usage notes; the crossings' res corners
+       (``doc/crossings.md``)
+     - noise 0.0755, 0.0738 and 0.0711 C rms at 4096 clocks (.noise
+       estimates, CI), the resistors 0.02 % of its variance, the mirrors
+       81 to 84 %; every row met at ss with res low and ff with res high
    * - C9
      - one Rp unit at 2.9 % sigma left about 0.09 C at 3 sigma after trim
      - margin
@@ -269,36 +282,42 @@ records outside CI.
      - moderate
      - bound |count - N D| <= 1.5 max(D, 1 - D) + |v_0 - vcm - Vos|/dV;
        quantisation takes 0.13 C of the budget
-     - ``channel`` vint range and count_err at every corner (CI); the
-       model's test of the bound waits for the model
+     - ``channel`` vint range and count_err at every corner (CI);
+       ``tests/test_model.py`` holds the bound and the worked case
      - count_err within +0.48 counts at every corner, vint within 1.5 dV of
-       its range (CI)
+       its range (CI); the model gives the worked case's states and its
+       count of 6 over 10 clocks (pytest)
    * - C11
      - the model's leak pulled vint toward 0 V instead of the bench's level
      - moderate
      - the leak acts on v - v_ref, the reset gate's off conductance a term
        of its own
-     - waits for the model (``signoff/pending``)
-     - open
+     - ``tests/test_model.py`` (a known leak about a non-zero level);
+       row integrator_leak (own) on ``model`` (CI); the planted fault
+       iref_sink_cascode_on_sum
+     - the leak moves a 4096-clock reading by 0.033, 0.105 and 0.132
+       counts (ss_cold, tt, ff_hot, model on the extracted bias cell, CI);
+       with the Iref sink's cascode gate on its bottom gate line, 1.06
+       counts at tt, caught
    * - C12
      - the counter in the channel run doubles its length
      - moderate
-     - the three corners run in parallel; the model's fault aimed at the
-       shortest row its parameter moves
-     - CI wall time on a clean clone; the counter is not in the channel
-       run yet
-     - ``.ci/run`` on a clean clone took 10.8 to 12.0 min on 8 cores
-       (49 to 52 min of CPU) without the counter in the channel run; the channel transient
-       with the extracted bias cell takes about 10 min a corner, the three
-       corners in parallel
+     - the three corners run in parallel; the hold runs at the long time
+       step, fine steps only from two clocks before the release; the
+       model's fault aimed at the shortest row its parameter moves
+     - CI wall time on a clean clone
+     - CI_TIME
    * - C13
      - the power-up hold was not tied to the cell having started
      - serious
-     - the counter's own reset is released only with the source above
-       vdd_min (a datasheet condition), and the cell is on its working
-       branch before vdd_min on ramps of 50 us and longer
-     - own rows startup_branch and startup_mismatch_branch (CI); the 1 ms
-       ramp run with the counter waits for the counter
+     - the counter's own reset is released only with the source at or
+       above vdd_min (a datasheet condition), and the cell is on its
+       working branch before vdd_min on ramps of 50 us and longer
+     - own rows startup_branch and startup_mismatch_branch (CI); the
+       channel from the 20 us ramp with the counter (CI);
+       ``make channel-ramp-1ms``
      - startup_branch and startup_mismatch_branch met (the branch at least
-       7.5 us and 125 us before vdd_min); the release condition and the 1 ms
-       run with the counter wait for the counter
+       7.5 us and 125 us before vdd_min); on the 20 us ramp and on the 1 ms
+       ramp at ss_cold the first conversion reads count_err +0.014 counts
+       (CI, ``make channel-ramp-1ms``); the 1 us and 10 us ramps reach the
+       branch after vdd_min (row startup_branch_fast, unmet)

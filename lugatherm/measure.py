@@ -497,6 +497,31 @@ def count_samples(t, clk, bs, t_start, n, threshold, margin):
     return int(np.count_nonzero(values > threshold))
 
 
+def counter_release(t_por, ts, sync_clocks, hold_clocks):
+    """Falling edge t_0 after the counter's hold, for a clock that rises at (k + 1/2)*ts.
+
+    The counter takes sync_clocks rising edges to release its own reset,
+    holds rst over hold_clocks more, drops it on the last of them, and the
+    top retimes the release to the next falling edge.
+    """
+    if not (ts > 0 and t_por >= 0 and sync_clocks >= 0 and hold_clocks >= 1):
+        raise MeasureError(f"counter release: t_por {t_por:g} s, ts {ts:g} s, {sync_clocks} and {hold_clocks} clocks")
+    first = np.floor(t_por / ts - 0.5) + 1.5
+    return float((first + sync_clocks + hold_clocks - 1 + 0.5) * ts)
+
+
+def bus_value(levels, threshold, margin):
+    """Unsigned value of a bus, least significant bit first; an undecided bit raises."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or not levels.size or not np.all(np.isfinite(levels)):
+        raise MeasureError("bus: levels must be a non-empty row of finite voltages")
+    undecided = np.flatnonzero(np.abs(levels - threshold) < margin)
+    if undecided.size:
+        k = undecided[0]
+        raise MeasureError(f"bus: bit {k} at {levels[k]:.4g} V, within {margin:g} of {threshold:g}")
+    return int(sum(1 << k for k, level in enumerate(levels) if level > threshold))
+
+
 def edge_delays(references, edges, max_delay):
     """Delay of each edge after the latest reference time at or before it.
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from lugatherm.measure import (MeasureError, count_samples, crossings, edge_delays, pulse_skew,
+from lugatherm.measure import (MeasureError, bus_value, count_samples, counter_release, crossings, edge_delays, pulse_skew,
                                ramp_capacitance, release_edge, settle_time, value_at)
 
 TS = 1.18e-6
@@ -285,3 +285,37 @@ def test_ramp_capacitance_rejects_swapped_sign_and_truncation():
         ramp_capacitance(t, v, current, 0, 4e-6)
     with pytest.raises(MeasureError, match="unequal length"):
         ramp_capacitance(t, v[1:], current, 0, 3e-6)
+
+
+# ==============================================================
+# counter_release and bus_value
+# ==============================================================
+def test_counter_release_known_answer():
+    # por at 20 us: first rising edge 17.5 Ts, two synchroniser edges, rst
+    # drops on the 128th hold edge at 146.5 Ts, retimed to 147 Ts
+    assert counter_release(20e-6, TS, 2, 128) == pytest.approx(147 * TS)
+    assert counter_release(0.2 * TS, TS, 2, 128) == pytest.approx(130 * TS)
+    assert counter_release(0.7 * TS, TS, 0, 3) == pytest.approx(4 * TS)
+
+
+def test_counter_release_on_a_rising_edge_waits_for_the_next():
+    assert counter_release(1.5 * TS, TS, 0, 1) == pytest.approx(3 * TS)
+
+
+def test_counter_release_rejects_garbled_input():
+    for arguments in ((-1e-6, TS, 2, 128), (1e-6, 0, 2, 128), (1e-6, TS, 2, 0)):
+        with pytest.raises(MeasureError):
+            counter_release(*arguments)
+
+
+def test_bus_value_least_significant_bit_first():
+    assert bus_value([VDD, 0, VDD, 0], VDD / 2, VDD / 4) == 5
+    assert bus_value([0, VDD, 0, VDD], VDD / 2, VDD / 4) == 10
+
+
+def test_bus_value_rejects_undecided_and_garbled_bits():
+    with pytest.raises(MeasureError, match="bit 1"):
+        bus_value([VDD, 0.9, 0], VDD / 2, VDD / 4)
+    for levels in ([], [VDD, float("nan")], [[VDD, 0]]):
+        with pytest.raises(MeasureError):
+            bus_value(levels, VDD / 2, VDD / 4)

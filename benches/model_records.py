@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+# ==============================================================
+# model_records.py  Trimmed error and pause records from the model
+# ==============================================================
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from lugatherm.measure import MeasureError, log_figures, trim_gain
+from model_params import header_values
+
+READING_CLOCKS = 4096
+
+
+def runs(folder, corner):
+    """{temperature: figures} of the model_reading runs of one corner under folder,
+    and the corner parameters of their headers."""
+    found = {}
+    corner_values = None
+    for run in sorted(Path(folder).glob("%s_temp_*" % corner)):
+        match = re.fullmatch(r"%s_temp_(-?[\d.]+)" % re.escape(corner), run.name)
+        if not match or not run.is_dir():
+            continue
+        log = run / "command.log"
+        try:
+            figures = log_figures(log.read_text())
+        except OSError as error:
+            raise MeasureError("%s: cannot read (%s)" % (log, error.strerror or error)) from None
+        for name in ("temp_c", "ratio", "count"):
+            if name not in figures:
+                raise MeasureError("%s: no %s (the run failed?)" % (log, name))
+        if abs(figures["temp_c"] - float(match.group(1))) > 1e-9:
+            raise MeasureError("%s: ran at %g C, the folder says %s C" % (log, figures["temp_c"], match.group(1)))
+        found[figures["temp_c"]] = figures
+        try:
+            corner_values = header_values((run / "header.spice").read_text())
+        except OSError as error:
+            raise MeasureError("%s: no header (%s)" % (run, error.strerror or error)) from None
+    if corner_values is None:
+        raise MeasureError("%s: no runs of corner %s" % (folder, corner))
+    return found, corner_values
+
+
+def trim(arguments):
+    status = 0
+    for corner in arguments.corners.split(","):
+        points, values = runs(arguments.runs, corner)
+        t1, t2 = values["trim_t1"], values["trim_t2"]
+        wanted = np.arange(values["temp_min"], values["temp_max"] + arguments.step / 2, arguments.step)
+        missing = [temp for temp in wanted if not any(abs(temp - have) < 1e-9 for have in points)]
+        if missing:
+            print("%s: no reading at %s C" % (corner, ", ".join("%g" % temp for temp in missing)), file=sys.stderr)
+            status = 1
+            continue
+        temp = np.array(sorted(points))
+        ratio = np.array([points[value]["ratio"] for value in temp])
+        count = np.array([points[value]["count"] for value in temp])
+        density = count / READING_CLOCKS
+        gain, offset = trim_gain(temp, density, t1, t2)
+        error = gain * density + offset - temp
+        with open(Path(arguments.out) / ("%s.csv" % corner), "w") as table:
+            table.write("temp_c,ratio,count,error_c\n")
+            for row in zip(temp, ratio, count, error):
+                table.write("%g,%.8f,%d,%.6f\n" % row)
+        print("%s: worst trimmed error %.4f C at %g C (model, 4096 clocks, trim at %g and %g C)"
+              % (corner, np.max(np.abs(error)), temp[np.argmax(np.abs(error))], t1, t2))
+    return status
+
+
+def pause(arguments):
+    status = 0
+    for corner in arguments.corners.split(","):
+        run = Path(arguments.runs) / corner / "command.log"
+        try:
+            figures = log_figures(run.read_text())
+        except OSError as error:
+            print("%s: cannot read %s (%s)" % (corner, run, error.strerror or error), file=sys.stderr)
+            status = 1
+            continue
+        lengths = sorted({int(match.group(1)) for name in figures
+                          for match in [re.fullmatch(r"pause_(\d+)us_b[01]_counts", name)] if match})
+        if not lengths:
+            print("%s: no pause figures in %s" % (corner, run), file=sys.stderr)
+            status = 1
+            continue
+        print("%s: ratio %.5f" % (corner, figures["ratio"]))
+        print("  pause_us  bs  counts_added  expected  exact")
+        for pulse in (0, 1):
+            for length in lengths:
+                name = "pause_%dus_b%d" % (length, pulse)
+                print("  %8d  %2d  %12d  %8.3f  %6.3f" % (length, pulse, figures[name + "_counts"],
+                                                          figures[name + "_expected"], figures[name + "_exact"]))
+    return status
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Records of the model_reading bench")
+    commands = parser.add_subparsers(dest="command", required=True)
+    trimmed = commands.add_parser("trim", help="4096-clock trimmed error over temperature, one CSV per corner")
+    trimmed.add_argument("runs", help="folder of the model_reading runs, CORNER_temp_T under it")
+    trimmed.add_argument("--out", required=True)
+    trimmed.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    trimmed.add_argument("--step", type=float, default=10, help="temperature step of the runs, C")
+    paused = commands.add_parser("pause", help="counts added by a reader's pause, per corner")
+    paused.add_argument("runs", help="folder of the model_reading runs, CORNER under it")
+    paused.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    arguments = parser.parse_args()
+    try:
+        return {"trim": trim, "pause": pause}[arguments.command](arguments)
+    except (MeasureError, ValueError, OSError) as error:
+        print("model_records: %s" % error, file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -51,6 +51,25 @@ count = b_0 + ... + b_(N-1) with b_0 = 0. The start-up senses vbn and pulls
 vgp and vcp low from a rail of about 0.5 V, so the cell is on its working
 branch before the source reaches vdd_min on every ramp of 50 us or longer.
 
+The decimation counter, `rtl/decim_counter.sv`, drives rst. It holds rst
+from the tag's power-on reset and for 128 clocks after its release, then
+counts the ones of bs at the rising edges over 4096 clocks (128 with
+short_read), loads count and pulses valid at the last sample, and holds rst
+for 3 clocks between conversions. It is synthesised and routed on
+sky130_fd_sc_hd by the stock OpenROAD flow (`flow/`), and the whole-channel
+bench runs it in Icarus through ngspice's d_cosim, so rst comes from the
+counter and the count from its outputs.
+
+The discrete-time model, `lugatherm/model.py`, follows vint from edge to
+edge with the effects that move a count: k*Iptat and Iref with their output
+conductances about the level at which they were measured, the reset gate's
+off conductance toward vhold, the comparator's offset, aperture and kicks,
+the Iref pulse latency and switch-over charges, the ripple shift of the
+ratio, and the noise of the bias cell and the comparator from `.noise`.
+`benches/model_params.py` measures every parameter from block simulations
+at the bench's own corner, and `doc/model.md` gives the equations, the
+parameters and the records made with the model.
+
 The blocks are hand-written SPICE subcircuits in `blocks/`, one a file, with
 the reason for each size beside the device. The bias cell is drawn by
 `layout/bias_cell.tcl` in Magic from the kit's device generators: a 5 x 5
@@ -83,7 +102,9 @@ comparator and logic as schematics. The loop-gain benches break the loops
 inside the cell, so they run the children's schematics behind the rail
 filter, and the offset and the start-up's standing current run the
 schematic, the first because the specification holds it there and the second
-because it probes devices by name. The model does not exist yet. The same
+because it probes devices by name. The model's figures take their parameters
+from block simulations of the extracted bias cell and the schematic
+integrator, comparator and logic at the same corner. The same
 figures are in `build/signoff/lugatherm/spec/table.md` after a run, and
 `doc/extraction.md` sets the schematic and extracted figures of the bias cell
 side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench alone.
@@ -96,17 +117,17 @@ side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench alone.
 | ptat_offset | sigma <= 1.5 mV | 0.98 mV | tt, 30 seeds | schematic | offset |
 | startup | <= 1 % | 0.014 % | ss_cold | extracted | startup |
 | analog_power | <= 25 uW | 18.7 uW | tt | extracted bias cell | channel |
-| function_typical | -2 to 2 counts | -0.10 counts | tt | extracted bias cell | channel |
-| function_corners | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell | channel |
-| model_agreement | <= 1 count | not measured | | model not written | channel |
-| noise (stretch) | <= 0.1 C | not measured | | model not written | model |
+| function_typical | -2 to 2 counts | -0.10 counts | tt | extracted bias cell, counter in Icarus | channel |
+| function_corners | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell, counter in Icarus | channel |
+| model_agreement | <= 1 count | 0 counts | every corner | model against extracted bias cell | channel |
+| noise (stretch) | <= 0.1 C | 0.0755 C rms, .noise estimate | ss_cold | model, extracted bias cell | model |
 | ptat_stability | >= 45 deg | 71.5 deg | ss_cold | schematic | ptat_lg |
 | ctat_stability | >= 45 deg | 63.2 deg | ss_cold | schematic | ctat_lg |
-| counter_bench | 0 checks | not measured | | counter not written | counter |
-| counter_reset | 0 bits | not measured | | counter not written | counter |
-| counter_setup_slack | >= 0 ns | not measured | | counter not written | flow |
-| counter_hold_slack | >= 0 ns | not measured | | counter not written | flow |
-| counter_route | 0 violations | not measured | | counter not written | flow |
+| counter_bench | 0 checks | 0 failed | no corner | RTL in Icarus | counter |
+| counter_reset | 0 bits | 0 unknown | no corner | RTL in Icarus | counter |
+| counter_setup_slack | >= 0 ns | 582.49 ns | slow Liberty | routed, extracted | flow |
+| counter_hold_slack | >= 0 ns | 0.098 ns | fast Liberty | routed, extracted | flow |
+| counter_route | 0 violations | 0 | | routed | flow |
 | startup_iptat (own) | <= 1 % | 0.013 % | ss_cold | extracted | startup |
 | startup_iref (own) | <= 1 % | 0.0005 % | ff_hot | extracted | startup |
 | startup_dc_branch (own) | -10 to 10 mV | 0.88 mV | ff_hot | extracted | startup |
@@ -128,26 +149,41 @@ side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench alone.
 | iref_edge_skew (own) | <= 0.1 ns | 0.048 ns | ss_cold | extracted bias cell | channel |
 | release_bs_low (own) | <= 0.18 V | 1.7 uV | ss_cold | extracted bias cell | release |
 | powerup_pull_back (own) | <= 128 clocks | 14.1 clocks | ss_cold | extracted bias cell | powerup |
+| channel_from_ramp (own) | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell, counter in Icarus | channel |
+| channel_pull_back (own) | <= 128 clocks | 18.1 clocks | ss_cold | extracted bias cell, counter in Icarus | channel |
+| integrator_leak (own) | <= 0.5 counts | 0.132 counts | ff_hot | model, extracted bias cell | model |
 
 The drawn cell's own configuration, `signoff/bias_cell.toml`, signs off
 with DRC, LVS, the extraction, the planted layout fault and two rows on its
 DC ratio, 0.578 at 0 C (at least 0.1) and 0.723 at 70 C (at most 0.9),
-extracted, at every corner. Every row not yet met or not yet built stands in
-`signoff/pending`, with its reason, together with the parts of the
-specification not built yet. The row startup_branch_fast is unmet, because
-ramps of 1 us and 10 us leave the cell too little time between its lowest
-working supply and vdd_min (`doc/failures.md`, entry 14).
+extracted, at every corner. Every row not yet met stands in
+`signoff/pending`, with its reason. The row startup_branch_fast is unmet,
+because ramps of 1 us and 10 us leave the cell too little time between its
+lowest working supply and vdd_min (`doc/failures.md`, entry 14).
+
+Four planted faults, each a patch applied to a copy, must make their rows
+fail: the CTAT loop's Miller capacitor without its nulling resistor
+(ctat_stability), the start-up injectors' gates on ground in schematic and
+layout (startup_slow_iptat), the Iref sink's cascode gate on its bottom gate
+line in schematic and layout, which moves the model's Iref and sink
+conductance (integrator_leak), and the counter clocked on the falling edge
+(counter_bench). The drawn cell's configuration plants Q1's emitter on Q2's
+net in the layout, which LVS must catch. `doc/datasheet.md` is the IP's
+datasheet.
 
 ## 3. Tools and set-up
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice 45, Magic (the layout is drawn and extracted with it;
-signoff also runs Netgen and KLayout for LVS and DRC), and the SKY130 kit
-under `$PDK_ROOT`. `signoff run` prints a verdict as its last line, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list. Python packages (numpy, scipy, pytest, from PyPI) go into
-`build/venv` on the first `make`; the layout picture uses the klayout module
-of `$PYTHON_EXE`.
+command), ngspice 45 with its d_cosim code model and the Icarus bridge
+(ivlng), Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with the stock
+OpenROAD flow scripts under `$FLOW_HOME`, Magic (the layout is drawn and
+extracted with it; signoff also runs Netgen and KLayout for LVS and DRC),
+and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints a verdict as its
+last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list. Python packages (numpy,
+scipy, pytest, from PyPI) go into `build/venv` on the first `make`, and
+`make plots` adds matplotlib there; the layout picture uses the klayout
+module of `$PYTHON_EXE`.
 
 The commands are listed in the table below.
 
@@ -162,12 +198,17 @@ The commands are listed in the table below.
 | `make startup-dip` | the bias cell through a 5 us dip of the source to 0.8 V, at each corner, outside CI |
 | `make offset-200` | the offset bench over 200 seeds at tt, outside CI |
 | `make crossings` | each block's shortest bench at the corner crossings of `benches/records.toml`, outside CI |
-| `make conversion-512` | a 512-clock conversion of the whole channel at ss_cold, outside CI |
+| `make conversion-512` | a 512-clock conversion of the whole channel at ss_cold, rst from the bench, outside CI |
+| `make channel-ramp-1ms` | the whole channel with the counter from its own reset on a 1 ms ramp at ss_cold, outside CI |
+| `make model-trim-4096` | the model's 4096-clock trimmed error over 0 to 70 C at each corner, outside CI |
+| `make missing-clock` | the counts that a reader's pause of 1 to 10 us adds, from the model, outside CI |
+| `make model-noise` | the model bench at tt, whose noise spectrum the datasheet plots |
+| `make plots` | the datasheet's curves in `doc/` |
 | `make pending` | the open items |
 
 `.ci/run` installs the Debian packages it needs (make, patch, python3-venv),
-checks that signoff, ngspice and Magic are there, runs `make test` and prints
-`signoff/pending`.
+checks that signoff, ngspice, Magic, Icarus, Yosys and OpenROAD are there,
+runs `make test` and prints `signoff/pending`.
 
 ## 4. Files
 
@@ -176,9 +217,11 @@ The repository holds the files below.
 | path | contents |
 |---|---|
 | `blocks/` | rail_filter, ptat_loop, ctat_loop, bias_mirrors, bias_cell, sd_integrator, strongarm, lugatherm |
+| `rtl/` | the decimation counter |
+| `flow/` | the counter's ORFS configuration, timing constraints and report hooks |
 | `layout/` | the Magic script of the bias cell, its picture script, the wiring-capacitance report |
-| `benches/` | ngspice decks, their post scripts, the channel command bench, the configuration of the records outside CI |
-| `lugatherm/` | measurement functions that turn bench output into figures |
+| `benches/` | ngspice decks, their post scripts, the channel, model, counter and flow command benches, the counter's Icarus testbenches, the configuration of the records outside CI |
+| `lugatherm/` | measurement functions, the discrete-time model, the ngspice runner, the flow report readers |
 | `signoff/` | the locked limits, the channel's configuration, the drawn cell's configuration, the pending list |
-| `tests/` | pytest tests, `cases/` (decks with closed-form answers and their output), `faults/` (planted faults) |
-| `doc/` | design review, design failures, operating points, extraction, mismatch, crossings, layout picture |
+| `tests/` | pytest tests, `cases/` (decks with closed-form answers and their output, the counter's bitstreams and their generator), `faults/` (planted faults) |
+| `doc/` | datasheet and its curves, model, design review, design failures, operating points, extraction, mismatch, crossings, layout picture |

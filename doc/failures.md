@@ -311,3 +311,118 @@ via pads of 0.16 um2 against the 0.24 um2 minimum area. Fixes: one N-well
 over each PMOS row (every PMOS body is vdda_i), the pnp array at the kit's
 6.44 um step so that neighbouring collector rings merge, 1.6 um between MIM
 units, and 0.5 um metal3 pads.
+
+## 26. Counter bench: every sample read as unknown
+
+The first run of `benches/counter_tb.sv` (bench counter, no corners)
+reported 33,924 failed checks on the 16 model streams, each an unknown
+output while rst, valid and count all held 0 or 1. In Icarus 13,
+`$isunknown` of a concatenation returns 1 for known bits, and the reset
+test's first version flagged all 15 output bits for the same reason. Fix:
+both benches test for X and Z by case equality (`=== 1'bx` on the reduction
+XOR, or on each bit), and the counter then passes with no failure.
+
+## 27. Reset test blind to an unreset output
+
+The first reset test (`benches/counter_reset_tb.sv`, bench counter) held
+por_n at 0 from elaboration, so no edge of por_n ever reached the
+synchroniser. The first clock edge then ran the counter's clocked branch
+under an unknown reset, which loaded valid with 0, and a copy of the counter
+without the reset value of valid passed with 0 unknown outputs. Fix: por_n
+starts unknown and falls at time 0 after every process waits on its edge,
+so the reset acts before the first clock edge. The same copy then gives 1
+unknown output, and copies without the reset of count, rst or the ones
+register give 13, 1 and 13.
+
+## 28. Flow: per-corner slack from the first path group
+
+The first per-corner table of the flow's final report (bench flow, slow and
+fast Liberty) gave a setup slack of 1177.3 ns at slow, while the flow's own
+report gave 582.5 ns. The table took the first path that
+`find_timing_paths` returned, one from each path group in group order, not the
+worst. Fix: the paths are sorted by slack and the least over the groups is
+kept, and `benches/flow.py` compares both worst slacks with the flow's
+final metrics (`6_report.json`) and fails on a difference over 0.01 ns.
+
+## 29. Channel co-simulation: the counter's outputs unknown
+
+The first co-simulation of the counter, in a deck with a bench clock and a
+bench bs ahead of the channel bench, read every count bit and rst as
+unknown, 0.9 V from the DAC bridges. Two causes: `sim_args` named the compiled counter without its
+`.vvp` suffix, which ngspice reported only as "Unable to open input file"
+ahead of the run, and the wrapper took the first node of each d_cosim list
+as bit 0, where d_cosim maps it on the top bit, so por_n and clk reached
+the counter as short_read and bs. Fix: `sim_args` gives the file name, and
+`benches/counter_cosim.sv` maps `[clk por_n short_read bs]` and
+`[rst valid count12 .. count0]` from the top bit down. The test deck then
+counted 43 ones of a one-in-three bs over 128 clocks, and the channel at
+ss_cold counted 74, as bs sampled at the rising edges.
+
+## 30. Model parameters: a dc sweep carried a false point
+
+The first k*Iptat and Iref sweep of `benches/model_params.py` (bench
+model_params at ss_cold) ran `dc` over the terminal voltage from the
+operating point. At a shift of -15 mV Newton fell to gmin stepping and landed
+on a dead cell (k*Iptat -3 pA, Iref -71 nA) between two sane points. Fix:
+each shift is an operating point of its own from the nodesets, every point
+is held to the working-branch window of `benches/bias_branch.inc`, and a
+point off it is solved again 1 mC higher and at twice the gmin, at most four
+times. At tt and 0 C (bench model_reading, `--at temp=0`) the integrator deck
+met a false point with vdda_i at -2.29 V and the first retry solved it.
+
+## 31. Model parameters: sweep points off the line by the Newton tolerance
+
+At ss_cold and 20 C (bench model_reading) the vint sweep with bs = 1 bent by
+140 pA at its +50 mV point, where vdda_i had moved by 1 uV, so the check
+of the chord rejected it. The default reltol of 1e-3 lets an operating point sit
+that far from the solution, while the conductances read are nanosiemens.
+Fix: the DC decks of the model take the trim bench's tolerances (reltol
+1e-6, vntol 1e-9, abstol 1e-15). The same sweep then bends smoothly and
+stays within 4 pA of its chord.
+
+## 32. Iref seen from vint differs from Iref at the terminal
+
+At ss_cold the terminal sweep gave the sink an output conductance of
+3.08 nS, but vint with bs = 1 showed only 2.39 nS beyond its bs = 0 value,
+and its Iref was 80 ppm below the terminal's (bench model_params). The
+steering switch carries Iref with tens of millivolts across it, and its
+resistance grows with vint, so vint sees part of the sink's conductance
+only. Taking the node's conductance less the terminal values as a leak gave
+-0.69 nS, which the parameter check refused. Fix: the model takes Iref and
+its conductance as vint sees them, from the integrator deck at bs = 1 and
+bs = 0, and the terminal figures are printed beside them.
+
+## 33. Model: switch-over charge from DC levels, wrong size and sign
+
+The first model treated the start of an Iref pulse as the iref node
+(41 fF) joining vint from its level while the dump carries Iref (0.637 V,
+59 mV below vcm). Against the 512-clock transient at ss_cold (make
+conversion-512) the model's vint then drifted 0.87 mV from the transistors'
+in 49 clocks, against 0.31 mV without the term. The transient shows about
+-100 uV on vint at each rising clock edge and +94 uV at each falling one,
+the comparator's kickback, and switch-over steps that the overlap of the
+make-before-break pair splits between vint and vhold. Fix: a held-vint
+transient with the top's drivers and the comparator clocking (steering in
+`benches/model_params.py`) measures the charge of each edge, and the model
+adds them where they occur. A first version held vint at a copy of vcm,
+which carried vcm's own 0.7 mV kickback into the held node, so the edge
+charges came out with the wrong sign (-1.8 fC at clk falling); vint is now
+held at vcm's DC level.
+
+## 34. Model: the release edge is not a precharge edge
+
+With the edge charges in place, the model's first period at ss_cold was
+130 uV larger than the transistors', and the first differing bit moved
+from 49 to 17 (make conversion-512 against bench model_params). At t_0 the
+reset gate opens while the comparator precharges, and the edge gives
+-0.35 fC where an ordinary falling edge gives +1.87 fC. Fix: a short
+transient of the whole top through the release gives the release charge,
+which the model uses in period 1. The first differing bit is then 81, and
+vint stays within 0.08 mV of the transistors' up to it.
+
+## 35. Noise run without an operating point
+
+The `.noise` run of bench model at ss_cold stopped with "Too many
+iterations without convergence", though the operating point solved just
+before it had converged: the noise analysis solves its own. Fix: the noise
+deck raises ngspice's DC iteration limit (itl1 = 500).
