@@ -22,7 +22,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=900, height=1300):
+def main(gds, png, width=760, height=1100):
     view = lay.LayoutView()
     view.load_layout(gds, 0)
     view.max_hier()

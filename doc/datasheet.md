@@ -1,0 +1,621 @@
+# Lugatherm temperature-to-digital channel
+
+## 1. Description
+
+Lugatherm is a temperature-to-digital channel for a 13.56 MHz
+wireless-powered body-temperature patch, built on SKY130 transistors. It
+runs from the tag's rectified rail of 1.62 to 1.98 V and reads 0 to 70 C
+within 2 C after a two-point trim. A current-mode bandgap bias cell makes a
+PTAT current and a reference current that is flat over temperature, and a
+first-order incremental sigma-delta modulator turns their ratio D into a
+bitstream. A decimation counter, written for the kit's standard cells,
+counts the ones of 4096 clocks, so the count divided by 4096 is D, and the
+decoder maps D to temperature.
+
+The bias cell follows the current-mode bandgap of "CMOS RF-ID Design"
+(M.Sc. thesis, Ain Shams University, 2007), section 5.2, and the modulator
+that of section 5.3. A PTAT loop forces VT*ln(8) across Rp with a 1:8 pnp
+pair, and a CTAT loop forces a Vbe across Rn. Cascode mirrors sum
+three quarters of each into Iref and supply k*Iptat. The modulator
+integrates k*Iptat on a MIM capacitor in every clock period and removes Iref
+in the periods whose decision was 1, so the density of ones is
+D = k*Iptat/Iref, about 0.58 at 0 C and 0.72 at 70 C. Rp and Rn are units of
+one resistor, so D depends on their ratio only.
+
+The block diagram below shows the channel with its counter.
+
+```
+ source --- 200 ohm ---+--- vdda ---> bias_cell (drawn)
+                       |               rail filter R_fa, C_fa -> vdda_i
+                       |               PTAT loop (Q1:Q2 = 1:8, Rp), CTAT loop (Q3, Rn)
+                       |               weighted mirrors, start-up, vcm, vhold
+                       |                  | k*Iptat   | Iref   | vhold        | vcm
+                       |                  v           v        v              v
+                       |               sd_integrator                      strongarm
+                       |               vint on C_int (MIM)                vint against vcm
+                       |               Iref steered to vint or vhold      at clk rising
+                       |               reset gate vint-vhold                  | outp, outn
+                       |                  ^ steering and reset drivers        v
+                       +--- vddd ---> logic (sky130_fd_sc_hd): clock buffer, SR latch gated
+                                      by the clock, bs flop at clk falling, matched
+                                      steering drivers, rst retimed to clk falling
+                                          ^ clk, rst                  | bs
+                                          |                           v
+                                      decim_counter (sky130_fd_sc_hd): power-up hold,
+                                      rst, count[12:0], valid
+```
+
+The channel is the SPICE subcircuit `lugatherm` in `blocks/`, with the bias
+cell drawn in Magic (`layout/bias_cell.tcl`). The decimation counter is
+`rtl/decim_counter.sv`. The discrete-time model `lugatherm/model.py`
+(`doc/model.md`) takes its parameters from block simulations at each corner
+and carries the records that are too long for the transistors.
+
+## 2. Ports
+
+### 2.1 Channel
+
+The top subcircuit `lugatherm` has the ports below, in this order.
+
+| port | direction | domain | function |
+|---|---|---|---|
+| vdda | supply | analog rail | Bias cell supply, filtered inside the cell into vdda_i for every analog block |
+| vddd | supply | digital rail | Logic supply, decoupled by 20 pF of MIM inside the channel |
+| gnd | ground | both | Common ground and substrate |
+| clk | input | vddd | Conversion clock, 847.5 kHz. The comparator decides at the rising edge and bs changes after the falling edge |
+| rst | input | vddd, clk | High holds vint at vhold and bs at 0 at once. Its release is retimed to the next falling edge of clk |
+| bs | output | vddd, clk | Bitstream. In period n it holds b_(n-1), the decision taken in period n-1, and it is 0 while rst is high |
+
+vdda and vddd are separate pins that the tag feeds from the same source
+through its 200 ohm impedance.
+
+### 2.2 Decimation counter
+
+The counter `decim_counter` has the ports below. It runs on vddd, and
+every output is registered at the rising edge of clk.
+
+| port | direction | domain | function |
+|---|---|---|---|
+| clk | input | vddd | The channel's clock |
+| por_n | input | vddd, asynchronous | The tag's power-on reset, active low. It is asserted asynchronously and released through a two-flop synchroniser |
+| short_read | input | vddd, clk | 1 selects a conversion of 128 clocks, 0 one of 4096. It is taken at the rising edge that starts each conversion |
+| bs | input | vddd, clk | The channel's bitstream, sampled at each rising edge of a conversion |
+| rst | output | vddd, clk | Drives the channel's rst. It is high from por_n, through the power-up hold and for the 3 clocks between conversions |
+| count[12:0] | output | vddd, clk | Ones counted in the last conversion, 0 to 4096. It changes only when valid rises, and por_n clears it |
+| valid | output | vddd, clk | High for one clock period after count has been updated |
+
+## 3. Operating conditions
+
+The channel is specified and simulated over the conditions below.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| Source voltage, vdd | 1.62 | 1.80 | 1.98 | V |
+| Source resistance, shared by vdda and vddd | | 200 | | ohm |
+| Temperature | 0 | 27 | 70 | C |
+| Clock frequency (13.56 MHz / 16) | | 847.5 | | kHz |
+| Supply ramp from 0 V | 1 | 20 | 1000 | us |
+| Ripple at the source, 13.56 MHz | | | 100 | mV peak |
+| Logic current pulse on vddd at each clock edge, 2 ns wide | | | 200 | uA |
+| Conversion length | 128 | | 4096 | clocks |
+
+The benches drive clk and rst through 1 kohm, with 1 ns edges in the
+conversion and 10 ns edges in the release bench. Ramps shorter than 50 us
+bring the bias cell to its working branch only after the source has passed
+1.62 V (section 9).
+
+The figures of this datasheet are given at the three corners below, which
+pair the process with the supply and temperature that are worst for it.
+
+| corner | MOS and pnp | source | temperature | resistors | MIM capacitors |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.62 V | 0 C | high | high |
+| tt | tt | 1.80 V | 27 C | typical | typical |
+| ff_hot | ff | 1.98 V | 70 C | low | low |
+
+## 4. Conversion and timing
+
+### 4.1 Conversion
+
+While rst is high, the reset gate holds vint at vhold, and the bs flop and
+the comparator's latch are cleared. The counter lowers rst at a rising edge
+E0, and the channel releases its reset at the next falling edge, t_0. Period
+n runs from t_0 + (n-1)*Ts to t_0 + n*Ts, with Ts = 1/847.5 kHz = 1.18 us.
+The comparator decides at the rising edge inside each period, and the bs
+flop presents that decision b_n after the next falling edge, where it steers
+Iref for the whole of period n+1. bs is 0 in period 1 (b_0 = 0). The
+counter samples bs at the N rising edges E1 to EN, half a period after each
+change, so it counts b_0 to b_(N-1).
+
+Over N periods the charge on C_int balances exactly, so
+
+    count = b_0 + ... + b_(N-1) = N*D - (v_N - v_0)/dV,    dV = Iref*Ts/C_int
+
+where v_0 and v_N are V(vint) at t_0 and t_0 + N*Ts. Because each Iref
+pulse follows its decision by half a period, vint stays within
+-1.5*(1-D)*dV to +1.5*D*dV of vcm plus the comparator offset Vos, and
+
+    |count - N*D| <= 1.5*max(D, 1-D) + |v_0 - vcm - Vos|/dV
+
+which is about 1.1 counts in an ideal channel.
+
+### 4.2 Decimation counter
+
+The counter `rtl/decim_counter.sv` (ports in section 2.2) works on the
+rising edge of clk. A low por_n clears its two-flop synchroniser at once,
+and the synchroniser's output holds the rest of the counter in reset, with
+rst high, count at 0 and valid low. After por_n rises, the synchroniser
+lets the counter go at the second rising edge, and the counter keeps rst
+high for 128 more clocks while the bias cell settles and vhold pulls vint
+back from either rail. At the 128th rising edge after that, E0, it lowers
+rst, clears its ones register and takes short_read, which selects a window
+of 2^7 = 128 clocks when high and 2^12 = 4096 clocks when low.
+
+At each of the N rising edges E1 to EN the counter adds bs to its ones
+register. At EN, the edge of the last sample, it loads count with the sum
+including that sample, raises valid for one clock and raises rst, which
+sets the channel's retiming flop at once. After 3 clocks of rst it lowers
+rst again at EN+3, which is the E0 of the next conversion, and takes
+short_read there for the next window. Conversions therefore follow each
+other every N + 3 clocks while por_n stays high. A low por_n inside a
+conversion ends it without valid, clears count, and starts the power-up
+hold again when por_n rises. The table below gives the sequence.
+
+| event | edge | time |
+|---|---|---|
+| por_n released | any, with the source at or above 1.62 V (section 8.1) | t_por |
+| Counter leaves its reset | second rising edge after t_por | |
+| Power-up hold ends, rst falls | 128th rising edge after that, E0 | about t_por + 153 us |
+| Channel releases the integrator | next falling edge | t_0 |
+| bs takes b_(n-1) | falling edge that starts period n | t_0 + (n-1)*Ts |
+| Counter samples bs | rising edges E1 to EN | t_0 + (n - 1/2)*Ts |
+| count and valid updated, rst rises | EN | t_0 + (N - 1/2)*Ts |
+| valid falls | EN+1 | t_0 + (N + 1/2)*Ts |
+| rst falls for the next conversion | EN+3 | t_0 + (N + 5/2)*Ts |
+| Next release | falling edge after EN+3 | t_0' = t_0 + (N + 3)*Ts |
+
+A 4096-clock conversion therefore repeats every 4099 clocks, or 4.837 ms
+(206.8 readings per second), and a 128-clock conversion every 131 clocks,
+or 154.6 us. The diagram below follows one conversion from its release to
+the release of the next.
+
+```
+              E0      E1      E2           EN      EN+1    EN+2    EN+3    E1'
+clk          _/---\___/---\___/---\___ ... /---\___/---\___/---\___/---\___/---\___
+rst          -\_______________________ ... /-----------------------\________________
+rst_retimed  -----\___________________ ... _/--------------------------\____________
+bs           _____________X=======X=== ... =X_______________________________________
+bs sampled            ^       ^        ... ^
+valid        _________________________ ... /-------\________________________________
+count        ========================= ... =X=======================================
+                  t_0                          t_0+N*Ts                t_0'
+```
+
+rst_retimed is the channel's internal reset after the retiming flop.
+
+### 4.3 Timing constraints of the counter
+
+The counter is synthesised, placed and routed by the kit's stock OpenROAD
+flow (`flow/config.mk`, `flow/constraint.sdc`), and the routed netlist is
+timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners
+with a 5 % derate on cells and nets, early and late. The constraints at its
+ports are listed below. The input delay of bs brackets the channel's delay
+from clk falling to bs, 1.027 to 1.056 ns at ss_cold in the 512-clock
+conversion and 0.441 to 0.464 ns at ff_hot in the channel bench (extracted
+bias cell). The output delay of rst covers the D setup and the SET_B
+recovery of the channel's retiming flop at ss_100C_1v60.
+
+| port | timed against | constraint |
+|---|---|---|
+| clk | | period 1179.941 ns, uncertainty 0.5 ns for setup and 0.05 ns for hold |
+| bs | launched at clk falling by the channel's bs flop | input delay 0.40 to 1.10 ns |
+| short_read | launched at clk rising by the tag's logic | input delay 0.20 to 2.00 ns |
+| rst | captured at clk falling by the channel's retiming flop | output delay 1.00 ns (hold -0.05 ns) |
+| count[12:0], valid | captured at clk rising by the tag's logic | output delay 1.30 ns (hold -0.05 ns) |
+| por_n | asynchronous | false path, released through the synchroniser |
+
+bs is sampled and rst is captured half a period after their launch, so the
+setup slack of section 6.2 is close to half the period.
+
+## 5. Decoder and two-point trim
+
+The decoder is linear in D = count/N:
+
+    T = A*D + B
+
+Each part is trimmed at two temperatures, T1 = 10 C and T2 = 60 C, from its
+4096-clock readings D1 and D2 there:
+
+    A = (T2 - T1)/(D2 - D1),    B = T1 - A*D1
+
+The table below gives D, the decoder's constants and the sensitivity of
+the extracted bias cell's DC ratio at each corner, from the trim bench of
+`make plots`.
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| D at 0 C | 0.5780 | 0.5780 | 0.5781 |
+| D at 70 C | 0.7223 | 0.7225 | 0.7228 |
+| A | 485.1 C | 484.5 C | 483.9 C |
+| B | -280.4 C | -280.0 C | -279.7 C |
+| dD/dT | 2.061e-3 /K | 2.064e-3 /K | 2.066e-3 /K |
+| One count in 4096 clocks | 0.118 C | 0.118 C | 0.118 C |
+
+One count of a 128-clock reading is 3.8 C, so the short reading serves as a
+quick check, not as a measurement. After the trim the curvature of D leaves
+0.06 C of error over 0 to 70 C at every corner (row trim_error), and the
+quantisation bound of section 4.1 is about 0.13 C in a 4096-clock reading.
+The model's 4096-clock readings, which carry the count's quantisation and
+every modelled effect, leave 0.166 to 0.214 C after the same trim (section
+6.5 and the third curve of section 7).
+
+## 6. Electrical characteristics
+
+### 6.1 Rows of the specification
+
+The table below holds each row of the specification that has corners, with
+its figure at each corner. The run column names the run that made the
+figure. CI is one run of `make test` (`signoff run signoff/lugatherm.toml`)
+on a clean clone. A bench name alone is a run of that bench by itself at
+each corner on the present configuration (`signoff sim
+signoff/lugatherm.toml BENCH --corner C`). In that configuration the
+channel bench starts the whole channel from 0 V with the decimation counter
+in the transient (section 6.4), and the model bench and the channel bench
+take the model's parameters from block simulations of their own at the
+same corner. A row that the specification holds at tt only is judged there,
+and a figure shown at another corner is for information. The source column
+says what was simulated. The bias cell's benches run its extracted layout.
+The whole-channel benches (channel, release, powerup) and the model's block
+simulations run the extracted bias cell with the integrator, comparator and
+logic as schematics, written "extracted bias cell". The loop-gain benches
+break the loops inside the cell, so they run the children's schematics
+behind the rail filter.
+
+| row | limit | ss_cold | tt | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| trim_error | <= 2.0 C | 0.063 C | 0.061 C | 0.060 C | extracted | CI, trim |
+| supply_shift | <= 0.5 C | 0.023 C | 0.022 C | 0.021 C | extracted | CI, supply |
+| ripple_shift | <= 0.2 % | 0.0023 % | 0.0034 % | 0.0021 % | extracted | CI, ripple |
+| ptat_offset | sigma <= 1.5 mV at tt | | 0.98 mV, 30 seeds | | schematic | CI, offset |
+| startup, 20 us ramp | <= 1 % | 0.014 % | 0.0005 % | 0.0003 % | extracted | CI, startup |
+| analog_power | <= 25 uW at tt | 13.9 uW | 18.7 uW | 26.1 uW | extracted bias cell | channel |
+| function_typical | -2 to 2 counts at tt | | -0.097 | | extracted bias cell | channel |
+| function_corners | -2 to 2 counts | +0.014 | -0.097 | +0.478 | extracted bias cell | channel |
+| model_agreement, 128 clocks | <= 1 count | 0 | 0 | 0 | model against the extracted bias cell | channel |
+| noise (stretch), 4096 clocks | <= 0.1 C rms | 0.0755 C | 0.0738 C | 0.0711 C | model, .noise estimate | model |
+| ptat_stability | >= 45 deg | 71.5 deg | 72.4 deg | 72.9 deg | schematic | CI, ptat_lg |
+| ctat_stability | >= 45 deg | 63.2 deg | 64.6 deg | 67.3 deg | schematic | CI, ctat_lg |
+
+The row model_agreement takes the difference between the counter's count
+over count_n = 128 clocks and the model's count over the same clocks,
+started from the same v_0 (V(vint) at t_0) with b_0 = 0. The model's
+parameters come from the block simulations that the channel bench runs at
+its own corner (`doc/model.md`, section 2). The noise figure is the spread
+of the unquantised reading over 512 back-to-back 4096-clock readings of the
+model, whose error current is drawn from the extracted bias cell's `.noise`
+density at the corner. At ss_cold the mirrors carry 81.4 % of its variance,
+the amplifiers 18.6 %, the resistors 0.021 % and the comparator 0.007 %.
+The kit's xhigh_po body is silent in `.noise`, so the model bench adds the
+4kT/R of each resistor unit itself (`doc/model.md`, section 3).
+
+### 6.2 Rows of the decimation counter
+
+The counter's rows have no corners. The counter bench runs the RTL in
+Icarus, and the flow bench routes it with the kit's stock OpenROAD flow and
+times the routed netlist at the two Liberty corners named below, with a
+5 % derate. Both figures come from runs of each bench alone (`signoff sim
+signoff/lugatherm.toml counter`, and the same for flow).
+
+| row | limit | figure | source | run |
+|---|---|---|---|---|
+| counter_bench | 0 checks | 0 failed checks | RTL in Icarus | counter |
+| counter_reset | 0 bits | 0 unknown output bits | RTL in Icarus | counter |
+| counter_setup_slack | >= 0 ns | 582.49 ns at ss_100C_1v60 (586.71 ns at ff_n40C_1v95) | routed counter | flow |
+| counter_hold_slack | >= 0 ns | 0.098 ns at ff_n40C_1v95 (0.237 ns at ss_100C_1v60) | routed counter | flow |
+| counter_route | 0 violations | 0 routing, DRC and antenna violations | routed counter | flow |
+
+The self-checking bench feeds the counter bit streams from the model and
+checks rst, valid and count after every rising edge against the sequence of
+section 4.2 and the model's counts. It runs 16 streams of model readings,
+12 streams at the edges of the two windows, and 5 conversions with a por_n
+pulse inside two of them, which must end without valid. The reset test
+fails on any output bit still unknown after por_n. The routed counter holds
+190 cells, 46 of them flops, and 77 tap cells, with 2485 um^2 of cells on a
+die of 7260 um^2.
+
+### 6.3 Rows of the project
+
+The project holds the start-up, the mismatch, the conversion framing, the
+power-up of the whole channel and the leak of the integrator to rows of its
+own, listed below. The start-up, mismatch, release and powerup rows come
+from the CI run, and the rows of the channel and model benches from the
+runs of section 6.1. The start-up figures are the distance from the DC
+operating point settle_t (50 us) after the source crosses 1.62 V, and the
+branch figures the time from that crossing to the working branch, negative
+when the branch is reached first. Rows over a sweep of ramps give the worst
+ramp at each corner, and the mismatch rows the worst of 30 fixed-seed
+samples. A figure shown at a corner that the row does not hold is for
+information.
+
+| row | limit | ss_cold | tt | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| startup_iptat, 20 us ramp | <= 1 % | 0.013 % | 0.0004 % | 0.0007 % | extracted | CI, startup |
+| startup_iref, 20 us ramp | <= 1 % | 0.0003 % | 0.00006 % | 0.0005 % | extracted | CI, startup |
+| startup_dc_branch | -10 to 10 mV | 0.73 mV | 0.76 mV | 0.88 mV | extracted | CI, startup |
+| startup_slow, 1 ms ramp | <= 1 % | 0.0016 % | 0.0016 % | 0.0031 % | extracted | CI, startup_slow |
+| startup_slow_iptat | <= 1 % | 0.0023 % | 0.011 % | 0.0044 % | extracted | CI, startup_slow |
+| startup_slow_iref | <= 1 % | 0.0007 % | 0.0093 % | 0.0075 % | extracted | CI, startup_slow |
+| startup_ramps, 1 us to 1 ms | <= 1 % | 0.016 % | 0.0016 % | 0.0031 % | extracted | CI, startup |
+| startup_ramps_iptat | <= 1 % | 0.017 % | 0.011 % | 0.011 % | extracted | CI, startup |
+| startup_ramps_iref | <= 1 % | 0.0011 % | 0.0093 % | 0.0080 % | extracted | CI, startup |
+| startup_branch, 100 us to 1 ms | <= 0 us | -7.5 us | -10.3 us | -14.1 us | extracted | CI, startup |
+| startup_branch_fast, 1 and 10 us | <= 0 us | +10.5 us, unmet | +5.5 us, unmet | +10.7 us, unmet | extracted | CI, startup |
+| startup_mismatch_branch, 1 ms ramp | <= 0 us | -125 us | | | extracted | CI, startup_samples |
+| startup_mismatch_ratio | <= 1 % | 0.0022 % | | | extracted | CI, startup_samples |
+| startup_mismatch_iptat | <= 1 % | 0.0028 % | | | extracted | CI, startup_samples |
+| startup_mismatch_iref | <= 1 % | 0.0016 % | | | extracted | CI, startup_samples |
+| startup_standing | <= 50 nA | 0.19 nA | 5.0 nA | 29 nA | schematic | CI, startup_standing |
+| trim_error_mismatch | <= 2.0 C | | 0.111 C | | extracted | CI, trim |
+| trim_error_mismatch_sigma | sigma <= 0.667 C | | 0.020 C | | extracted | CI, trim |
+| iref_edge_skew | <= 0.1 ns | 0.048 ns | 0.021 ns | 0.018 ns | extracted bias cell | channel |
+| release_bs_low, 10 ns edges | <= 0.18 V | 1.7 uV | 0.6 uV | 1.2 uV | extracted bias cell | CI, release |
+| powerup_pull_back | <= 128 clocks | 14.1 | 14.0 | 13.6 | extracted bias cell | CI, powerup |
+| channel_from_ramp | -2 to 2 counts at ss_cold and ff_hot | +0.014 | -0.097 | +0.478 | extracted bias cell | channel |
+| channel_pull_back | <= 128 clocks | 18.1 | 11.9 | 5.9 | extracted bias cell | channel |
+| integrator_leak, 4096 clocks | <= 0.5 counts | 0.033 counts | 0.105 counts | 0.132 counts | model | model |
+| ratio_cold, D at 0 C | >= 0.1 | 0.578 | 0.578 | 0.578 | extracted | bias_cell, bias_dc |
+| ratio_hot, D at 70 C | <= 0.9 | 0.722 | 0.723 | 0.723 | extracted | bias_cell, bias_dc |
+
+The last two rows belong to the drawn cell's own configuration, run by
+`signoff run signoff/bias_cell.toml`, which also holds the cell to zero DRC
+errors and an LVS match. The mismatch rows of the start-up run at ss_cold
+only, where the start-up has the least headroom, and those of the trim at
+tt, where the specification draws mismatch.
+
+The row integrator_leak is the largest shift of a 4096-clock reading (count
+plus the final state over dV) that vint's conductances cause in the model,
+against the same readings with those conductances at zero, over starting
+levels of vcm +- dV, with the model's parameters from block simulations of
+the extracted bias cell at the corner. Its worst figure, 0.132 counts at
+ff_hot, is 0.016 C. The planted fault iref_sink_cascode_on_sum, which moves
+no transistor row of the bias cell, raises it to 1.06 counts at tt
+(`doc/model.md`, section 4.1).
+
+### 6.4 Whole channel with the counter
+
+The channel bench starts every node at 0 V and ramps the source to the
+corner's vdd in ramp_t = 20 us. The counter runs in the transient as
+`rtl/decim_counter.sv` in Icarus through ngspice's d_cosim, with short_read
+high for a 128-clock window, and drives the channel's rst through the same
+1 kohm as the clock. The bench releases por_n at the end of the ramp, so
+the counter holds rst from the start, through its synchroniser and for 128
+clocks after, and the channel releases its integrator at t_0 = 173.45 us.
+vint starts at ground and vhold pulls it back during the hold. The bench
+fails unless the counter's count equals the ones of bs at the rising edges
+E1 to EN. The figures below come from the channel bench at each corner.
+
+| figure | limit | ss_cold | tt | ff_hot | row |
+|---|---|---|---|---|---|
+| count, 128 clocks | | 74 | 81 | 93 | |
+| 128*D, the bias cell's DC ratio | | 73.99 | 81.10 | 92.52 | |
+| count_err | -2 to 2 counts | +0.014 | -0.097 | +0.478 | function_typical, function_corners, channel_from_ramp |
+| model count from the same v_0 | within 1 count | 74 | 81 | 93 | model_agreement |
+| Clocks from por_n until vint stays within 1 mV of its level at t_0 | <= 128 | 18.1 | 11.9 | 5.9 | channel_pull_back |
+| Analog power | <= 25 uW at tt | 13.9 uW | 18.7 uW | 26.1 uW | analog_power |
+| Iref edge skew | <= 0.1 ns | 0.048 ns | 0.021 ns | 0.018 ns | iref_edge_skew |
+| v_0 - vcm | | -3.84 mV | +0.48 mV | +9.26 mV | |
+| vint over the conversion | | 0.641 to 0.772 V | 0.581 to 0.751 V | 0.495 to 0.721 V | |
+
+v_0 sits at the reset level that vhold sets, so it adds
+|v_0 - vcm - Vos|/dV of 0.04, 0.01 and 0.06 counts to the bound of section
+4.1, with Vos and dV from the model bench (`doc/model.md`, section 2).
+
+The same bench with ramp_t = 1 ms at ss_cold (`make channel-ramp-1ms`)
+counts 74 (count_err +0.014) with t_0 = 1152.8 us. vint is already at its
+reset level when por_n is released at the end of that ramp (0 clocks of
+pull-back), and the Iref edge skew is 0.056 ns. That record gives no model
+count.
+
+### 6.5 Records outside CI
+
+The make targets below run longer or wider cases than CI and record their
+results. The model records take their parameters from block simulations of
+the extracted bias cell at every point.
+
+| run | figure | source |
+|---|---|---|
+| `make offset-200` | PTAT loop offset sigma 1.13 mV over 200 seeds at tt, no sample failed | schematic |
+| `make conversion-512` | 512-clock conversion at ss_cold, count 296 against 295.94 | extracted bias cell |
+| `make ripple-half-step` | ripple_shift at half the time step, 0.00015 / 0.0021 / 0.0020 % | extracted |
+| `make startup-dip` | Currents within 1 % again 21 / 19 / 16 us after the source returns to 1.62 V from a 5 us dip to 0.8 V | schematic, before the layout |
+| `make crossings` | Every row met at the corner crossings, weakest CTAT margin 61.5 deg | schematic |
+| `make channel-ramp-1ms` | Whole channel with the counter on a 1 ms ramp at ss_cold, count 74, count_err +0.014, t_0 = 1152.8 us, pull-back 0 clocks, Iref edge skew 0.056 ns (section 6.4) | extracted bias cell |
+| `make model-trim-4096` | Worst trimmed error of 4096-clock readings over 0 to 70 C, 0.166 / 0.214 / 0.190 C with the count's quantisation (one count is 0.118 C), 0.085 to 0.093 C for the unquantised reading | model |
+| `make missing-clock` | Counts that a reader's pause of 1 to 10 us adds to a 4096-clock reading (section 8.2) | model |
+| `make model-noise` | Noise density of the error current at tt, the fourth curve of section 7 | model, .noise estimate |
+
+Figures given as three values are at ss_cold, tt and ff_hot.
+
+### 6.6 Operating values
+
+The values below describe the channel at each corner's own supply and
+temperature. The currents and the ratio come from the trim bench's
+operating point and the integrator step and C_int from the powerup bench,
+in the CI run, and vint's range and the power from the channel bench of
+section 6.4.
+
+| value | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| D at the corner | 0.5780 | 0.6336 | 0.7228 |
+| k*Iptat | 0.794 uA | 1.003 uA | 1.350 uA |
+| Iref | 1.374 uA | 1.583 uA | 1.867 uA |
+| C_int | 18.37 pF | 16.37 pF | 14.48 pF |
+| Integrator step dV | 88.3 mV | 114.1 mV | 152.2 mV |
+| vint over a conversion | 0.641 to 0.772 V | 0.581 to 0.751 V | 0.495 to 0.721 V |
+| Analog power | 13.9 uW | 18.7 uW | 26.1 uW |
+
+The kit's xhigh_po resistors lose their temperature coefficient in the
+simulator, so the currents, dV and the power at 0 and 70 C differ on
+silicon from these figures (section 8.3). The ratio does not.
+
+## 7. Curves
+
+![Current ratio over temperature](ratio_vs_temperature.png)
+
+The current ratio D of the extracted bias cell over 0 to 70 C at the three
+corners, with the error left by the two-point trim below it, from the trim
+bench of `make plots`.
+
+![Start-up on the 20 us ramp](startup.png)
+
+k*Iptat and Iref of the extracted bias cell on the specification's 20 us
+ramp from 0 V at the three corners, with the check time 50 us after the
+source crosses 1.62 V dotted, from the startup_curve bench of `make plots`.
+
+![Trimmed error of 4096-clock readings](trimmed_error_4096.png)
+
+The trimmed error of the model's 4096-clock readings over 0 to 70 C at each
+corner's process and supply, with the count's quantisation, from the
+records of `make model-trim-4096`, drawn by `make plots`. The model's
+parameters are simulated on the extracted bias cell at every temperature,
+and each corner is trimmed at 10 and 60 C (dotted). One count is 0.118 C,
+so most of the 0.166 to 0.214 C left is quantisation.
+
+![Noise density of the error current at tt](noise_spectrum.png)
+
+The one-sided density of the error current k*Iptat - D*Iref at tt, before
+the reading's weighting, with the shares of the mirrors, the amplifiers and
+the resistors, a `.noise` estimate on the extracted bias cell from the
+record of `make model-noise`, drawn by `make plots`. The resistors' share
+includes the 4kT/R of each unit's body, which the kit leaves silent in
+`.noise` and the model bench adds. The dotted line marks clk_f/4096 =
+207 Hz, the first null of a 4096-clock reading's sinc^2 weight.
+
+![Bias cell layout](bias_cell_layout.png)
+
+The drawn bias cell, 240.2 x 370.5 um, from `make layout-png`.
+
+## 8. Usage notes
+
+### 8.1 Power-up reset
+
+The counter's por_n, the tag's power-on reset, must be released only with
+the source at or above vdd_min (1.62 V), and clk must run from then on. The
+counter then holds rst for 130 clocks (153 us), the 2 of its synchroniser
+and 128 more. The bias cell reaches its working branch before the source
+reaches 1.62 V on every ramp of 50 us or longer (row startup_branch holds
+100 us to 1 ms), and its currents are within 0.017 % of their DC values
+50 us after the crossing on every ramp from 1 us to 1 ms (rows
+startup_ramps). vhold pulls vint back to its reset level from either rail
+within 14.1 clocks (row powerup_pull_back).
+
+The channel bench releases por_n at the end of its 20 us ramp. Started from
+0 V with the counter in the transient, the whole channel brings vint to
+within 1 mV of its level at t_0 5.9 to 18.1 clocks after por_n is released
+(row channel_pull_back), and its first conversion is within 0.48 counts of
+128*D (row channel_from_ramp). On a 1 ms ramp at ss_cold vint is already at
+its reset level when por_n is released (section 6.4). The first conversion
+after the hold is therefore a good reading. A por_n released below 1.62 V
+can end the hold while the cell is still starting on a slow ramp, so its
+first reading would be wrong.
+
+### 8.2 Reader pauses
+
+The reader's modulation pauses stop the carrier, and with it the clock.
+During a pause of length t_gap, bs holds its last value b and the
+integrator keeps integrating, so the charge of (D - b)*t_gap/Ts periods
+lands on vint. The incremental identity of section 4.1 turns it into
+(D - b)*t_gap/Ts extra counts in the reading that spans the pause.
+
+`make missing-clock` runs the model's 4096-clock reading at each corner's
+own temperature and holds the clock low for 1 to 10 us after a falling edge
+half way through the reading, once where bs is 0 and once where it is 1.
+Each cell of the table below gives the counts that the pause adds and, in
+brackets, the change of the unquantised reading, which stays within
+0.03 counts of (D - b)*t_gap/Ts. The added count is that change rounded
+either way, since the reading's final state takes the rest. The figures
+are the model's, with its parameters from block simulations of the
+extracted bias cell at each corner. One count is 0.118 C.
+
+| pause | ss_cold, bs 0 | ss_cold, bs 1 | tt, bs 0 | tt, bs 1 | ff_hot, bs 0 | ff_hot, bs 1 |
+|---|---|---|---|---|---|---|
+| 1 us | +1 (+0.49) | +0 (-0.36) | +1 (+0.54) | +0 (-0.31) | +1 (+0.61) | -1 (-0.23) |
+| 2 us | +1 (+0.98) | -1 (-0.72) | +1 (+1.07) | +0 (-0.62) | +1 (+1.23) | -1 (-0.47) |
+| 3 us | +1 (+1.47) | -1 (-1.07) | +2 (+1.61) | -1 (-0.93) | +2 (+1.84) | -1 (-0.70) |
+| 4 us | +2 (+1.96) | -2 (-1.43) | +2 (+2.14) | -1 (-1.24) | +2 (+2.44) | -2 (-0.93) |
+| 5 us | +2 (+2.45) | -2 (-1.79) | +3 (+2.68) | -2 (-1.55) | +2 (+3.06) | -1 (-1.17) |
+| 6 us | +3 (+2.94) | -2 (-2.14) | +4 (+3.22) | -2 (-1.86) | +4 (+3.67) | -1 (-1.40) |
+| 7 us | +4 (+3.42) | -2 (-2.50) | +4 (+3.75) | -2 (-2.17) | +4 (+4.27) | -2 (-1.64) |
+| 8 us | +4 (+3.91) | -3 (-2.85) | +5 (+4.29) | -3 (-2.47) | +5 (+4.89) | -2 (-1.87) |
+| 9 us | +5 (+4.40) | -3 (-3.21) | +5 (+4.82) | -2 (-2.78) | +5 (+5.49) | -2 (-2.10) |
+| 10 us | +5 (+4.89) | -3 (-3.57) | +6 (+5.36) | -3 (-3.09) | +6 (+6.11) | -2 (-2.34) |
+
+vint moves by the same number of steps dV during the pause. A reading that
+spans a pause should be discarded, or corrected when the pause and the held
+bs are known.
+
+### 8.3 Temperature coefficient of the resistors
+
+The body of the kit's res_xhigh_po is a voltage-dependent expression, and
+ngspice drops its temperature coefficient, tc1 = -1.47e-3 - 5e-7*Rs per
+kelvin and tc2 = 2.7e-6 per kelvin squared about 25 C, with the sheet
+resistance Rs at 2000 ohm at the typical corner (tc1 = -2.47e-3/K). Every
+resistor body is then simulated at its 25 C value at every temperature.
+D depends on Rp/Rn only, so no ratio figure and neither decoder constant
+moves. The absolute currents, the analog power and the integrator step
+scale as 1/R, by the factor 1/(1 + tc1*(T - 25) + tc2*(T - 25)^2), with
+tc1 = -2.62e-3/K at the high resistor corner (ss_cold) and -2.32e-3/K at
+the low one (ff_hot).
+
+The table below applies that factor to the simulated figures. It is a
+calculation, not a simulation. The corner columns take the figures of
+section 6.6. The tt columns at 0 and 70 C take the currents from
+the trim bench at those temperatures (`signoff sim signoff/lugatherm.toml
+trim --corner tt --at temp=0,70`) and C_int at 27 C. Their analog power is
+the bias cell's power at that operating point plus (1 - D)*Iref*vdd, which
+the holding node draws in the channel, and this sum is within 0.1 % of the
+channel bench's 18.74 uW at 27 C.
+
+| value | ss_cold, 0 C | tt, 0 C | tt, 27 C | tt, 70 C | ff_hot, 70 C |
+|---|---|---|---|---|---|
+| Factor | 0.937 | 0.940 | 1.005 | 1.118 | 1.110 |
+| k*Iptat simulated | 0.794 uA | 0.913 uA | 1.003 uA | 1.148 uA | 1.350 uA |
+| k*Iptat with tc | 0.744 uA | 0.858 uA | 1.008 uA | 1.283 uA | 1.498 uA |
+| Iref simulated | 1.374 uA | 1.579 uA | 1.583 uA | 1.588 uA | 1.867 uA |
+| Iref with tc | 1.288 uA | 1.485 uA | 1.591 uA | 1.776 uA | 2.072 uA |
+| Analog power simulated | 13.9 uW | 17.9 uW | 18.7 uW | 20.1 uW | 26.1 uW |
+| Analog power with tc | 13.1 uW | 16.8 uW | 18.8 uW | 22.4 uW | 29.0 uW |
+| dV simulated | 88.3 mV | 113.8 mV | 114.1 mV | 114.5 mV | 152.2 mV |
+| dV with tc | 82.7 mV | 107.1 mV | 114.7 mV | 128.0 mV | 168.9 mV |
+
+The step stays below 0.2 V at ff_hot, and vint's swing about vcm grows by
+the same 11 %, which keeps its lowest level near 0.49 V there, above the
+0.35 V that the Iref sink needs.
+
+### 8.4 Analog power at ff_hot
+
+The analog rail draws 26.1 uW at ff_hot (1.98 V, 70 C) in the channel
+bench (section 6.4), and about 29.0 uW once the resistors' coefficient is
+applied (section 8.3).
+The specification's 25 uW limit holds at 1.8 V and 27 C at the typical
+corner only, where the channel draws 18.7 uW. The tag's power budget
+should allow for 29 uW at the top of the supply and temperature range.
+
+## 9. Pending and unmet
+
+The only item open in `signoff/pending` is the project's row
+startup_branch_fast, which is unmet (section 6.3).
+
+| item | state |
+|---|---|
+| Fast supply ramps | Row startup_branch_fast is unmet, +10.7 us at worst (ff_hot, 1 us ramp) against a limit of 0 us |
+
+On the 1 us and 10 us ramps the bias cell reaches its working branch 4.8
+to 10.7 us after the source crosses 1.62 V, worst at ff_hot on the 1 us
+ramp. The cell has room for its branch only above 1.18 to 1.36 V and then
+needs about 8 us to settle, which such ramps do not leave before 1.62 V.
+Ramps of 50 us and longer are on time at every corner (`doc/failures.md`,
+entry 14). One attempt is recorded, and two more are needed before the row
+can be declared out of reach. The currents are still within 0.017 % of
+their DC values 50 us after the crossing on these ramps, well inside the
+power-up hold of section 8.1.
