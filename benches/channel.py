@@ -265,11 +265,13 @@ Aoutdig  [rst_d valid_d {bits}] [rst_src valid {levels}] counter_out
 
 
 def counter_por_time():
-    # the tag's power-on reset lets go at the end of the ramp, with the
-    # source at its final value, vdd_min or above
+    # The tag's power-on reset lets go once the ramp has ended, with the
+    # source at its final value, vdd_min or above. It rises half way between
+    # two clock edges: a release on a rising edge would race the
+    # synchroniser's first sample in the simulation.
     if VDD < VDD_MIN:
         raise RuntimeError("supply %g V is below vdd_min %g V" % (VDD, VDD_MIN))
-    return RAMP_T
+    return (np.ceil(RAMP_T / (TS / 2)) + 0.5) * TS / 2
 
 
 def counter_count(w, t_0):

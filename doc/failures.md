@@ -162,7 +162,7 @@ Five other start-ups were tried in the bench startup and dropped:
 - the coupling capacitor drawn as a pfet with its gate on vdda_i coupled
   nothing, and start reached 0.2 V on a 30 us ramp.
 
-## 14. Ramps under 50 us reach the working branch after vdd_min (open)
+## 14. Ramps under 50 us reach the working branch after vdd_min (open, three attempts)
 
 The working branch (k*Iptat and Iref within 10 % of their DC values and
 V(Rp) - VT*ln(8) within 5 mV of its DC value) needs a source of at least
@@ -181,6 +181,34 @@ startup_branch_fast, which stays unmet and listed in signoff/pending (4.8 to
 their currents within 0.02 % of the DC values at settle_t. A faster
 branch needs a shorter vbn filter or a faster PTAT loop during start, and
 both trade against the loop's margin (failure entry 3).
+
+Three attempts are recorded, the first being the start-up of entries 12
+and 13, which put the cell on its branch before vdd_min on every ramp of
+50 us and longer. The other two were run on the schematic (bench startup
+with `--schematic` at ramp_t = 1 us and 10 us, bench ptat_lg) and are not
+in the design. The table below gives the time from vdd_min to the branch
+at ss_cold, tt and ff_hot, and the PTAT loop's phase margin.
+
+| attempt | 1 us ramp | 10 us ramp | ptat_lg |
+|---|---|---|---|
+| design as built, schematic | 10.2, 6.7, 9.0 us | 8.3, 5.2, 6.7 us | 71.5 to 72.9 deg |
+| 2: vbn filter halved (Rbn of five units) | 12.9, 10.4, 8.2 us | 11.3, 9.0, 6.2 us | 63.4 to 65.2 deg |
+| 3: PTAT Miller capacitor halved (two units) | 7.8, 6.8, 7.3 us | 5.9, 4.7, 5.2 us | 71.7 to 73.5 deg |
+
+The shorter vbn filter starts the loop's positive path through vbn earlier
+and makes the branch later at ss_cold and tt. The halved Miller capacitor
+gains about 2 us at no cost in margin but is still 4.7 to 7.8 us late, and
+it was not drawn into the layout, since it does not meet the row. By
+analysis the row is out of reach within the power limit. A 1 us ramp passes
+from the cell's lowest working supply to vdd_min in 0.16 to 0.22 us and a
+10 us ramp in 1.6 to 2.2 us, while the PTAT loop settles with a time
+constant of about 1/(2 pi f_c), 2.2 to 3.6 us at its 44 to 73 kHz
+crossover. Settling to its branch within those windows needs a crossover 4
+to 40 times higher. The OTAs bias their input pairs in weak inversion,
+where gm grows with the current, so at the same capacitances the amplifier
+currents would grow by the same factor. Four times the 2 uA of the two OTAs
+already adds about 11 uW at 1.8 V to the 18.7 uW of analog power, beyond the
+specification's 25 uW.
 
 ## 15. Offset samples on a dead cell, printed as figures
 
@@ -426,3 +454,16 @@ The `.noise` run of bench model at ss_cold stopped with "Too many
 iterations without convergence", though the operating point solved just
 before it had converged: the noise analysis solves its own. Fix: the noise
 deck raises ngspice's DC iteration limit (itl1 = 500).
+
+## 36. Channel on the 1 ms ramp: the counter's reset released on a clock edge
+
+The channel bench on the 1 ms ramp at ss_cold (`make channel-ramp-1ms`)
+stopped with "rst rises again at 1.30325 ms". The counter's own reset was
+released at the end of the ramp, 1 ms, which is 847.5 clock periods, so por_n
+rose on a rising clock edge. The counter took that edge as the
+synchroniser's first sample, while the bench's expected release time took
+the next one, and the window of the release check reached past the end of
+the conversion. Fix: por_n rises half way between two clock edges after the
+ramp's end, so the synchroniser's first edge is the next rising edge
+whatever the ramp time. On the 20 us ramp that edge, and every figure but
+the pull-back clocks, which count from the release of por_n, stay the same.
