@@ -162,7 +162,7 @@ records outside CI.
        matched clock buffers, the dump switch wrapping both edges
      - row iref_edge_skew (own, <= 0.1 ns) on ``channel`` at every corner
        (CI)
-     - skew 0.048, 0.020 and 0.017 ns (ss_cold, tt, ff_hot, CI), with rise
+     - skew 0.047, 0.021 and 0.018 ns (ss_cold, tt, ff_hot, CI), with rise
        and fall delays after clk falling of 1.08 and 1.05 ns at ss_cold
    * - C2
      - with 10 ns clock edges the release raced the comparator's
@@ -228,10 +228,10 @@ records outside CI.
        ``make channel-ramp-1ms``
      - vint back within dV/4 of its reset level within 14.1 clocks at worst
        (ss_cold), from 0 V within 0.5 clocks (CI); from 0 V with the supply,
-       within 1 mV of its release level 18.1, 11.9 and 5.9 clocks after the
+       within 1 mV of its release level 17.8, 11.6 and 5.6 clocks after the
        counter's own reset, and count_err +0.014 and +0.478 counts at
        ss_cold and ff_hot (CI); on the 1 ms ramp at ss_cold count 74,
-       count_err +0.014 (``make channel-ramp-1ms``)
+       count_err +0.014, model_diff 0 (``make channel-ramp-1ms``)
    * - C7
      - the loop-gain benches fed vdda_i straight through 200 ohm, leaving
        R_fa and C_fa out of the loop judged
@@ -306,7 +306,10 @@ records outside CI.
        step, fine steps only from two clocks before the release; the
        model's fault aimed at the shortest row its parameter moves
      - CI wall time on a clean clone
-     - CI_TIME
+     - ``.ci/run`` on a clean clone took 16.1 min on 8 cores (65 min of
+       CPU) with the counter and the model phase in the channel bench, which
+       runs 12 to 14 min a corner, the three corners in parallel; the four
+       faults took 3 min
    * - C13
      - the power-up hold was not tied to the cell having started
      - serious

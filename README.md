@@ -146,11 +146,11 @@ side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench alone.
 | startup_standing (own) | <= 50 nA | 29 nA | ff_hot | schematic | startup_standing |
 | trim_error_mismatch (own) | <= 2.0 C | 0.111 C | tt, 30 samples | extracted | trim |
 | trim_error_mismatch_sigma (own) | sigma <= 0.667 C | 0.020 C | tt, 30 samples | extracted | trim |
-| iref_edge_skew (own) | <= 0.1 ns | 0.048 ns | ss_cold | extracted bias cell | channel |
+| iref_edge_skew (own) | <= 0.1 ns | 0.047 ns | ss_cold | extracted bias cell | channel |
 | release_bs_low (own) | <= 0.18 V | 1.7 uV | ss_cold | extracted bias cell | release |
 | powerup_pull_back (own) | <= 128 clocks | 14.1 clocks | ss_cold | extracted bias cell | powerup |
 | channel_from_ramp (own) | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell, counter in Icarus | channel |
-| channel_pull_back (own) | <= 128 clocks | 18.1 clocks | ss_cold | extracted bias cell, counter in Icarus | channel |
+| channel_pull_back (own) | <= 128 clocks | 17.8 clocks | ss_cold | extracted bias cell, counter in Icarus | channel |
 | integrator_leak (own) | <= 0.5 counts | 0.132 counts | ff_hot | model, extracted bias cell | model |
 
 The drawn cell's own configuration, `signoff/bias_cell.toml`, signs off

@@ -357,11 +357,11 @@ information.
 | startup_standing | <= 50 nA | 0.19 nA | 5.0 nA | 29 nA | schematic | CI, startup_standing |
 | trim_error_mismatch | <= 2.0 C | | 0.111 C | | extracted | CI, trim |
 | trim_error_mismatch_sigma | sigma <= 0.667 C | | 0.020 C | | extracted | CI, trim |
-| iref_edge_skew | <= 0.1 ns | 0.048 ns | 0.021 ns | 0.018 ns | extracted bias cell | channel |
+| iref_edge_skew | <= 0.1 ns | 0.047 ns | 0.021 ns | 0.018 ns | extracted bias cell | channel |
 | release_bs_low, 10 ns edges | <= 0.18 V | 1.7 uV | 0.6 uV | 1.2 uV | extracted bias cell | CI, release |
 | powerup_pull_back | <= 128 clocks | 14.1 | 14.0 | 13.6 | extracted bias cell | CI, powerup |
 | channel_from_ramp | -2 to 2 counts at ss_cold and ff_hot | +0.014 | -0.097 | +0.478 | extracted bias cell | channel |
-| channel_pull_back | <= 128 clocks | 18.1 | 11.9 | 5.9 | extracted bias cell | channel |
+| channel_pull_back | <= 128 clocks | 17.8 | 11.6 | 5.6 | extracted bias cell | channel |
 | integrator_leak, 4096 clocks | <= 0.5 counts | 0.033 counts | 0.105 counts | 0.132 counts | model | model |
 | ratio_cold, D at 0 C | >= 0.1 | 0.578 | 0.578 | 0.578 | extracted | bias_cell, bias_dc |
 | ratio_hot, D at 70 C | <= 0.9 | 0.722 | 0.723 | 0.723 | extracted | bias_cell, bias_dc |
@@ -400,9 +400,9 @@ E1 to EN. The figures below come from the channel bench at each corner.
 | 128*D, the bias cell's DC ratio | | 73.99 | 81.10 | 92.52 | |
 | count_err | -2 to 2 counts | +0.014 | -0.097 | +0.478 | function_typical, function_corners, channel_from_ramp |
 | model count from the same v_0 | within 1 count | 74 | 81 | 93 | model_agreement |
-| Clocks from por_n until vint stays within 1 mV of its level at t_0 | <= 128 | 18.1 | 11.9 | 5.9 | channel_pull_back |
+| Clocks from por_n until vint stays within 1 mV of its level at t_0 | <= 128 | 17.8 | 11.6 | 5.6 | channel_pull_back |
 | Analog power | <= 25 uW at tt | 13.9 uW | 18.7 uW | 26.1 uW | analog_power |
-| Iref edge skew | <= 0.1 ns | 0.048 ns | 0.021 ns | 0.018 ns | iref_edge_skew |
+| Iref edge skew | <= 0.1 ns | 0.047 ns | 0.021 ns | 0.018 ns | iref_edge_skew |
 | v_0 - vcm | | -3.84 mV | +0.48 mV | +9.26 mV | |
 | vint over the conversion | | 0.641 to 0.772 V | 0.581 to 0.751 V | 0.495 to 0.721 V | |
 
@@ -411,10 +411,10 @@ v_0 sits at the reset level that vhold sets, so it adds
 4.1, with Vos and dV from the model bench (`doc/model.md`, section 2).
 
 The same bench with ramp_t = 1 ms at ss_cold (`make channel-ramp-1ms`)
-counts 74 (count_err +0.014) with t_0 = 1152.8 us. vint is already at its
-reset level when por_n is released at the end of that ramp (0 clocks of
-pull-back), and the Iref edge skew is 0.056 ns. That record gives no model
-count.
+counts 74 (count_err +0.014) with t_0 = 1154.0 us, and the model, from the
+same v_0, counts 74 too. vint is already at its reset level when por_n is
+released at the end of that ramp (0 clocks of pull-back), and the Iref edge
+skew is 0.054 ns.
 
 ### 6.5 Records outside CI
 
@@ -429,7 +429,7 @@ the extracted bias cell at every point.
 | `make ripple-half-step` | ripple_shift at half the time step, 0.00015 / 0.0021 / 0.0020 % | extracted |
 | `make startup-dip` | Currents within 1 % again 21 / 19 / 16 us after the source returns to 1.62 V from a 5 us dip to 0.8 V | schematic, before the layout |
 | `make crossings` | Every row met at the corner crossings, weakest CTAT margin 61.5 deg | schematic |
-| `make channel-ramp-1ms` | Whole channel with the counter on a 1 ms ramp at ss_cold, count 74, count_err +0.014, t_0 = 1152.8 us, pull-back 0 clocks, Iref edge skew 0.056 ns (section 6.4) | extracted bias cell |
+| `make channel-ramp-1ms` | Whole channel with the counter on a 1 ms ramp at ss_cold, count 74, count_err +0.014, model_diff 0, t_0 = 1154.0 us, pull-back 0 clocks, Iref edge skew 0.054 ns (section 6.4) | extracted bias cell |
 | `make model-trim-4096` | Worst trimmed error of 4096-clock readings over 0 to 70 C, 0.166 / 0.214 / 0.190 C with the count's quantisation (one count is 0.118 C), 0.085 to 0.093 C for the unquantised reading | model |
 | `make missing-clock` | Counts that a reader's pause of 1 to 10 us adds to a 4096-clock reading (section 8.2) | model |
 | `make model-noise` | Noise density of the error current at tt, the fourth curve of section 7 | model, .noise estimate |
@@ -509,9 +509,9 @@ reaches 1.62 V on every ramp of 50 us or longer (row startup_branch holds
 startup_ramps). vhold pulls vint back to its reset level from either rail
 within 14.1 clocks (row powerup_pull_back).
 
-The channel bench releases por_n at the end of its 20 us ramp. Started from
+The channel bench releases por_n at the end of its 20 us ramp, half way between two clock edges. Started from
 0 V with the counter in the transient, the whole channel brings vint to
-within 1 mV of its level at t_0 5.9 to 18.1 clocks after por_n is released
+within 1 mV of its level at t_0 5.6 to 17.8 clocks after por_n is released
 (row channel_pull_back), and its first conversion is within 0.48 counts of
 128*D (row channel_from_ramp). On a 1 ms ramp at ss_cold vint is already at
 its reset level when por_n is released (section 6.4). The first conversion

@@ -465,5 +465,8 @@ synchroniser's first sample, while the bench's expected release time took
 the next one, and the window of the release check reached past the end of
 the conversion. Fix: por_n rises half way between two clock edges after the
 ramp's end, so the synchroniser's first edge is the next rising edge
-whatever the ramp time. On the 20 us ramp that edge, and every figure but
-the pull-back clocks, which count from the release of por_n, stay the same.
+whatever the ramp time. On the 20 us ramp that edge and every count stay
+the same. The pull-back clocks, which count from the release of por_n, fall
+by 0.3, and the other figures move only with the time steps (analog power
+18.736 to 18.741 uW at tt, Iref edge skew 0.0477 to 0.0474 ns at ss_cold).
+On the 1 ms ramp the bench then counted 74, as the model did.
