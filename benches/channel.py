@@ -305,7 +305,7 @@ def conversion():
     grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (TS / 2, FINE_AFTER_RISE, FINE_STEP)],
                      start=t_expected - FINE_LEAD_CLOCKS * TS)
     w, _ = run_transient("transient", body, saved, t_stop, MAX_STEP, grid, EDGE_OPTIONS, "uic")
-    t, clk, vint, vcm = w["time"], w["v(clk_top)"], w["v(xtop.vint)"], w["v(xtop.vcm)"]
+    t, clk, vint = w["time"], w["v(clk_top)"], w["v(xtop.vint)"]
     if not 0.9 * VDD < w["v(vdda_top)"][-1] <= VDD:
         raise RuntimeError("supply at the end of the run: %g V" % w["v(vdda_top)"][-1])
 
@@ -317,15 +317,14 @@ def conversion():
         raise RuntimeError("rst was released at %g s, not on the falling edge at %g s" % (t_0, t_expected))
     t_end = t_0 + COUNT_N * TS
     t_last = t_0 + (COUNT_N - 0.5) * TS
-    figures, timing = conversion_figures(w, t_0, t_end, t_last)
+    figures, timing, v0_minus_vcm = conversion_figures(w, t_0, t_end, t_last)
 
     count = counter_count(w, t_0)
     sampled = count_samples(t, clk, w["v(bs_top)"], t_0, COUNT_N, THRESHOLD, VDD / 4)
     if sampled != count:
         raise RuntimeError("the counter counted %d, bs at the rising edges has %d ones" % (count, sampled))
-    level = value_at(t, vint, t_0)
-    pull_back = settle_time(t[(t >= t_por) & (t <= t_0)], vint[(t >= t_por) & (t <= t_0)], level, PULL_BACK_BAND)
-    v0_minus_vcm = value_at(t, vint, t_0) - value_at(t, vcm, t_0)
+    held = (t >= t_por) & (t <= t_0)
+    pull_back = settle_time(t[held], vint[held], value_at(t, vint, t_0), PULL_BACK_BAND)
     report([("count", count), ("ratio", ratio), ("count_err", count - COUNT_N * ratio)] + figures
            + [("pull_back_clocks", (pull_back - t_por) / TS)] + model_figures(count, v0_minus_vcm))
     diagnostics(bias, t_0, t_rst, timing)
@@ -333,7 +332,7 @@ def conversion():
 
 
 def conversion_figures(w, t_0, t_end, t_last):
-    """Power, vcm ripple, v_0, vint range and the Iref edge delays of one conversion."""
+    """Power, vcm ripple, v_0, vint range and the Iref edge delays of one conversion, and v_0 - vcm."""
     t, clk, vint, vcm = w["time"], w["v(clk_top)"], w["v(xtop.vint)"], w["v(xtop.vcm)"]
 
     # bs changes only after a falling edge, the latch only after a rising
@@ -354,10 +353,11 @@ def conversion_figures(w, t_0, t_end, t_last):
 
     power = average_power(t, w["v(vdda_top)"], w["i(vanalog_top)"], t_0, t_end)
     vint_min, vint_max = window_range(t, vint, t_0, t_end)
+    v0_minus_vcm = value_at(t, vint, t_0) - value_at(t, vcm, t_0)
     figures = [
         ("p_analog_uw", power * 1e6),
         ("vcm_pp_mv", peak_to_peak(t, vcm, t_0, t_end) * 1e3),
-        ("v0_minus_vcm_mv", (value_at(t, vint, t_0) - value_at(t, vcm, t_0)) * 1e3),
+        ("v0_minus_vcm_mv", v0_minus_vcm * 1e3),
         ("vint_min_v", vint_min),
         ("vint_max_v", vint_max),
         ("iref_rise_delay_ns", rise_delay.mean() * 1e9),
@@ -365,7 +365,7 @@ def conversion_figures(w, t_0, t_end, t_last):
         ("iref_skew_ns", pulse_skew(rise_delay, fall_delay) * 1e9),
     ]
     timing = {"rise": rise_delay, "fall": fall_delay, "decision": latency, "bs": bs_delay}
-    return figures, timing
+    return figures, timing, v0_minus_vcm
 
 
 def model_figures(count, v0_minus_vcm):
@@ -418,9 +418,8 @@ Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
     if abs(t_0 - T_RELEASE_EDGE) > TS / 4:
         raise RuntimeError("rst was released at %g s, not on the falling edge at %g s" % (t_0, T_RELEASE_EDGE))
     t_end = t_0 + COUNT_N * TS
-    figures, timing = conversion_figures(w, t_0, t_end, t_end)
+    figures, timing, v0_minus_vcm = conversion_figures(w, t_0, t_end, t_end)
     count = count_samples(t, clk, w["v(bs_top)"], t_0, COUNT_N, THRESHOLD, VDD / 4)
-    v0_minus_vcm = value_at(t, w["v(xtop.vint)"], t_0) - value_at(t, w["v(xtop.vcm)"], t_0)
     report([("count", count), ("ratio", ratio), ("count_err", count - COUNT_N * ratio)] + figures
            + model_figures(count, v0_minus_vcm))
     diagnostics(bias, t_0, t_rst, timing)

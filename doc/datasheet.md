@@ -256,9 +256,7 @@ every modelled effect, leave 0.166 to 0.214 C after the same trim (section
 The table below holds each row of the specification that has corners, with
 its figure at each corner. The run column names the run that made the
 figure. CI is one run of `make test` (`signoff run signoff/lugatherm.toml`)
-on a clean clone. A bench name alone is a run of that bench by itself at
-each corner on the present configuration (`signoff sim
-signoff/lugatherm.toml BENCH --corner C`). In that configuration the
+on a clean clone, with the bench that made the figure after it. The
 channel bench starts the whole channel from 0 V with the decimation counter
 in the transient (section 6.4), and the model bench and the channel bench
 take the model's parameters from block simulations of their own at the
@@ -278,11 +276,11 @@ behind the rail filter.
 | ripple_shift | <= 0.2 % | 0.0023 % | 0.0034 % | 0.0021 % | extracted | CI, ripple |
 | ptat_offset | sigma <= 1.5 mV at tt | | 0.98 mV, 30 seeds | | schematic | CI, offset |
 | startup, 20 us ramp | <= 1 % | 0.014 % | 0.0005 % | 0.0003 % | extracted | CI, startup |
-| analog_power | <= 25 uW at tt | 13.9 uW | 18.7 uW | 26.1 uW | extracted bias cell | channel |
-| function_typical | -2 to 2 counts at tt | | -0.097 | | extracted bias cell | channel |
-| function_corners | -2 to 2 counts | +0.014 | -0.097 | +0.478 | extracted bias cell | channel |
-| model_agreement, 128 clocks | <= 1 count | 0 | 0 | 0 | model against the extracted bias cell | channel |
-| noise (stretch), 4096 clocks | <= 0.1 C rms | 0.0755 C | 0.0738 C | 0.0711 C | model, .noise estimate | model |
+| analog_power | <= 25 uW at tt | 13.9 uW | 18.7 uW | 26.1 uW | extracted bias cell | CI, channel |
+| function_typical | -2 to 2 counts at tt | | -0.097 | | extracted bias cell | CI, channel |
+| function_corners | -2 to 2 counts | +0.014 | -0.097 | +0.478 | extracted bias cell | CI, channel |
+| model_agreement, 128 clocks | <= 1 count | 0 | 0 | 0 | model against the extracted bias cell | CI, channel |
+| noise (stretch), 4096 clocks | <= 0.1 C rms | 0.0755 C | 0.0738 C | 0.0711 C | model, .noise estimate | CI, model |
 | ptat_stability | >= 45 deg | 71.5 deg | 72.4 deg | 72.9 deg | schematic | CI, ptat_lg |
 | ctat_stability | >= 45 deg | 63.2 deg | 64.6 deg | 67.3 deg | schematic | CI, ctat_lg |
 
@@ -303,16 +301,15 @@ The kit's xhigh_po body is silent in `.noise`, so the model bench adds the
 The counter's rows have no corners. The counter bench runs the RTL in
 Icarus, and the flow bench routes it with the kit's stock OpenROAD flow and
 times the routed netlist at the two Liberty corners named below, with a
-5 % derate. Both figures come from runs of each bench alone (`signoff sim
-signoff/lugatherm.toml counter`, and the same for flow).
+5 % derate. The figures come from the CI run.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| counter_bench | 0 checks | 0 failed checks | RTL in Icarus | counter |
-| counter_reset | 0 bits | 0 unknown output bits | RTL in Icarus | counter |
-| counter_setup_slack | >= 0 ns | 582.49 ns at ss_100C_1v60 (586.71 ns at ff_n40C_1v95) | routed counter | flow |
-| counter_hold_slack | >= 0 ns | 0.098 ns at ff_n40C_1v95 (0.237 ns at ss_100C_1v60) | routed counter | flow |
-| counter_route | 0 violations | 0 routing, DRC and antenna violations | routed counter | flow |
+| counter_bench | 0 checks | 0 failed checks | RTL in Icarus | CI, counter |
+| counter_reset | 0 bits | 0 unknown output bits | RTL in Icarus | CI, counter |
+| counter_setup_slack | >= 0 ns | 582.49 ns at ss_100C_1v60 (586.71 ns at ff_n40C_1v95) | routed counter | CI, flow |
+| counter_hold_slack | >= 0 ns | 0.098 ns at ff_n40C_1v95 (0.237 ns at ss_100C_1v60) | routed counter | CI, flow |
+| counter_route | 0 violations | 0 routing, DRC and antenna violations | routed counter | CI, flow |
 
 The self-checking bench feeds the counter bit streams from the model and
 checks rst, valid and count after every rising edge against the sequence of
@@ -327,9 +324,7 @@ die of 7260 um^2.
 
 The project holds the start-up, the mismatch, the conversion framing, the
 power-up of the whole channel and the leak of the integrator to rows of its
-own, listed below. The start-up, mismatch, release and powerup rows come
-from the CI run, and the rows of the channel and model benches from the
-runs of section 6.1. The start-up figures are the distance from the DC
+own, listed below. Every figure comes from the CI run. The start-up figures are the distance from the DC
 operating point settle_t (50 us) after the source crosses 1.62 V, and the
 branch figures the time from that crossing to the working branch, negative
 when the branch is reached first. Rows over a sweep of ramps give the worst
@@ -357,12 +352,12 @@ information.
 | startup_standing | <= 50 nA | 0.19 nA | 5.0 nA | 29 nA | schematic | CI, startup_standing |
 | trim_error_mismatch | <= 2.0 C | | 0.111 C | | extracted | CI, trim |
 | trim_error_mismatch_sigma | sigma <= 0.667 C | | 0.020 C | | extracted | CI, trim |
-| iref_edge_skew | <= 0.1 ns | 0.047 ns | 0.021 ns | 0.018 ns | extracted bias cell | channel |
+| iref_edge_skew | <= 0.1 ns | 0.047 ns | 0.021 ns | 0.018 ns | extracted bias cell | CI, channel |
 | release_bs_low, 10 ns edges | <= 0.18 V | 1.7 uV | 0.6 uV | 1.2 uV | extracted bias cell | CI, release |
 | powerup_pull_back | <= 128 clocks | 14.1 | 14.0 | 13.6 | extracted bias cell | CI, powerup |
-| channel_from_ramp | -2 to 2 counts at ss_cold and ff_hot | +0.014 | -0.097 | +0.478 | extracted bias cell | channel |
-| channel_pull_back | <= 128 clocks | 17.8 | 11.6 | 5.6 | extracted bias cell | channel |
-| integrator_leak, 4096 clocks | <= 0.5 counts | 0.033 counts | 0.105 counts | 0.132 counts | model | model |
+| channel_from_ramp | -2 to 2 counts at ss_cold and ff_hot | +0.014 | -0.097 | +0.478 | extracted bias cell | CI, channel |
+| channel_pull_back | <= 128 clocks | 17.8 | 11.6 | 5.6 | extracted bias cell | CI, channel |
+| integrator_leak, 4096 clocks | <= 0.5 counts | 0.033 counts | 0.105 counts | 0.132 counts | model | CI, model |
 | ratio_cold, D at 0 C | >= 0.1 | 0.578 | 0.578 | 0.578 | extracted | bias_cell, bias_dc |
 | ratio_hot, D at 70 C | <= 0.9 | 0.722 | 0.723 | 0.723 | extracted | bias_cell, bias_dc |
 
@@ -387,12 +382,13 @@ The channel bench starts every node at 0 V and ramps the source to the
 corner's vdd in ramp_t = 20 us. The counter runs in the transient as
 `rtl/decim_counter.sv` in Icarus through ngspice's d_cosim, with short_read
 high for a 128-clock window, and drives the channel's rst through the same
-1 kohm as the clock. The bench releases por_n at the end of the ramp, so
+1 kohm as the clock. The bench releases por_n after the end of the ramp,
+half way between two clock edges, so
 the counter holds rst from the start, through its synchroniser and for 128
 clocks after, and the channel releases its integrator at t_0 = 173.45 us.
 vint starts at ground and vhold pulls it back during the hold. The bench
 fails unless the counter's count equals the ones of bs at the rising edges
-E1 to EN. The figures below come from the channel bench at each corner.
+E1 to EN. The figures below come from the channel bench in the CI run.
 
 | figure | limit | ss_cold | tt | ff_hot | row |
 |---|---|---|---|---|---|
@@ -413,7 +409,7 @@ v_0 sits at the reset level that vhold sets, so it adds
 The same bench with ramp_t = 1 ms at ss_cold (`make channel-ramp-1ms`)
 counts 74 (count_err +0.014) with t_0 = 1154.0 us, and the model, from the
 same v_0, counts 74 too. vint is already at its reset level when por_n is
-released at the end of that ramp (0 clocks of pull-back), and the Iref edge
+released after that ramp (0 clocks of pull-back), and the Iref edge
 skew is 0.054 ns.
 
 ### 6.5 Records outside CI
