@@ -41,26 +41,29 @@ $(VENV)/ready:
 	$(VENV)/bin/pip install -q numpy scipy pytest
 	touch $@
 
-# Drawn bias cell, written under build/layout
-LAYOUT_GDS := build/layout/bias_cell.gds
+# Drawn blocks, one Magic script each, written under build/layout
+DRAWN      := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUT_GDS := $(DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/bias_cell.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	LAYOUT_OUT=build/layout magic -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 </dev/null
-	@grep '^bias_cell: ' build/layout.log || { tail -20 build/layout.log; rm -f $@; exit 1; }
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/$*.log 2>&1 </dev/null
+	@grep '^$*: ' build/layout/$*.log || { tail -20 build/layout/$*.log; rm -f $@; exit 1; }
 
-# Picture of the drawn cell for the datasheet, committed
+# Pictures of the drawn blocks for the datasheet, committed
 layout-png: $(LAYOUT_GDS)
-	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/bias_cell_layout.png
+	for cell in $(DRAWN); do \
+		$(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # One bench at one corner while designing: make sim BENCH=trim CORNER=ss_cold
-sim: $(VENV)/ready
+sim: $(VENV)/ready layout
 	signoff sim signoff/lugatherm.toml $(BENCH) --corner $(CORNER)
 
 # Convergence check of the ripple figure, outside CI: the same bench at half its time step
-ripple-half-step: $(VENV)/ready
+ripple-half-step: $(VENV)/ready layout
 	signoff sim signoff/lugatherm.toml ripple --corner $(CORNER) --at step_div=2 --out build/ripple_half_step_$(CORNER)
 
 pending:
@@ -79,7 +82,7 @@ CROSSING_TOP ?= release
 
 # The offset bench over 200 seeds at tt, then its spread and the samples
 # that the working-branch guard retried or failed
-offset-200: $(VENV)/ready
+offset-200: $(VENV)/ready layout
 	@status=0; \
 	signoff sim signoff/lugatherm.toml offset --corner tt --samples 200 -j $(RECORD_JOBS) --out build/offset_200 || status=1; \
 	python3 benches/mismatch_spread.py build/offset_200/spec/offset --figure vos_mv || status=1; \
@@ -98,7 +101,7 @@ conversion-512: $(VENV)/ready layout
 
 # Each block's shortest bench at the crossings of benches/records.toml;
 # CROSSING_TOP names the shortest top-level bench, for the integrator, comparator and logic
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready layout
 	signoff sim benches/records.toml trim supply offset ptat_lg ctat_lg startup $(CROSSING_TOP) \
 		--corner $(CROSSINGS) -j $(RECORD_JOBS) --out build/crossings
 
@@ -109,7 +112,7 @@ crossings: $(VENV)/ready
 
 # The source dips to 0.8 V for 5 us at each corner, and the bench prints
 # the time until the currents are back within 1 % of their DC values
-startup-dip: $(VENV)/ready
+startup-dip: $(VENV)/ready layout
 	signoff sim signoff/lugatherm.toml startup_dip --corner tt,ss_cold,ff_hot -j 2 --out build/startup_dip
 
 # ==============================================================

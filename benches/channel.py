@@ -508,7 +508,7 @@ Vcapsup  capsup    0         {{vdd}}
 Vcaphold caphold   0         {{vdd/3}}
 Icap     0         capin     PWL(0 0 10n {charge_i} {charge_t} {charge_i} {charge_end} 0)
 Vcapin   capin     capvint   0
-Xcap     capsup capsup 0 capvint caphold caphold 0 0 0 capsup capvint  sd_integrator
+Xcap     capsup 0 caphold caphold 0 0 0 capsup capvint  sd_integrator
 .ic v(capvint)={{vdd/3}}""".format(low=top("low"), high=top("high"), clock=clock(EDGE),
                                     nodeset_low=NODESET.format(p="xlow.", s=SEP), nodeset_high=NODESET.format(p="xhigh.", s=SEP),
                                     vdda_i=bias["vdda_i_raw"], vhold=levels["vhold_level"], charge_i=CAP_CHARGE_I, charge_t=CAP_CHARGE_T,

@@ -368,7 +368,7 @@ Vsrc     src       0         {{vdd}}
 Rsrc     src       vdda      {{src_r}}
 Vlogic   vddd      0         {{vdd}}
 Xbias    vdda vdda_i 0 vcm vhold vint iref  bias_cell
-Xint     vdda_i vddd 0 vint iref vhold bs bsb rst rstb vint  sd_integrator
+Xint     vddd 0 iref vhold bs bsb rst rstb vint  sd_integrator
 * the comparator's input, precharging, and the top's wire load
 Xcmp     vdda_i 0 clk_cmp vint vcm outp outn  strongarm
 Cwire    vint      0         {wire}
@@ -425,7 +425,7 @@ def reset_gate(corner, level, hold):
 Vlogic   vddd      0         {{vdd}}
 Vhold    vhold     0         {hold}
 Vpin     iref      0         {hold}
-Xint     vddd vddd 0 vint iref vhold 0 vddd 0 vddd vint  sd_integrator
+Xint     vddd 0 iref vhold 0 vddd 0 vddd vint  sd_integrator
 Vlevel   level     0         {level}
 Vshift   vint      level     0
 {options}
@@ -457,7 +457,7 @@ Vcapsup  capsup    0         {{vdd}}
 Vcaphold caphold   0         {level}
 Icap     0         capin     PWL(0 0 10n {current} {width} {current} {end} 0)
 Vcapin   capin     capvint   0
-Xcap     capsup capsup 0 capvint caphold caphold 0 0 0 capsup capvint  sd_integrator
+Xcap     capsup 0 caphold caphold 0 0 0 capsup capvint  sd_integrator
 .ic v(capvint)={start}
 .control
 set num_threads=1
@@ -521,7 +521,7 @@ Cwcm     inn       0         {wire}
 
 * vint replica, ramped by the period's current
 Vpark    park      0         {vhold}
-Xint     vdda_i vddd 0 inp park park 0 0 0 vddd inp  sd_integrator
+Xint     vddd 0 park park 0 0 0 vddd inp  sd_integrator
 Cwint    inp       0         {wire}
 Iramp    0         inp       PWL(0 0 1n {current})
 .ic v(inp)={start}
@@ -672,7 +672,7 @@ Vsrc     src       0         {{vdd}}
 Rsrc     src       vdda      {{src_r}}
 Vlogic   vddd      0         {{vdd}}
 Xbias    vdda vdda_i 0 vcm vhold vint iref  bias_cell
-Xint     vdda_i vddd 0 vint iref vhold bs_gate bsb_gate 0 vddd vint  sd_integrator
+Xint     vddd 0 iref vhold bs_gate bsb_gate 0 vddd vint  sd_integrator
 Cwire    vint      0         {wire}
 
 * comparator on the top's clock buffer, with its output and clock loads

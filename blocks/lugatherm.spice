@@ -9,10 +9,10 @@
 * ------------------------------------------------------------
 * Analog core
 * ------------------------------------------------------------
-* The PTAT source drives vint directly.
+* The bias cell's k*Iptat source drives vint directly.
 Xbias    vdda vdda_i gnd vcm vhold vint iref
 +        bias_cell
-Xint     vdda_i vddd gnd vint iref vhold bs_gate bsb_gate rst_gate rstb_gate vint
+Xint     vddd gnd iref vhold bs_gate bsb_gate rst_gate rstb_gate vint
 +        sd_integrator
 Xcmp     vdda_i gnd clk_buf vint vcm outp outn
 +        strongarm

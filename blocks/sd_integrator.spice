@@ -5,7 +5,7 @@
 * leaves vhold otherwise, so the sink never floats. The driving logic makes
 * bs and bsb overlap by one gate delay (make-before-break) at each change.
 
-.subckt sd_integrator vdda_i vddd gnd iptat iref vhold bs bsb rst rstb vint
+.subckt sd_integrator vddd gnd iref vhold bs bsb rst rstb vint
 
 * ------------------------------------------------------------
 * Integrating capacitor
@@ -25,8 +25,9 @@ Xcint9   vint  gnd   sky130_fd_pr__cap_mim_m3_1  w=30 l=30
 * ------------------------------------------------------------
 * PTAT current into vint
 * ------------------------------------------------------------
-* iptat and vint are one net, tied at the level above: a series pass device
-* would run out of gate drive at ss_cold (vint 0.8 V, vdda_i 1.59 V).
+* The bias cell's k*Iptat source drives vint through the top's wiring, so
+* vint is its one port: a series pass device would run out of gate drive at
+* ss_cold (vint 0.8 V, vdda_i 1.59 V).
 
 * ------------------------------------------------------------
 * Iref steering pair

@@ -6,43 +6,8 @@
 # and one above it (gate and upper resistor stubs), reached by vertical
 # metal1 stubs; vertical metal3 trunks at the left join a net's tracks.
 
-set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out_dir
-load bias_cell -force
-snap internal
-box 0 0 1um 1um
-set scale [lindex [box values] 2]
-
-# ==============================================================
-# Drawing primitives, all coordinates in um
-# ==============================================================
-proc grid {v} { return [expr {round($v * 200) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc pad {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-proc via1 {x y} { pad m1 $x $y 0.16; pad m2 $x $y 0.16; pad via1 $x $y 0.13 }
-proc via2 {x y} { pad m2 $x $y 0.19; pad m3 $x $y 0.25; pad via2 $x $y 0.14 }
-proc via3 {x y} { pad m3 $x $y 0.25; pad m4 $x $y 0.2; pad via3 $x $y 0.16 }
-
-proc bbox_of {name} {
-    global scale
-    select cell $name
-    set b [box values]
-    select clear
-    return [list [expr {[lindex $b 0] / double($scale)}] [expr {[lindex $b 1] / double($scale)}] \
-                 [expr {[lindex $b 2] / double($scale)}] [expr {[lindex $b 3] / double($scale)}]]
-}
-
-proc generate {name device x y args} {
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    magic::gencell sky130::$device $name {*}$args
-    return [bbox_of $name]
-}
+source [file join [file dirname [info script]] draw.tcl]
+start_cell bias_cell
 
 # ==============================================================
 # Stubs: {net x y side}, side "below" or "above" the row
@@ -488,11 +453,4 @@ foreach net $nets {
 # ==============================================================
 # Output
 # ==============================================================
-select top cell
-port renumber
-feedback why
-cd $out_dir
-save bias_cell
-gds write bias_cell.gds
-puts [format "bias_cell: %d nets, %d stubs, %.1f x %.1f um" [llength $nets] [llength $stubs] $width $height]
-quit -noprompt
+finish_cell bias_cell [format "%d nets, %d stubs" [llength $nets] [llength $stubs]]
