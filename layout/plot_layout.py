@@ -1,8 +1,8 @@
 # ==============================================================
-# plot_layout.py  PNG of the drawn bias cell for the datasheet
+# plot_layout.py  PNG of a drawn block for the datasheet
 # ==============================================================
-# Generates doc/bias_cell_layout.png from build/layout/bias_cell.gds
-# (make layout-png); run with the Python that has the klayout module.
+# make layout-png writes doc/CELL_layout.png from build/layout/CELL.gds;
+# run with the Python that has the klayout module.
 import sys
 
 import klayout.db as db
@@ -22,9 +22,15 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=760, height=1100):
+def main(gds, png, longest=1000):
     view = lay.LayoutView()
     view.load_layout(gds, 0)
+
+    # picture in the cell's own aspect, its longer side at most longest pixels
+    box = view.cellview(0).layout().top_cell().dbbox()
+    scale = longest / max(box.width(), box.height())
+    width = max(200, int(box.width() * scale))
+    height = max(200, int(box.height() * scale))
     view.max_hier()
     for (layer, datatype), colour, dither in LAYERS:
         props = lay.LayerPropertiesNode()
