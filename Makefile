@@ -75,7 +75,7 @@ clean:
 # ==============================================================
 # Records outside CI: 200-seed offset and corner crossings
 # ==============================================================
-.PHONY: offset-200 crossings conversion-512 channel-ramp-1ms
+.PHONY: offset-200 crossings conversion-512 channel-ramp-1ms channel-35c channel-duty-45
 RECORD_JOBS  ?= 2
 CROSSINGS    := ss_cold_vmax,ff_hot_vmin,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_TOP ?= release
@@ -98,6 +98,17 @@ channel-ramp-1ms: $(VENV)/ready layout
 # the bench drives rst itself
 conversion-512: $(VENV)/ready layout
 	signoff sim signoff/lugatherm.toml channel --corner ss_cold --at count_n=512 --out build/conversion_512
+
+# The whole channel at ss, 1.62 V and 35.000 C, where the first transient
+# stops at a clock edge and the bench runs it again with Gear integration
+channel-35c: $(VENV)/ready layout
+	signoff sim signoff/lugatherm.toml channel --corner ss_cold --at temp=35 --out build/channel_35c
+
+# The whole channel with a clock high 45 % of the period, at tt and
+# ss_cold; the model decides at the same rising edge, so every bit matches
+channel-duty-45: $(VENV)/ready layout
+	signoff sim signoff/lugatherm.toml channel --corner tt,ss_cold --at clk_duty=0.45 -j $(RECORD_JOBS) \
+		--out build/channel_duty_45
 
 # Each block's shortest bench at the crossings of benches/records.toml;
 # CROSSING_TOP names the shortest top-level bench, for the integrator, comparator and logic

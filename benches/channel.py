@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 
@@ -19,7 +20,7 @@ from lugatherm.ngspice import echoed
 
 from lugatherm.measure import (MeasureError, average_power, bus_value, count_samples, counter_release, crossings,
                                edge_delays, peak_to_peak, pulse_skew, ramp_capacitance, read_table, release_edge,
-                               settle_time, value_at, window_range)
+                               sampled_bits, settle_time, value_at, window_range)
 from model_params import block_params
 
 
@@ -39,6 +40,14 @@ RAMP_T = float(os.environ["SIGNOFF_RAMP_T"])
 VDD_MIN = float(os.environ["SIGNOFF_VDD_MIN"])
 TS = 1.0 / CLK_F
 THRESHOLD = VDD / 2
+
+# The tag's divider gives a 50 % clock, which no corner overrides; a
+# record sets clk_duty (high fraction) with --at. The clock falls at k*Ts
+# and rises RISE later.
+DUTY = float(os.environ.get("SIGNOFF_CLK_DUTY", "0.5"))
+if not 0.2 <= DUTY <= 0.8:
+    sys.exit("channel: clk_duty %g is outside 0.2 to 0.8" % DUTY)
+RISE = (1 - DUTY) * TS
 
 DRIVE_R = 1e3
 FINE_STEP = 0.25e-9
@@ -181,9 +190,18 @@ Cload_{n}  bs_{n}    0         10f
 
 
 def clock(edge):
-    # low for the first half period, so falling edges start at k*Ts
-    return "Vclk     clk_src   0         PULSE(0 {{vdd}} {half} {edge} {edge} {high} {period})".format(
-        half=TS / 2, edge=edge, high=TS / 2 - edge, period=TS)
+    # low until RISE, so falling edges start at k*Ts
+    return "Vclk     clk_src   0         PULSE(0 {{vdd}} {rise} {edge} {edge} {high} {period})".format(
+        rise=RISE, edge=edge, high=DUTY * TS - edge, period=TS)
+
+
+# A transient can stop with "Timestep too small" at a clock edge at one
+# temperature and run at the next (35.000 C against 35.001 C at ss and
+# 1.62 V), or with Gear integration. A failed transient is run once more
+# with Gear, which the bench says on stderr and in transient_retries; a
+# second failure fails the bench.
+RETRY_OPTIONS = ".option method=gear"
+RETRIED = []
 
 
 def run_transient(name, body, saved, t_stop, max_step, grid, options="", start=""):
@@ -207,9 +225,21 @@ wrdata {name}.dat {saved}
 quit
 .endc
 .end
-""".format(name=name, includes=INCLUDES, root=ROOT, body=body, grid=grid, saved=" ".join(saved),
-           options=options, t_stop=t_stop, max_step=max_step, start=start)
-    log = run_ngspice(name, deck)
+"""
+    fields = dict(name=name, includes=INCLUDES, root=ROOT, body=body, grid=grid, saved=" ".join(saved),
+                  options=options, t_stop=t_stop, max_step=max_step, start=start)
+    try:
+        log = run_ngspice(name, deck.format(**fields))
+    except ngspice.SimulationError:
+        # the failed run's log is kept under another name; its ngspice
+        # message is not repeated here, where it would void the retry
+        first = name + "_first_run.log"
+        os.replace(os.path.join(RUN, name + ".log"), os.path.join(RUN, first))
+        print("%s: the first run stopped (see %s); run again with %s" % (name, first, RETRY_OPTIONS),
+              file=sys.stderr)
+        RETRIED.append(name)
+        fields["options"] = options + "\n" + RETRY_OPTIONS
+        log = run_ngspice(name, deck.format(**fields))
     table = read_table(os.path.join(RUN, name + ".dat"), saved)
     table["time"] = table.pop("scale")
     if table["time"][-1] < t_stop * (1 - 1e-6):
@@ -217,9 +247,12 @@ quit
     return table, log
 
 
-# Logic edges under the default truncation-error tolerance come out
-# hundreds of ps early; at trtol=1 the Iref edge delays agree with a run
-# at a 10 ps step within 4 ps, at half that run's cost.
+# Under the default truncation-error tolerance (trtol 7) the Iref edges of
+# a 16-clock conversion at tt trail a run with 10 ps fine steps by 38 and
+# 12 ps, and the skew reads 0.045 ns against 0.016 ns; at trtol=1 they
+# agree within 2 ps. ngspice sets trtol=1 by itself in a circuit with
+# XSPICE devices, so the option acts only where the counter is not in the
+# run (release, powerup, rst from the bench).
 EDGE_OPTIONS = ".option trtol=1"
 
 
@@ -229,7 +262,7 @@ def check_supply(table, node):
 
 
 def report(figures):
-    for name, value in figures:
+    for name, value in figures + [("transient_retries", len(RETRIED))]:
         if not np.isfinite(value):
             raise RuntimeError("%s could not be computed" % name)
         print("%s = %.6g" % (name, value))
@@ -267,17 +300,21 @@ Aoutdig  [rst_d valid_d {bits}] [rst_src valid {levels}] counter_out
 def counter_por_time():
     # The tag's power-on reset lets go once the ramp has ended, with the
     # source at its final value, vdd_min or above. It rises half way between
-    # two clock edges: a release on a rising edge would race the
-    # synchroniser's first sample in the simulation.
+    # the first clock edge at or after the ramp's end and the next edge: a
+    # release on a rising edge would race the synchroniser's first sample in
+    # the simulation.
     if VDD < VDD_MIN:
         raise RuntimeError("supply %g V is below vdd_min %g V" % (VDD, VDD_MIN))
-    return (np.ceil(RAMP_T / (TS / 2)) + 0.5) * TS / 2
+    period = np.floor(RAMP_T / TS) * TS
+    edges = [period + offset for offset in (0, RISE, TS, TS + RISE, 2 * TS)]
+    first = next(k for k, edge in enumerate(edges) if edge >= RAMP_T * (1 - 1e-12))
+    return (edges[first] + edges[first + 1]) / 2
 
 
 def counter_count(w, t_0):
     """The counter's count and valid after the conversion."""
     valid = crossings(w["time"], w["v(valid)"], THRESHOLD, falling=False)
-    expected = t_0 + (COUNT_N - 0.5) * TS
+    expected = t_0 + (COUNT_N - DUTY) * TS
     if valid.size != 1 or abs(valid[0] - expected) > TS / 4:
         raise RuntimeError("valid rose at %s s, once at %g s expected" % (valid, expected))
     return bus_value([w["v(q%d)" % k][-1] for k in range(COUNTER_BITS)], THRESHOLD, VDD / 4)
@@ -289,7 +326,7 @@ def conversion():
     bias = phase_ratio()
     ratio = bias["ratio_raw"]
     counter_model()
-    t_expected = counter_release(counter_por_time(), TS, COUNTER_SYNC_CLOCKS, COUNTER_HOLD_CLOCKS)
+    t_expected = counter_release(counter_por_time(), TS, COUNTER_SYNC_CLOCKS, COUNTER_HOLD_CLOCKS, RISE / TS)
     t_stop = t_expected + COUNT_N * TS + 20e-9
 
     # From 0 V on every node: the source ramps over ramp_t and the counter
@@ -302,7 +339,7 @@ def conversion():
     saved = ["v(clk_top)", "v(bs_top)", "v(xtop.rst_retimed)", "v(xtop.bit)", "v(xtop.bs_gate)",
              "v(xtop.vint)", "v(xtop.vcm)", "v(vdda_top)", "i(vanalog_top)", "v(valid)"]
     saved += ["v(q%d)" % k for k in range(COUNTER_BITS)]
-    grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (TS / 2, FINE_AFTER_RISE, FINE_STEP)],
+    grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (RISE, FINE_AFTER_RISE, FINE_STEP)],
                      start=t_expected - FINE_LEAD_CLOCKS * TS)
     w, _ = run_transient("transient", body, saved, t_stop, MAX_STEP, grid, EDGE_OPTIONS, "uic")
     t, clk, vint = w["time"], w["v(clk_top)"], w["v(xtop.vint)"]
@@ -316,17 +353,17 @@ def conversion():
     if abs(t_0 - t_expected) > TS / 4:
         raise RuntimeError("rst was released at %g s, not on the falling edge at %g s" % (t_0, t_expected))
     t_end = t_0 + COUNT_N * TS
-    t_last = t_0 + (COUNT_N - 0.5) * TS
+    t_last = t_0 + (COUNT_N - DUTY) * TS
     figures, timing, v0_minus_vcm = conversion_figures(w, t_0, t_end, t_last)
 
     count = counter_count(w, t_0)
-    sampled = count_samples(t, clk, w["v(bs_top)"], t_0, COUNT_N, THRESHOLD, VDD / 4)
-    if sampled != count:
-        raise RuntimeError("the counter counted %d, bs at the rising edges has %d ones" % (count, sampled))
+    bits = sampled_bits(t, clk, w["v(bs_top)"], t_0, COUNT_N, THRESHOLD, VDD / 4)
+    if bits.sum() != count:
+        raise RuntimeError("the counter counted %d, bs at the rising edges has %d ones" % (count, bits.sum()))
     held = (t >= t_por) & (t <= t_0)
     pull_back = settle_time(t[held], vint[held], value_at(t, vint, t_0), PULL_BACK_BAND)
     report([("count", count), ("ratio", ratio), ("count_err", count - COUNT_N * ratio)] + figures
-           + [("pull_back_clocks", (pull_back - t_por) / TS)] + model_figures(count, v0_minus_vcm))
+           + [("pull_back_clocks", (pull_back - t_por) / TS)] + model_figures(bits, v0_minus_vcm))
     diagnostics(bias, t_0, t_rst, timing)
     print("por_release_us = %.6g" % (t_por * 1e6), file=sys.stderr)
 
@@ -368,16 +405,19 @@ def conversion_figures(w, t_0, t_end, t_last):
     return figures, timing, v0_minus_vcm
 
 
-def model_figures(count, v0_minus_vcm):
-    """The model's count over the same clocks from the same v_0 and b_0 = 0, its parameters from block runs here."""
+def model_figures(bits, v0_minus_vcm):
+    """The model's count over the same clocks from the same v_0 and b_0 = 0, its parameters from block runs here,
+    and the number of bits in which it differs from the sampled bs."""
     # block_params prints its cross-checks on stderr, where they would be
     # read as this bench's figures, so they go to a log of their own
     with open(os.path.join(RUN, "model_params.log"), "w") as log, contextlib.redirect_stderr(log):
         params = block_params(RUN, HEADER, NETLIST, ROOT)
-    result = convert(params, v0=params.v_cm + v0_minus_vcm, n=COUNT_N, b0=0)
+    params = replace(params, duty=DUTY)
+    result = convert(params, v0=params.v_cm + v0_minus_vcm, n=len(bits), b0=0)
     print("model_ratio = %.6g" % params.ratio, file=sys.stderr)
     print("model_metastable = %d" % result.metastable, file=sys.stderr)
-    return [("model_count", result.count), ("model_diff", abs(result.count - count))]
+    return [("model_count", result.count), ("model_diff", abs(result.count - int(bits.sum()))),
+            ("model_bits_differ", int(np.count_nonzero(result.bs != bits)))]
 
 
 def diagnostics(bias, t_0, t_rst, timing):
@@ -409,7 +449,7 @@ Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
                                          nodeset=NODESET.format(p="xtop.", s=SEP), vint_start=bias["vhold_raw"])
     saved = ["v(clk_top)", "v(bs_top)", "v(xtop.rst_retimed)", "v(xtop.bit)", "v(xtop.bs_gate)",
              "v(xtop.vint)", "v(xtop.vcm)", "v(vdda_top)", "i(vanalog_top)"]
-    grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (TS / 2, FINE_AFTER_RISE, FINE_STEP)])
+    grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (RISE, FINE_AFTER_RISE, FINE_STEP)])
     w, _ = run_transient("transient", body, saved, t_stop, MAX_STEP, grid, EDGE_OPTIONS)
     t, clk = w["time"], w["v(clk_top)"]
     check_supply(w, "v(vdda_top)")
@@ -419,9 +459,10 @@ Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
         raise RuntimeError("rst was released at %g s, not on the falling edge at %g s" % (t_0, T_RELEASE_EDGE))
     t_end = t_0 + COUNT_N * TS
     figures, timing, v0_minus_vcm = conversion_figures(w, t_0, t_end, t_end)
-    count = count_samples(t, clk, w["v(bs_top)"], t_0, COUNT_N, THRESHOLD, VDD / 4)
+    bits = sampled_bits(t, clk, w["v(bs_top)"], t_0, COUNT_N, THRESHOLD, VDD / 4)
+    count = int(bits.sum())
     report([("count", count), ("ratio", ratio), ("count_err", count - COUNT_N * ratio)] + figures
-           + model_figures(count, v0_minus_vcm))
+           + model_figures(bits, v0_minus_vcm))
     diagnostics(bias, t_0, t_rst, timing)
     print("rst from the bench: count_n = %d is no window of the counter" % COUNT_N, file=sys.stderr)
 
@@ -431,9 +472,9 @@ Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
 # ==============================================================
 def release():
     # rst falls as a counter clocked at clk rising would drop it, just after
-    # the rising edge half a period before t_0
+    # the rising edge before t_0
     t_release = (1 + RELEASE_RESET_CLOCKS) * TS
-    t_rst = t_release - TS / 2 + SLOW_EDGE
+    t_rst = t_release - DUTY * TS + SLOW_EDGE
     t_stop = t_release + RELEASE_PERIODS * TS + 50e-9
     body = """* supply, clock and reset through a source resistance, 10 ns edges
 {top}
@@ -444,7 +485,7 @@ Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
     saved = ["v(clk_top)", "v(bs_top)", "v(xtop.rst_retimed)", "v(xtop.bs_gate)", "v(xtop.vint)",
              "v(xtop.vcm)", "v(vdda_top)"]
     grid = step_grid([(0, SLOW_EDGE + FINE_AFTER_FALL, FINE_STEP),
-                      (TS / 2, SLOW_EDGE + FINE_AFTER_RISE, FINE_STEP)])
+                      (RISE, SLOW_EDGE + FINE_AFTER_RISE, FINE_STEP)])
     w, _ = run_transient("release", body, saved, t_stop, MAX_STEP, grid, EDGE_OPTIONS)
     t, clk, bs = w["time"], w["v(clk_top)"], w["v(bs_top)"]
     check_supply(w, "v(vdda_top)")

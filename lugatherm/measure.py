@@ -476,8 +476,8 @@ def release_edge(t, clk, rst, threshold, max_lag):
     return float(edges[-1]), float(falls[0])
 
 
-def count_samples(t, clk, bs, t_start, n, threshold, margin):
-    """Ones of bs at the first n rising crossings of clk after t_start.
+def sampled_bits(t, clk, bs, t_start, n, threshold, margin):
+    """bs at the first n rising crossings of clk after t_start, as 0 and 1.
 
     A sample within margin of threshold is undecided and raises, as does a
     waveform that ends before the n-th rising edge.
@@ -494,20 +494,26 @@ def count_samples(t, clk, bs, t_start, n, threshold, margin):
     if undecided.size:
         k = undecided[0]
         raise MeasureError(f"samples: bs is {values[k]:.4g} at the rising edge {edges[k]:g} s, within {margin:g} of {threshold:g}")
-    return int(np.count_nonzero(values > threshold))
+    return (values > threshold).astype(int)
 
 
-def counter_release(t_por, ts, sync_clocks, hold_clocks):
-    """Falling edge t_0 after the counter's hold, for a clock that rises at (k + 1/2)*ts.
+def count_samples(t, clk, bs, t_start, n, threshold, margin):
+    """Ones of bs at the first n rising crossings of clk after t_start (sampled_bits)."""
+    return int(np.count_nonzero(sampled_bits(t, clk, bs, t_start, n, threshold, margin)))
+
+
+def counter_release(t_por, ts, sync_clocks, hold_clocks, rise=0.5):
+    """Falling edge t_0 after the counter's hold, for a clock that falls at k*ts and rises at (k + rise)*ts.
 
     The counter takes sync_clocks rising edges to release its own reset,
     holds rst over hold_clocks more, drops it on the last of them, and the
     top retimes the release to the next falling edge.
     """
-    if not (ts > 0 and t_por >= 0 and sync_clocks >= 0 and hold_clocks >= 1):
-        raise MeasureError(f"counter release: t_por {t_por:g} s, ts {ts:g} s, {sync_clocks} and {hold_clocks} clocks")
-    first = np.floor(t_por / ts - 0.5) + 1.5
-    return float((first + sync_clocks + hold_clocks - 1 + 0.5) * ts)
+    if not (ts > 0 and t_por >= 0 and sync_clocks >= 0 and hold_clocks >= 1 and 0 < rise < 1):
+        raise MeasureError(f"counter release: t_por {t_por:g} s, ts {ts:g} s, {sync_clocks} and {hold_clocks} clocks, "
+                           f"rise at {rise:g} of the period")
+    first = np.floor(t_por / ts - rise) + 1 + rise
+    return float((first + sync_clocks + hold_clocks - 1 + (1 - rise)) * ts)
 
 
 def bus_value(levels, threshold, margin):

@@ -42,6 +42,7 @@ class Params:
     named beside them.
     """
     ts: float = None                            # clock period
+    duty: float = 0.5                           # clock high fraction; rising edge (1 - duty)*Ts after falling
     c_int: float = None                         # capacitance of vint
     i_ptat: float = None                        # k*Iptat into vint at v_ref
     i_ref: float = None                         # Iref out of vint at v_ref
@@ -93,9 +94,11 @@ class Params:
             setattr(self, name, _number(name, getattr(self, name), 0))
         for name in ("release_charge", "kick_fall", "kick_rise", "switch_on", "switch_on_slope", "switch_off", "switch_off_slope"):
             setattr(self, name, _number(name, getattr(self, name)))
-        self.decision_delay = _number("decision_delay", self.decision_delay, 0, self.ts / 2)
-        self.latency = _number("latency", self.latency, 0, self.ts / 2)
-        self.aperture = _number("aperture", self.aperture, 0, self.ts / 2)
+        self.duty = _number("duty", self.duty, 0, 1, low_open=True)
+        high, low = self.duty * self.ts, (1 - self.duty) * self.ts
+        self.decision_delay = _number("decision_delay", self.decision_delay, 0, high)
+        self.latency = _number("latency", self.latency, 0, low)
+        self.aperture = _number("aperture", self.aperture, 0, high)
         self.v_offset = _number("v_offset", self.v_offset)
         self.ratio_shift = _number("ratio_shift", self.ratio_shift, -0.5, 0.5)
         if not 0 < self.ratio < 1:
@@ -209,7 +212,8 @@ def convert_batch(params, v0, n, b0=0, noise=None, threshold_noise=None, gaps=No
     in period k when b_(k-1) = 1, from `latency` after the period's start to
     `latency` after its end, so the first `latency` of a period still carries
     b_(k-2) (0 for k = 1: the reset holds bs low). The comparator decides b_k
-    at t_0 + (k - 1/2)*Ts + aperture: b_k = [v > v_cm + v_offset]. Each
+    at the rising edge inside period k plus the aperture, t_0 + (k - duty)*Ts
+    + aperture: b_k = [v > v_cm + v_offset]. Each
     falling edge brings the comparator's precharge charge (the release charge
     at t_0) and, where the pulse starts or ends, the steering's switch-over
     charge; each decision brings the comparator's decision charge. A
@@ -257,8 +261,8 @@ def convert_batch(params, v0, n, b0=0, noise=None, threshold_noise=None, gaps=No
     margin = np.zeros((batch, max(n - 1, 0)))
     metastable = np.zeros(batch, dtype=int)
     threshold = params.v_cm + params.v_offset
-    before = params.ts / 2 + params.aperture - params.latency
-    after = params.ts / 2 - params.aperture
+    before = (1 - params.duty) * params.ts + params.aperture - params.latency
+    after = params.duty * params.ts - params.aperture
 
     v = v0.copy()
     previous = np.zeros(batch, dtype=int)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from lugatherm.measure import (MeasureError, bus_value, count_samples, counter_release, crossings, edge_delays, pulse_skew,
-                               ramp_capacitance, release_edge, settle_time, value_at)
+                               ramp_capacitance, release_edge, sampled_bits, settle_time, value_at)
 
 TS = 1.18e-6
 VDD = 1.8
@@ -83,6 +83,13 @@ def test_count_samples_counts_the_held_bits():
     bs = held_bits(t, BITS, 2e-9)
     assert count_samples(t, clk, bs, 0.5e-9, 10, VDD / 2, VDD / 4) == sum(BITS)
     assert count_samples(t, clk, bs, 0.5e-9, 3, VDD / 2, VDD / 4) == 2
+
+
+def test_sampled_bits_in_order():
+    t, clk = clock(11)
+    bs = held_bits(t, BITS, 2e-9)
+    assert list(sampled_bits(t, clk, bs, 0.5e-9, 10, VDD / 2, VDD / 4)) == BITS
+    assert list(sampled_bits(t, clk, VDD - bs, 0.5e-9, 10, VDD / 2, VDD / 4)) == [1 - bit for bit in BITS]
 
 
 def test_count_samples_starts_after_t_start():
@@ -302,8 +309,18 @@ def test_counter_release_on_a_rising_edge_waits_for_the_next():
     assert counter_release(1.5 * TS, TS, 0, 1) == pytest.approx(3 * TS)
 
 
+def test_counter_release_with_a_45_55_clock():
+    # high 45 %: rising edges at (k + 0.55)*Ts; por at 0.6 Ts misses the
+    # first, so the edges run 1.55, 2.55, 3.55 and rst drops on the third
+    assert counter_release(0.6 * TS, TS, 0, 3, rise=0.55) == pytest.approx(4 * TS)
+    assert counter_release(0.5 * TS, TS, 0, 3, rise=0.55) == pytest.approx(3 * TS)
+    # high 55 %: the edge at 0.45 Ts comes before a por at 0.5 Ts
+    assert counter_release(0.4 * TS, TS, 0, 3, rise=0.45) == pytest.approx(3 * TS)
+
+
 def test_counter_release_rejects_garbled_input():
-    for arguments in ((-1e-6, TS, 2, 128), (1e-6, 0, 2, 128), (1e-6, TS, 2, 0)):
+    for arguments in ((-1e-6, TS, 2, 128), (1e-6, 0, 2, 128), (1e-6, TS, 2, 0), (1e-6, TS, 2, 128, 1.0),
+                      (1e-6, TS, 2, 128, 0)):
         with pytest.raises(MeasureError):
             counter_release(*arguments)
 

@@ -82,6 +82,30 @@ def test_aperture_samples_later_on_the_ramp():
     assert convert(later, v0=v0, n=2).bs[1] == 1
 
 
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_duty_moves_the_decision_to_the_rising_edge(duty):
+    # on a ramp of k*Iptat alone, vint at the decision is the start plus
+    # (1 - duty)*Ts of slope; 1 mV either side of that decides the bit
+    params = Params.ideal(ratio=0.5, duty=duty)
+    slope = params.i_ptat / params.c_int
+    at_rise = params.v_cm - slope * (1 - duty) * params.ts
+    assert convert(params, v0=at_rise + 1e-3, n=2).bs[1] == 1
+    assert convert(params, v0=at_rise - 1e-3, n=2).bs[1] == 0
+    # 0.05*Ts of slope is about 2.8 mV, so the 50 % model turns one of them around
+    half = Params.ideal(ratio=0.5)
+    if duty < 0.5:
+        assert convert(half, v0=at_rise + 1e-3, n=2).bs[1] == 0
+    else:
+        assert convert(half, v0=at_rise - 1e-3, n=2).bs[1] == 1
+
+
+def test_duty_bounds_latency_and_aperture():
+    for changes in ({"duty": 0}, {"duty": 1}, {"duty": 0.3, "aperture": 0.35 / 847.5e3},
+                    {"duty": 0.7, "latency": 0.35 / 847.5e3}):
+        with pytest.raises(ValueError):
+            Params.ideal(ratio=0.5, **changes)
+
+
 def test_b0_starts_the_first_pulse_after_the_latency():
     params = Params.ideal(ratio=0.6, latency=20e-9)
     result = convert(params, v0=params.v_cm, n=1, b0=1)
