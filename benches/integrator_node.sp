@@ -63,9 +63,9 @@ let high = v_level + dv
 let step = 2*dv
 dc Vlevel $&low $&high $&step
 let last = length(vint) - 1
-let g_off_ns = (i(Vprobe)[last] - i(Vprobe)[0])/(vint[last] - vint[0])*1e9
-let i_off_pa = (i(Vprobe)[last] + i(Vprobe)[0])/2*1e12
-echo "g_off_ns = $&g_off_ns"
-echo "i_off_pa = $&i_off_pa"
+let g_off_fs = (i(Vprobe)[last] - i(Vprobe)[0])/(vint[last] - vint[0])*1e15
+let i_off_fa = (i(Vprobe)[last] + i(Vprobe)[0])/2*1e15
+echo "g_off_fs = $&g_off_fs"
+echo "i_off_fa = $&i_off_fa"
 .endc
 .end

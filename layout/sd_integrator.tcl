@@ -141,24 +141,22 @@ via2 $bottom_x(2) $track(gnd)
 via3 $bottom_x(2) $track(gnd)
 
 # ==============================================================
-# Logic tracks above the row
+# Logic pins above the row
 # ==============================================================
-set logic_y [expr {$row_top + 1.1}]
-set logic {vddd rstb rst bs bsb}
-foreach net $logic {
-    set track($net) [expr {$logic_y + [lsearch $logic $net] * $pitch}]
+# Each gate and the PMOS well rise on their own metal1 stub to a pin at
+# the top edge. Tracks run side by side along the row would couple rst's
+# edges into bs.
+set pin_y [expr {$row_top + 1.5}]
+set pins [dict create \
+    vddd [list [dict get $device(rstp) body] [expr {[dict get $device(rstp) top] - 0.45}]] \
+    rstb [list [dict get $device(rstp) gate]  [dict get $device(rstp) gate_y]] \
+    rst  [list [dict get $device(rstn) gate]  [dict get $device(rstn) gate_y]] \
+    bs   [list [dict get $device(steer) gate] [dict get $device(steer) gate_y]] \
+    bsb  [list [dict get $device(dump) gate]  [dict get $device(dump) gate_y]]]
+dict for {net pin} $pins {
+    lassign $pin x y
+    stub $x $y $pin_y
 }
-stub [dict get $device(rstp) body] [expr {[dict get $device(rstp) top] - 0.45}] $track(vddd)
-stub [dict get $device(rstp) gate]  [dict get $device(rstp) gate_y]  $track(rstb)
-stub [dict get $device(rstn) gate]  [dict get $device(rstn) gate_y]  $track(rst)
-stub [dict get $device(steer) gate] [dict get $device(steer) gate_y] $track(bs)
-stub [dict get $device(dump) gate]  [dict get $device(dump) gate_y]  $track(bsb)
-
-track_m2 $track(vddd) [dict get $device(rstp) body] $right_edge
-track_m2 $track(rstb) [dict get $device(rstp) gate] $right_edge
-track_m2 $track(rst)  [dict get $device(rstn) gate] $right_edge
-track_m2 $track(bs)   [dict get $device(steer) gate] $right_edge
-track_m2 $track(bsb)  [dict get $device(dump) gate] $right_edge
 
 # ==============================================================
 # Ports
@@ -169,9 +167,11 @@ proc port_label {net layer x1 y1 x2 y2} {
     port make
 }
 
-foreach net {vddd rstb rst bs bsb iref} {
-    port_label $net metal2 [expr {$right_edge - 0.5}] [expr {$track($net) - 0.15}] $right_edge [expr {$track($net) + 0.15}]
+dict for {net pin} $pins {
+    set x [lindex $pin 0]
+    port_label $net metal2 [expr {$x - 0.16}] [expr {$pin_y - 0.16}] [expr {$x + 0.16}] [expr {$pin_y + 0.16}]
 }
+port_label iref  metal2 [expr {$right_edge - 0.5}] [expr {$track(iref) - 0.15}] $right_edge [expr {$track(iref) + 0.15}]
 port_label vint  metal4 [expr {$top_x(0) - $strap}] $bar_y1 [expr {$top_x(0) + $strap}] $bar_y2
 port_label gnd   metal4 [expr {$bottom_x(2) - $strap}] [expr {$cap_y1 - 2.0}] [expr {$bottom_x(2) + $strap}] [expr {$cap_y1 - 1.0}]
 port_label vhold metal3 [expr {$vhold_x - 0.2}] [expr {$track(vhold_rst) - 0.2}] [expr {$vhold_x + 0.2}] [expr {$track(drain) + 0.2}]
