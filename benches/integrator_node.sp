@@ -3,6 +3,7 @@
 * ==============================================================
 .include ../blocks/sd_integrator.spice
 
+* levels about vcm and vhold, 0.56 to 0.72 V over the corners
 .param v_level = 0.63
 .param v_hold  = 0.65
 .param i_ref   = 1.5u
