@@ -32,7 +32,7 @@ test: pytest layout
 	if [ -f $(TABLE) ]; then cat $(TABLE); fi; \
 	exit $$status
 
-pytest: $(VENV)/ready
+pytest: $(VENV)/ready layout
 	python3 -m pytest -q tests
 
 # Python packages the measurement code and benches import

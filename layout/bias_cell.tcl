@@ -71,6 +71,13 @@ proc mim {name w l top bottom x y} {
     return [list $x1 [expr {$yt - 0.4}] $x2 $y2]
 }
 
+# Centre of each placed device, for the centroid table
+proc record_centre {name b} {
+    global device_centre
+    lassign $b x1 y1 x2 y2
+    set device_centre($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
 # pnp, base tied to the collector ring, so both are the substrate (gnd)
 proc pnp_cell {name x y} {
     set b [generate $name sky130_fd_pr__pnp_05v5_W3p40L3p40 $x $y]
@@ -106,6 +113,7 @@ proc pnp_array {x y} {
             set b [pnp_cell $name $xs $ys]
             lassign $b x1 y1 x2 y2
             set centre($row,$col) [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+            record_centre $name $b
         }
     }
 
@@ -144,7 +152,10 @@ proc pnp_array {x y} {
 # ==============================================================
 # One entry a device: kind, name, sizes, nets (MOS: drain gate source).
 # The order in a row is the matching: units interdigitated, the halves
-# of each amplifier pair and load about a common centre.
+# of each amplifier pair and load about a common centre. In the PMOS
+# mirror row every group (M1, M2, k, a, b, M4, Q) is centred on a dummy
+# unit. A row of 28 units has no centre that a group of three can share,
+# so a sits at -3, +1, +2 and b at +3, -1, -2 units from the dummy.
 set rows {
     {
         {mos n cfa1 60 20  gnd vdda_i gnd}
@@ -255,34 +266,35 @@ set rows {
         {mos n mic    1 1   vcp start gnd}
     }
     {
-        {mos p mba  1 4  sourceb vgc vdda_i}
-        {mos p mka  1 4  sourcek vgp vdda_i}
-        {mos p maa  1 4  sourcea vgp vdda_i}
+        {mos p mmp  1 4  sourcem vgp vdda_i}
+        {mos p mnp  1 4  vbndiode vgp vdda_i}
         {mos p m4a  1 4  source4 vgc vdda_i}
         {mos p mqa  1 4  sourceq vgp vdda_i}
-        {mos p mnp  1 4  vbndiode vgp vdda_i}
-        {mos p mcp  1 4  sourcec vgp vdda_i}
+        {mos p m4b  1 4  source4 vgc vdda_i}
+        {mos p mka  1 4  sourcek vgp vdda_i}
         {mos p m1a  1 4  source1 vgp vdda_i}
         {mos p m2a  1 4  source2 vgp vdda_i}
+        {mos p mkb  1 4  sourcek vgp vdda_i}
         {mos p m2b  1 4  source2 vgp vdda_i}
         {mos p m1b  1 4  source1 vgp vdda_i}
+        {mos p maa  1 4  sourcea vgp vdda_i}
+        {mos p mba  1 4  sourceb vgc vdda_i}
+        {mos p mbb  1 4  sourceb vgc vdda_i}
+        {mos p mdum 1 4  vdda_i vdda_i vdda_i}
+        {mos p mab  1 4  sourcea vgp vdda_i}
+        {mos p mac  1 4  sourcea vgp vdda_i}
+        {mos p mbc  1 4  sourceb vgc vdda_i}
         {mos p m1c  1 4  source1 vgp vdda_i}
         {mos p m2c  1 4  source2 vgp vdda_i}
+        {mos p mkc  1 4  sourcek vgp vdda_i}
         {mos p m2d  1 4  source2 vgp vdda_i}
         {mos p m1d  1 4  source1 vgp vdda_i}
-        {mos p mmp  1 4  sourcem vgp vdda_i}
-        {mos p mhp  1 4  gatehold vgp vdda_i}
-        {mos p mqb  1 4  sourceq vgp vdda_i}
-        {mos p m4b  1 4  source4 vgc vdda_i}
-        {mos p mab  1 4  sourcea vgp vdda_i}
-        {mos p mkb  1 4  sourcek vgp vdda_i}
-        {mos p mbb  1 4  sourceb vgc vdda_i}
-        {mos p mkc  1 4  sourcek vgp vdda_i}
-        {mos p mac  1 4  sourcea vgp vdda_i}
-        {mos p m4c  1 4  source4 vgc vdda_i}
-        {mos p m4d  1 4  source4 vgc vdda_i}
-        {mos p mbc  1 4  sourceb vgc vdda_i}
         {mos p mkd  1 4  sourcek vgp vdda_i}
+        {mos p m4c  1 4  source4 vgc vdda_i}
+        {mos p mqb  1 4  sourceq vgp vdda_i}
+        {mos p m4d  1 4  source4 vgc vdda_i}
+        {mos p mcp  1 4  sourcec vgp vdda_i}
+        {mos p mhp  1 4  gatehold vgp vdda_i}
     }
     {
         {mos p m1k_a  4 1   x_ptat vcp source1}
@@ -387,6 +399,9 @@ foreach row $rows {
             pnp       { set b [pnp {*}[lrange $entry 1 end] $x $y_row] }
             pnp_array { set b [pnp_array $x $y_row] }
         }
+        if {$kind ne "pnp_array"} {
+            record_centre [lindex $entry [expr {$kind eq "mos" ? 2 : 1}]] $b
+        }
         set gap [expr {$kind eq "mim" ? 1.6 : 0.6}]
         set x [expr {[lindex $b 2] + $gap}]
         set top [expr {max($top, [lindex $b 3])}]
@@ -449,6 +464,53 @@ foreach net $nets {
         port make
     }
 }
+
+# ==============================================================
+# Centroids of the matched groups
+# ==============================================================
+# Each set lists its groups, the first being the reference. The offset is
+# the distance of a group's centroid from the reference's.
+set matched {
+    {mirrors   m1 {m1a m1b m1c m1d}  m2 {m2a m2b m2c m2d}  k {mka mkb mkc mkd}
+               a {maa mab mac}  b {mba mbb mbc}  m4 {m4a m4b m4c m4d}  q {mqa mqb}}
+    {cascodes  m1k {m1k_a m1k_b}  m2k {m2k_a m2k_b}}
+    {pnp       q1 {q1}  q2 {q2_1 q2_2 q2_3 q2_4 q2_5 q2_6 q2_7 q2_8}}
+    {resistors rn {rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11}  rp {rpa rpb rpc rpd}}
+    {ptat_pair a {mnp_a1 mnp_a2}  b {mnp_b1 mnp_b2}}
+    {ptat_load a {mlp_a1 mlp_a2}  b {mlp_b1 mlp_b2}}
+    {ctat_pair a {mnc_a1 mnc_a2}  b {mnc_b1 mnc_b2}}
+    {ctat_load a {mlc_a1 mlc_a2}  b {mlc_b1 mlc_b2}}
+    {sinks     d {mda mdb mdc mdd}  r {mra mrb mrc mrd}}
+}
+
+proc centroid {names} {
+    global device_centre
+    set sx 0.0
+    set sy 0.0
+    foreach name $names {
+        lassign $device_centre($name) x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    return [list [expr {$sx / [llength $names]}] [expr {$sy / [llength $names]}]]
+}
+
+set groups 0
+set worst 0.0
+puts "bias_cell centroids: set group units x_um y_um offset_um"
+foreach set_entry $matched {
+    set set_name [lindex $set_entry 0]
+    set reference {}
+    foreach {group names} [lrange $set_entry 1 end] {
+        lassign [centroid $names] xc yc
+        if {$reference eq {}} { set reference [list $xc $yc] }
+        set offset [expr {hypot($xc - [lindex $reference 0], $yc - [lindex $reference 1])}]
+        set worst [expr {max($worst, $offset)}]
+        puts [format "bias_cell centroid: %-9s %-3s %2d %9.3f %9.3f %7.3f" $set_name $group [llength $names] $xc $yc $offset]
+        incr groups
+    }
+}
+puts [format "bias_cell centroids: %d groups, largest offset %.3f um" $groups $worst]
 
 # ==============================================================
 # Output
