@@ -5,7 +5,7 @@
 The bias cell is drawn by `layout/bias_cell.tcl` (`make layout`) and signed
 off by `signoff run signoff/bias_cell.toml`: zero DRC errors in KLayout's and
 Magic's rules, an LVS match, and a capacitance-only extraction. The cell is
-240.2 x 370.5 um (88,600 um2) and its extracted netlist holds 3.67 pF of wiring
+243.6 x 370.8 um (90,330 um2) and its extracted netlist holds 3.69 pF of wiring
 capacitance in all (figure bias_cell.wiring_fF of that run). The table below gives the wiring capacitance of the nets
 that set the loops' poles and the modulator's reference, from
 `python3 layout/net_caps.py build/extracted/bias_cell.spice NET ...` on the
@@ -13,19 +13,19 @@ netlist that `signoff extract signoff/bias_cell.toml bias_cell` writes.
 
 | net | role | total | to gnd |
 |---|---|---|---|
-| vgp | PTAT gate line, PTAT amplifier output | 199.4 fF | 34.8 fF |
-| vgc | CTAT gate line, CTAT amplifier output | 155.7 fF | 30.8 fF |
-| vcp | PMOS cascode bias | 118.9 fF | 20.1 fF |
-| vbn | NMOS bias line (filtered) | 147.2 fF | 71.1 fF |
-| xptat_x | PTAT amplifier input (Q1) | 57.0 fF | 9.4 fF |
-| xptat_y | PTAT amplifier input (Q2, Rp) | 39.7 fF | 16.8 fF |
-| xptat_stage1 | PTAT first-stage output, Miller node | 369.8 fF | 35.2 fF |
-| xctat_stage1 | CTAT first-stage output, Miller node | 327.4 fF | 29.4 fF |
-| xctat_force | CTAT amplifier input (Rn) | 68.7 fF | 30.0 fF |
-| vcm | comparator reference | 187.0 fF | 123.2 fF |
-| vhold | holding node | 197.9 fF | 119.6 fF |
+| vgp | PTAT gate line, PTAT amplifier output | 201.6 fF | 36.3 fF |
+| vgc | CTAT gate line, CTAT amplifier output | 160.8 fF | 30.4 fF |
+| vcp | PMOS cascode bias | 119.0 fF | 20.1 fF |
+| vbn | NMOS bias line (filtered) | 147.2 fF | 70.8 fF |
+| xptat_x | PTAT amplifier input (Q1) | 57.1 fF | 9.4 fF |
+| xptat_y | PTAT amplifier input (Q2, Rp) | 39.9 fF | 16.8 fF |
+| xptat_stage1 | PTAT first-stage output, Miller node | 369.9 fF | 35.2 fF |
+| xctat_stage1 | CTAT first-stage output, Miller node | 327.5 fF | 29.4 fF |
+| xctat_force | CTAT amplifier input (Rn) | 68.8 fF | 30.1 fF |
+| vcm | comparator reference | 187.1 fF | 123.2 fF |
+| vhold | holding node | 198.1 fF | 119.6 fF |
 | iptat | k*Iptat output | 30.5 fF | 8.5 fF |
-| iref | Iref sink | 42.7 fF | 25.0 fF |
+| iref | Iref sink | 42.8 fF | 25.0 fF |
 
 Every row of the bias cell in `signoff/lugatherm.toml` simulates this
 netlist, since the cell is listed there with its layout. The offset row and
@@ -52,28 +52,110 @@ one run of `signoff sim signoff/lugatherm.toml BENCH --corner CORNER
 | trim.ratio_dc at the corner | tt | 0.63341 | 0.63357 |
 | trim.ratio_dc at the corner | ff_hot | 0.72275 | 0.72282 |
 | supply.shift_max_c (<= 0.5 C) | ss_cold | 0.0572 C | 0.0226 C |
-| supply.shift_max_c (<= 0.5 C) | tt | 0.0550 C | 0.0215 C |
+| supply.shift_max_c (<= 0.5 C) | tt | 0.0550 C | 0.0217 C |
 | supply.shift_max_c (<= 0.5 C) | ff_hot | 0.0524 C | 0.0215 C |
 | supply.dxy_shift_uv | ss_cold | 10.2 uV | 10.8 uV |
 | supply.dxy_shift_uv | tt | 9.6 uV | 12.3 uV |
 | supply.dxy_shift_uv | ff_hot | 9.0 uV | 14.2 uV |
-| ripple.shift_pct (<= 0.2 %) | ss_cold | 0.0067 % | 0.0023 % |
-| ripple.shift_pct (<= 0.2 %) | tt | 0.0008 % | 0.0034 % |
-| ripple.shift_pct (<= 0.2 %) | ff_hot | 0.0013 % | 0.0021 % |
+| ripple.shift_pct (<= 0.2 %) | ss_cold | 0.0067 % | 0.0022 % |
+| ripple.shift_pct (<= 0.2 %) | tt | 0.0008 % | 0.0032 % |
+| ripple.shift_pct (<= 0.2 %) | ff_hot | 0.0013 % | 0.0020 % |
 | ripple.rail_ripple_mv | ss_cold | 18.1 mV | 17.6 mV |
 | ripple.rail_ripple_mv | tt | 20.5 mV | 19.9 mV |
 | ripple.rail_ripple_mv | ff_hot | 23.6 mV | 23.0 mV |
-| bias_dc.ratio_cold (>= 0.1) | ss_cold | 0.57776 | 0.57801 |
-| bias_dc.ratio_cold (>= 0.1) | tt | 0.57785 | 0.57804 |
-| bias_dc.ratio_cold (>= 0.1) | ff_hot | 0.57798 | 0.57815 |
-| bias_dc.ratio_hot (<= 0.9) | ss_cold | 0.72222 | 0.72233 |
-| bias_dc.ratio_hot (<= 0.9) | tt | 0.72245 | 0.72255 |
-| bias_dc.ratio_hot (<= 0.9) | ff_hot | 0.72275 | 0.72283 |
+| bias_dc.ratio_cold (0.55 to 0.61) | ss_cold | 0.57776 | 0.57801 |
+| bias_dc.ratio_cold (0.55 to 0.61) | tt | 0.57785 | 0.57804 |
+| bias_dc.ratio_cold (0.55 to 0.61) | ff_hot | 0.57798 | 0.57815 |
+| bias_dc.ratio_hot (0.69 to 0.76) | ss_cold | 0.72222 | 0.72233 |
+| bias_dc.ratio_hot (0.69 to 0.76) | tt | 0.72245 | 0.72254 |
+| bias_dc.ratio_hot (0.69 to 0.76) | ff_hot | 0.72275 | 0.72282 |
 
 The ratio moves by at most 3e-4 between the two, and the trim error by
 less than 0.002 C. The ripple shift on the extracted cell is larger at tt
 and ff_hot and smaller at ss_cold, and stays below 2 % of its limit
 everywhere. The supply shift decoded from the ratio falls from about
-0.055 C to 0.022 C on the extracted cell while the PTAT loop's own share,
-the change of V(x) - V(y), stays at 9 to 14 uV. The source of that change
-was not traced.
+0.055 C to 0.022 C on the extracted cell, and section 3 traces it to the
+devices that the layout draws as two halves.
+
+## 3. Differences traced to the layout
+
+Two differences between the schematic and the extracted cell were traced to
+what the layout draws. Neither comes from the device models: the kit's
+model files define the extracted `sky130_fd_pr__res_xhigh_po_0p35` and
+`sky130_fd_pr__res_xhigh_po_5p73` as the schematic's
+`sky130_fd_pr__res_xhigh_po` card at w = 0.35 and 5.73 um.
+
+### 3.1 Supply shift and the drawn halves
+
+The layout draws five pairs of devices as two parallel halves about a common
+centre: the PTAT amplifier's input pair (2 x 10/3 um for each 20/3 um) and
+loads (2 x 4/8 um for each 8/8 um), the CTAT amplifier's pair (2 x 4/2 um)
+and loads (2 x 2/4 um), and the PTAT core cascodes M1k and M2k (2 x 4/1 um
+for each 8/1 um). Netgen merges the halves, so LVS matches, but ngspice
+simulates each half at its own width. The kit's pfet_01v8 model is binned,
+and its bin for L = 8 um starts at W = 7 um, so the 8 um load and the 16 um
+second stage share one bin while a 4 um half falls into another.
+
+The supply bench was run at tt on the schematic with the layout's halves
+written in, one group at a time. The table below gives the shift and the
+PTAT amplifier's input offset V(x) - V(y) at 0 C.
+
+| schematic at tt | supply.shift_max_c | V(x) - V(y) at vdd_min, vdd_max |
+|---|---|---|
+| as in `blocks/` | 0.0550 C | -46.4, -55.0 uV |
+| PTAT input pair in halves | 0.0550 C | unchanged |
+| PTAT loads in halves | 0.0139 C | -128.9, -116.6 uV |
+| M1k and M2k in halves | 0.0625 C | unchanged |
+| CTAT pair and loads in halves | 0.0590 C | unchanged |
+| every group in halves | 0.0217 C | -128.9, -116.6 uV |
+| extracted | 0.0217 C | -128.9, -116.6 uV (12.3 uV apart) |
+
+With every group in halves the schematic gives the extracted figure. The
+PTAT loads carry the change. Drawn as 4 um halves, their Vsg no longer
+matches the second stage's, and the systematic offset grows from -46 uV to
+-129 uV and moves the other way with the supply (+12.3 uV from vdd_min to
+vdd_max, against -8.6 uV). At 0 C one microvolt of offset moves D by
+6.4e-6 through Iptat, and the mirrors' own share of the supply shift is
++5.9e-5 of D in both cases. On the schematic the offset's share adds to it
+(+1.14e-4 in all, 0.055 C), and on the layout it takes most of it away
+(-2.0e-5, 0.014 C with the loads alone). The review's 9 to 14 uV was the
+size of the offset's change, which kept its size but changed its sign.
+
+### 3.2 Start node and the k*Iptat tail
+
+The pull-up of the start node is a stack of three pfets of 0.42/20 um gated
+by vbc, which carries 0.19 nA at ss_cold. On the schematic its inner nodes
+pullup1 and pullup2 carry only their junctions, under 1 fF each. In the
+layout each has a metal2 track across the cascode row and a metal3 trunk,
+26.9 and 26.8 fF of wiring, so the stack charges them for about 150 us
+after the ramp. Until then the bottom device has little Vsg, and the start
+node sits at a few microvolts. The bench startup at ss_cold on a 50 us ramp,
+run to 405 us with the node saved, gives the figures below.
+
+| time | k*Iptat from DC | start | pullup1 | pullup2 |
+|---|---|---|---|---|
+| 90 us (vdd_min + 40 us) | +175.5 ppm | 6.4 uV | 1.298 V | 0.831 V |
+| 100 us | +108.2 ppm | 4.6 uV | 1.460 V | 0.888 V |
+| 150 us | +22.3 ppm | -2.9 uV | 1.583 V | 1.350 V |
+| 200 us | +2.7 ppm | 109.5 uV | 1.582 V | 1.557 V |
+| 250 to 400 us | +2.3 ppm | 114.0 uV | 1.582 V | 1.558 V |
+
+The start node reaches the 114 uV of the DC operating point (both
+netlists) once the stack is charged, where the schematic's is there by the
+end of the ramp. The k*Iptat tail is not a change of the cell's current. The
+track of pullup1 runs beside the iptat track in the channel below the
+cascode row (5.95 fF between them), and the bench reads the displacement
+current C*dV/dt through it as k*Iptat: 16 kV/s on pullup1 at 95 us gives
+96 pA, 121 ppm of 0.794 uA and most of the tail. The same stack couples 3.26 fF into M1's
+source node source1. The tail is below 200 ppm and gone within about 150 us
+of the ramp's end, well inside the 1 % of the start-up rows and the counter's
+128-clock hold, so the layout is left as drawn.
+
+### 3.3 Start node capacitance and the branch time
+
+The start node itself carries 141 fF of wiring (53.6 fF to gnd, 24.5 fF to
+vdda_i) beside the 0.2 pF start-up MIM. The sense device must discharge it
+after the ramp, so the extracted cell reaches its branch later than the
+schematic on the ramps where the injectors act until the ramp ends: 4.37 us
+against 4.07 us after vdd_min on a 30 us ramp at ss_cold, and 0.33 us
+against -0.06 us on a 50 us ramp.

@@ -162,53 +162,102 @@ Five other start-ups were tried in the bench startup and dropped:
 - the coupling capacitor drawn as a pfet with its gate on vdda_i coupled
   nothing, and start reached 0.2 V on a 30 us ramp.
 
-## 14. Ramps under 50 us reach the working branch after vdd_min (open, three attempts)
+## 14. Ramps under 70 us reach the working branch after vdd_min (open, four attempts)
 
 The working branch (k*Iptat and Iref within 10 % of their DC values and
 V(Rp) - VT*ln(8) within 5 mV of its DC value) needs a source of at least
-1.36 V at ss_cold, 1.30 V at tt and 1.18 V at ff_hot (bench startup_slow),
-and the cell needs about 8 us from its start to reach it: the vbn filter's
-3.7 us time constant and the PTAT loop's crossover of 44 to 73 kHz (bench
-ptat_lg). A 10 us ramp passes from those levels to vdd_min in 1.6 us
-(ss_cold), 1.8 us (tt) and 2.2 us (ff_hot). The cell reaches its branch
-10.2, 6.6 and 9.0 us after vdd_min on the 1 us ramp and 8.3, 5.2 and 6.7 us
-after it on the 10 us ramp. A 40 us ramp is still 2.0 us late at ss_cold,
-and a 50 us ramp is on time at every corner (by 0.06 us at ss_cold). No fix
-is in place. The row startup_branch holds the ramps of 100 us, 300 us and
-1 ms, which it meets. The 1 us and 10 us ramps have the row
-startup_branch_fast, which stays unmet and listed in signoff/pending (4.8 to
-10.7 us after vdd_min on the extracted cell). The rows startup_ramps hold
-their currents within 0.02 % of the DC values at settle_t. A faster
-branch needs a shorter vbn filter or a faster PTAT loop during start, and
-both trade against the loop's margin (failure entry 3).
+1.36 V at ss_cold, 1.30 V at tt and 1.18 V at ff_hot (bench startup_slow).
+On ramps of 1 to 50 us the cell misses it. The start-up MIM carries start
+with the rail, so the injectors hold vgp and vcp at ground, and the cell at
+four to six times its current, until the ramp ends (at ss_cold on a 30 us
+ramp, k*Iptat reaches 6.4 times its DC value and V(Rp) is 272 mV above its
+DC value at a source of 1.57 V). The sense then pulls start down in about
+4 us, and the PTAT amplifier slews back from that state, its 0.5 uA tail
+moving the first stage across the 6.3 pF Miller capacitor at about
+80 mV/us. The table below gives the time from vdd_min to the branch on the
+extracted cell (bench startup, `--at ramp_t=...`) at ss_cold, tt and
+ff_hot.
 
-Three attempts are recorded, the first being the start-up of entries 12
-and 13, which put the cell on its branch before vdd_min on every ramp of
-50 us and longer. The other two were run on the schematic (bench startup
-with `--schematic` at ramp_t = 1 us and 10 us, bench ptat_lg) and are not
-in the design. The table below gives the time from vdd_min to the branch
-at ss_cold, tt and ff_hot, and the PTAT loop's phase margin.
+| ramp | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| 1 us | +10.49 us | +5.53 us | +10.69 us |
+| 10 us | +8.55 us | +4.77 us | +7.65 us |
+| 20 us | +6.37 us | +3.89 us | +1.51 us |
+| 30 us | +4.37 us | +2.60 us | +0.55 us |
+| 50 us | +0.33 us | -1.56 us | -3.72 us |
+| 70 us | -3.20 us | -5.37 us | -8.11 us |
+
+The schematic is on time on the 50 us ramp at every corner (by 0.06 us at
+ss_cold), and this entry first gave that figure for the cell. The extracted
+start node carries 141 fF of wiring beside the 0.2 pF MIM, which the sense
+must also discharge, so the extracted cell is 0.3 to 0.4 us later at ss_cold
+(doc/extraction.md, section 3.3). The row startup_branch holds the ramps of
+70 us, 100 us, 300 us and 1 ms, which it meets. The ramps of 1 to 50 us
+have the row startup_branch_fast, which stays unmet and listed in
+signoff/pending with its four attempts. The rows startup_ramps hold the
+currents within 0.02 % of their DC values at settle_t on every ramp.
+
+The table below gives the four attempts, with the time from vdd_min to the
+branch at ss_cold, tt and ff_hot and the PTAT loop's phase margin (bench
+ptat_lg). The first is the start-up of entries 12 and 13. The others were
+run on the schematic (bench startup with `--schematic`) and are not in the
+design.
 
 | attempt | 1 us ramp | 10 us ramp | ptat_lg |
 |---|---|---|---|
-| design as built, schematic | 10.2, 6.7, 9.0 us | 8.3, 5.2, 6.7 us | 71.5 to 72.9 deg |
+| 1: design as built, schematic | 10.2, 6.7, 9.0 us | 8.3, 5.2, 6.7 us | 71.5 to 72.9 deg |
+| 1: design as built, extracted | 10.49, 5.53, 10.69 us | 8.55, 4.77, 7.65 us | |
 | 2: vbn filter halved (Rbn of five units) | 12.9, 10.4, 8.2 us | 11.3, 9.0, 6.2 us | 63.4 to 65.2 deg |
 | 3: PTAT Miller capacitor halved (two units) | 7.8, 6.8, 7.3 us | 5.9, 4.7, 5.2 us | 71.7 to 73.5 deg |
 
 The shorter vbn filter starts the loop's positive path through vbn earlier
 and makes the branch later at ss_cold and tt. The halved Miller capacitor
 gains about 2 us at no cost in margin but is still 4.7 to 7.8 us late, and
-it was not drawn into the layout, since it does not meet the row. By
-analysis the row is out of reach within the power limit. A 1 us ramp passes
-from the cell's lowest working supply to vdd_min in 0.16 to 0.22 us and a
-10 us ramp in 1.6 to 2.2 us, while the PTAT loop settles with a time
-constant of about 1/(2 pi f_c), 2.2 to 3.6 us at its 44 to 73 kHz
-crossover. Settling to its branch within those windows needs a crossover 4
-to 40 times higher. The OTAs bias their input pairs in weak inversion,
-where gm grows with the current, so at the same capacitances the amplifier
-currents would grow by the same factor. Four times the 2 uA of the two OTAs
-already adds about 11 uW at 1.8 V to the 18.7 uW of analog power, beyond the
-specification's 25 uW.
+it was not drawn into the layout, since it does not meet the row.
+
+The fourth attempt is a boost that acts only while the start-up is on and
+costs no standing power: four more vbn units in the PTAT amplifier's tail,
+switched to ground by an nfet whose gate is start, so the tail is three
+times its current while the injectors act and back to 0.5 uA on the working
+branch, where start sits near ground. The table below sets it against the
+design on the schematic (ss_cold, tt, ff_hot).
+
+| ramp | design, schematic | tail boost, schematic |
+|---|---|---|
+| 10 us | 8.27, 5.23, 6.75 us | 7.71, 8.21, 9.27 us |
+| 20 us | 6.09, 3.95, 2.05 us | 5.53, 2.01, 3.21 us |
+| 30 us | 4.07, 2.39, 0.46 us | 3.47, 1.64, -1.55 us |
+| 50 us | -0.06, -1.91, -4.02 us | -0.66, -2.41, -4.32 us |
+
+The boost shortens the slewing after the release by 0.3 to 2.0 us on the
+20 to 50 us ramps, but the release itself still waits for the ramp's end,
+so the 20 and 30 us ramps stay 1.6 to 5.5 us late at ss_cold and tt, and at
+ff_hot the 10 and 20 us ramps lose 1.2 to 2.5 us. Eight units in place of
+four gave 3.14 and -1.06 us at ss_cold on the 30 and 50 us ramps but
+6.23 us at tt on the 20 us ramp. A second sense device on vbn (2/2 um),
+switched by start in the same way, gained 0.05 us on the 50 us ramp at
+ss_cold and lost 0.24 us on its 30 us ramp and 0.9 us on the 20 us ramp at
+tt (4.85 against 3.95 us). The tail boost was not drawn. On the schematic
+it brings no ramp on time at every corner that the design misses there, and
+it makes the 10 and 20 us ramps later at ff_hot. On the extracted cell it
+could bring the 50 us ramp at ss_cold on time (0.6 us gained on the
+schematic, against 0.33 us late), but that was not run, and keeping it
+would need every start-up, mismatch and fault row run again.
+
+On the 20 to 50 us ramps the limit is the release at the ramp's end, which
+the MIM sets. A release during the ramp needs a sense that sees the running
+cell sooner, through or around the vbn filter, and the senses of entries 10
+and 13 that did so met false operating points or fought the amplifiers. No
+fifth change was tried. On the 1 and 10 us ramps the row is out of reach
+within the power limit. The source passes from the cell's lowest working
+supply to vdd_min in 0.16 to 0.22 us on a 1 us ramp and 1.6 to 2.2 us on a
+10 us ramp, while the PTAT loop settles with a time constant of about 1/(2 pi f_c),
+2.2 to 3.6 us at its 44 to 73 kHz crossover, and settling within those
+windows needs a crossover 4 to 40 times higher. The OTAs bias their input
+pairs in weak inversion, where gm grows with the current, so at the same
+capacitances the amplifier currents would grow by the same factor. Four
+times the 2 uA of the two OTAs already adds about 11 uW at 1.8 V to the
+18.7 uW of analog power, beyond the specification's 25 uW.
 
 ## 15. Offset samples on a dead cell, printed as figures
 
@@ -470,3 +519,20 @@ the same. The pull-back clocks, which count from the release of por_n, fall
 by 0.3, and the other figures move only with the time steps (analog power
 18.736 to 18.741 uW at tt, Iref edge skew 0.0477 to 0.0474 ns at ss_cold).
 On the 1 ms ramp the bench then counted 74, as the model did.
+
+## 37. DC ratio bench refusing its own working point at temp_max
+
+With the working-branch guard included twice in benches/bias_dc.sp, once
+for temp_min and once for temp_max, every operating point at 70 C was
+reported off the branch with V(Rp) - VT*ln(8) at +13.45 mV (bench bias_dc
+of signoff/bias_cell.toml at ss_cold), and the run ended after four
+retries, although k*Iptat/Iref was 0.72233 as before. The second include
+defines the guard's functions again, and ngspice's `define` binds a name in
+a function's body to a vector of the current plot of that moment. The 0 C
+operating point held the vector celsius, so thermal_v() returned VT at 0 C
+whatever its argument. Fix: the bench destroys the cold plots before the
+second include, and the point at 70 C then reads about 0.9 mV. With the
+guard in place, the schematic at ff_hot meets a false point at 0 C on its
+first solve (k*Iptat 251 uA, Iref 167 uA, a ratio of 1.50), and the retry
+at 0.001 C returns to the branch. The earlier row (a ratio of at least 0.1)
+would have passed that point.
