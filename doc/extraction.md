@@ -155,7 +155,7 @@ of the ramp's end, well inside the 1 % of the start-up rows and the counter's
 
 The start node itself carries 141 fF of wiring (53.6 fF to gnd, 24.5 fF to
 vdda_i) beside the 0.2 pF start-up MIM. The sense device must discharge it
-after the ramp, so the extracted cell reaches its branch later than the
-schematic on the ramps where the injectors act until the ramp ends: 4.37 us
+once the cell runs, so the extracted cell reaches its branch later than the
+schematic on the ramps where the injectors act near vdd_min: 4.37 us
 against 4.07 us after vdd_min on a 30 us ramp at ss_cold, and 0.33 us
 against -0.06 us on a 50 us ramp.

@@ -168,12 +168,15 @@ The working branch (k*Iptat and Iref within 10 % of their DC values and
 V(Rp) - VT*ln(8) within 5 mV of its DC value) needs a source of at least
 1.36 V at ss_cold, 1.30 V at tt and 1.18 V at ff_hot (bench startup_slow).
 On ramps of 1 to 50 us the cell misses it. The start-up MIM carries start
-with the rail, so the injectors hold vgp and vcp at ground, and the cell at
-four to six times its current, until the ramp ends (at ss_cold on a 30 us
-ramp, k*Iptat reaches 6.4 times its DC value and V(Rp) is 272 mV above its
-DC value at a source of 1.57 V). The sense then pulls start down in about
-4 us, and the PTAT amplifier slews back from that state, its 0.5 uA tail
-moving the first stage across the 6.3 pF Miller capacitor at about
+with the rail, and the sense can pull it down only once vbn, behind its
+3.7 us filter, carries more current than the MIM's displacement current.
+Until then the injectors hold vgp and vcp at ground and the cell at four to
+six times its current. At ss_cold start peaks at a source of 1.43 V on a
+30 us ramp and 1.31 V on a 50 us ramp, and falls below 50 mV 6 to 7 us
+later (32.4 and 47.3 us), while k*Iptat reaches 6.4 and 4.0 times its DC
+value (on the 30 us ramp V(Rp) is 272 mV above its DC value at a source of
+1.57 V). The PTAT amplifier then slews back from that state, its 0.5 uA
+tail moving the first stage across the 6.3 pF Miller capacitor at about
 80 mV/us. The table below gives the time from vdd_min to the branch on the
 extracted cell (bench startup, `--at ramp_t=...`) at ss_cold, tt and
 ff_hot.
@@ -199,9 +202,9 @@ currents within 0.02 % of their DC values at settle_t on every ramp.
 
 The table below gives the four attempts, with the time from vdd_min to the
 branch at ss_cold, tt and ff_hot and the PTAT loop's phase margin (bench
-ptat_lg). The first is the start-up of entries 12 and 13. The others were
-run on the schematic (bench startup with `--schematic`) and are not in the
-design.
+ptat_lg). The first is the start-up of entries 12 and 13. The second and
+third were run on the schematic (bench startup with `--schematic`) and are
+not in the design, and the fourth follows the table.
 
 | attempt | 1 us ramp | 10 us ramp | ptat_lg |
 |---|---|---|---|
@@ -217,35 +220,38 @@ it was not drawn into the layout, since it does not meet the row.
 
 The fourth attempt is a boost that acts only while the start-up is on and
 costs no standing power: four more vbn units in the PTAT amplifier's tail,
-switched to ground by an nfet whose gate is start, so the tail is three
-times its current while the injectors act and back to 0.5 uA on the working
-branch, where start sits near ground. The table below sets it against the
-design on the schematic (ss_cold, tt, ff_hot).
+switched to ground by an nfet (4/1 um) whose gate is start, so the tail is
+three times its current while the injectors act and back to 0.5 uA on the
+working branch, where start sits near ground. It was drawn into a copy of
+the layout beside the tail units (LVS matched), and the table below sets
+the extracted copy against the extracted design (ss_cold, tt, ff_hot).
 
-| ramp | design, schematic | tail boost, schematic |
+| ramp | design, extracted | tail boost, extracted |
 |---|---|---|
-| 10 us | 8.27, 5.23, 6.75 us | 7.71, 8.21, 9.27 us |
-| 20 us | 6.09, 3.95, 2.05 us | 5.53, 2.01, 3.21 us |
-| 30 us | 4.07, 2.39, 0.46 us | 3.47, 1.64, -1.55 us |
-| 50 us | -0.06, -1.91, -4.02 us | -0.66, -2.41, -4.32 us |
+| 1 us | 10.49, 5.53, 10.69 us | 9.40, 12.23, 11.67 us |
+| 10 us | 8.55, 4.77, 7.65 us | 7.51, 10.13, 9.51 us |
+| 20 us | 6.37, 3.89, 1.51 us | 5.37, 6.99, 5.31 us |
+| 30 us | 4.37, 2.60, 0.55 us | 3.38, 1.22, -0.50 us |
+| 50 us | 0.33, -1.56, -3.72 us | -0.16, -1.96, -4.12 us |
 
-The boost shortens the slewing after the release by 0.3 to 2.0 us on the
-20 to 50 us ramps, but the release itself still waits for the ramp's end,
-so the 20 and 30 us ramps stay 1.6 to 5.5 us late at ss_cold and tt, and at
-ff_hot the 10 and 20 us ramps lose 1.2 to 2.5 us. Eight units in place of
-four gave 3.14 and -1.06 us at ss_cold on the 30 and 50 us ramps but
-6.23 us at tt on the 20 us ramp. A second sense device on vbn (2/2 um),
-switched by start in the same way, gained 0.05 us on the 50 us ramp at
+The boost shortens the slewing after the release by 0.5 to 1.1 us at
+ss_cold, which brings the 50 us ramp on time at every corner (by 0.16 us at
+ss_cold). The release itself comes no sooner, so the 20 and 30 us ramps
+stay late, and at tt and ff_hot the 1 to 20 us ramps are 1.0 to
+6.7 us later than without it. The row's best figure would go from +10.69 to
++12.23 us. On the schematic the same boost gave 8.27 to 7.71, 6.09 to 5.53
+and 4.07 to 3.47 us at ss_cold on the 10, 20 and 30 us ramps, and 5.23 to
+8.21 us at tt on the 10 us ramp. Eight units in place of four (schematic)
+gave 3.14 and -1.06 us at ss_cold on the 30 and 50 us ramps but 6.23 us at
+tt on the 20 us ramp. A second sense device on vbn (2/2 um), switched by
+start in the same way (schematic), gained 0.05 us on the 50 us ramp at
 ss_cold and lost 0.24 us on its 30 us ramp and 0.9 us on the 20 us ramp at
-tt (4.85 against 3.95 us). The tail boost was not drawn. On the schematic
-it brings no ramp on time at every corner that the design misses there, and
-it makes the 10 and 20 us ramps later at ff_hot. On the extracted cell it
-could bring the 50 us ramp at ss_cold on time (0.6 us gained on the
-schematic, against 0.33 us late), but that was not run, and keeping it
-would need every start-up, mismatch and fault row run again.
+tt (4.85 against 3.95 us). The tail boost is not kept: it meets the row on
+none of its ramps but the 50 us one, with 0.16 us to spare, and makes the
+row's other ramps later.
 
-On the 20 to 50 us ramps the limit is the release at the ramp's end, which
-the MIM sets. A release during the ramp needs a sense that sees the running
+On the 20 to 50 us ramps the limit is the late release, which the MIM and
+the vbn filter set. A release during the ramp needs a sense that sees the running
 cell sooner, through or around the vbn filter, and the senses of entries 10
 and 13 that did so met false operating points or fought the amplifiers. No
 fifth change was tried. On the 1 and 10 us ramps the row is out of reach
