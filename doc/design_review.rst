@@ -314,13 +314,14 @@ records outside CI.
      - the power-up hold was not tied to the cell having started
      - serious
      - the counter's own reset is released only with the source at or
-       above vdd_min (a datasheet condition), and the cell is on its
-       working branch before vdd_min on ramps of 50 us and longer
+       above vdd_min (a datasheet condition), and the extracted cell is on
+       its working branch before vdd_min on ramps of 70 us and longer
      - own rows startup_branch and startup_mismatch_branch (CI); the
        channel from the 20 us ramp with the counter (CI);
        ``make channel-ramp-1ms``
      - startup_branch and startup_mismatch_branch met (the branch at least
-       7.5 us and 125 us before vdd_min); on the 20 us ramp and on the 1 ms
-       ramp at ss_cold the first conversion reads count_err +0.014 counts
-       (CI, ``make channel-ramp-1ms``); the 1 us and 10 us ramps reach the
-       branch after vdd_min (row startup_branch_fast, unmet)
+       3.2 us and 125 us before vdd_min, extracted); on the 20 us ramp and
+       on the 1 ms ramp at ss_cold the first conversion reads count_err
+       +0.014 counts (CI, ``make channel-ramp-1ms``); the ramps of 1 to
+       50 us reach the branch after vdd_min (row startup_branch_fast,
+       unmet, section 4)

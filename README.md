@@ -48,8 +48,11 @@ decision. While rst is high the bs flop and the latch are cleared and the
 reset gate holds vint at vhold. rst is released after a falling edge t_0,
 and the ones of bs sampled at the next count_n rising edges are counted, so
 count = b_0 + ... + b_(N-1) with b_0 = 0. The start-up senses vbn and pulls
-vgp and vcp low from a rail of about 0.5 V, so the cell is on its working
-branch before the source reaches vdd_min on every ramp of 50 us or longer.
+vgp and vcp low from a rail of about 0.5 V. On the extracted cell it is on
+its working branch before the source reaches vdd_min on every ramp of 70 us
+or longer, at every corner. On ramps of 50 us and shorter it is late by up
+to 10.7 us, and 50 us after the crossing its currents are still within
+0.017 % of their DC values.
 
 The decimation counter, `rtl/decim_counter.sv`, drives rst. It holds rst
 from the tag's power-on reset and for 128 clocks after its release, then

@@ -100,9 +100,9 @@ The channel is specified and simulated over the conditions below.
 | Conversion length | 128 | | 4096 | clocks |
 
 The benches drive clk and rst through 1 kohm, with 1 ns edges in the
-conversion and 10 ns edges in the release bench. Ramps shorter than 50 us
-bring the bias cell to its working branch only after the source has passed
-1.62 V (section 9).
+conversion and 10 ns edges in the release bench. Ramps of 50 us and
+shorter bring the extracted bias cell to its working branch only after the
+source has passed 1.62 V (section 9).
 
 The figures of this datasheet are given at the three corners below, which
 pair the process with the supply and temperature that are worst for it.
@@ -498,9 +498,9 @@ The drawn bias cell, 240.2 x 370.5 um, from `make layout-png`.
 The counter's por_n, the tag's power-on reset, must be released only with
 the source at or above vdd_min (1.62 V), and clk must run from then on. The
 counter then holds rst for 130 clocks (153 us), the 2 of its synchroniser
-and 128 more. The bias cell reaches its working branch before the source
-reaches 1.62 V on every ramp of 50 us or longer (row startup_branch holds
-100 us to 1 ms), and its currents are within 0.017 % of their DC values
+and 128 more. The extracted bias cell reaches its working branch before
+the source reaches 1.62 V on every ramp of 70 us or longer (row
+startup_branch holds 70 us to 1 ms), and its currents are within 0.017 % of their DC values
 50 us after the crossing on every ramp from 1 us to 1 ms (rows
 startup_ramps). vhold pulls vint back to its reset level from either rail
 within 14.1 clocks (row powerup_pull_back).
