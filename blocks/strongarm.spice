@@ -18,12 +18,18 @@ XMtail    tail   clk    gnd    gnd    sky130_fd_pr__nfet_01v8  w=2 l=0.15
 * ------------------------------------------------------------
 * Common mode 0.55 to 0.73 V gives only 0.1 to 0.3 V over the threshold at
 * ss_cold, ample for a decision that has half a clock (590 ns). L = 0.5 um
-* for matching (about 5 mV sigma) and W = 2 um to keep the gate charge that
+* for matching (about 5 mV sigma) and W = 2 um a side to keep the gate charge that
 * kicks back onto vcm to a few fC.
-XMinp     xn     inp    tail   gnd    sky130_fd_pr__nfet_01v8  w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMinn     xp     inn    tail   gnd    sky130_fd_pr__nfet_01v8  w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ABBA quad: two half-width units each, separate instances so each unit
+* draws its own mismatch; the end dummies are shorted to gnd and dropped
+XMinp_a   xn     inp    tail   gnd    sky130_fd_pr__nfet_01v8  w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinn_a   xp     inn    tail   gnd    sky130_fd_pr__nfet_01v8  w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinn_b   xp     inn    tail   gnd    sky130_fd_pr__nfet_01v8  w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinp_b   xn     inp    tail   gnd    sky130_fd_pr__nfet_01v8  w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------
 * Cross-coupled latch

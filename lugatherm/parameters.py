@@ -397,3 +397,39 @@ def ramp_jump(t, v, t_edge, t_start, t_end):
         raise MeasureError("jump: fewer than three points in the fit window")
     slope, intercept = np.polyfit(t[inside] - t_edge, v[inside], 1)
     return float(intercept - np.interp(t_edge, t, v))
+
+
+def latch_decisions(text, vdd, what="decisions"):
+    """Bisection steps of the offset bench, as (input difference, decision) arrays.
+
+    Each line "decision K DIFF RAISE_IDLE LOWER_IDLE RAISE_END LOWER_END"
+    holds the inverter outputs before the judged edge, where both must be
+    low (precharged), and just before the next falling edge, where exactly
+    one must be high. Any other line is an error.
+    """
+    low, high = vdd / 4, 3 * vdd / 4
+    inputs, decisions = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 7 or fields[0] != "decision":
+            raise MeasureError(f"{what}:{number}: not a decision line: {line!r}")
+        try:
+            step = int(float(fields[1]))
+            difference, raise_idle, lower_idle, raise_end, lower_end = (float(field) for field in fields[2:])
+        except ValueError:
+            raise MeasureError(f"{what}:{number}: not a number in {line!r}") from None
+        if step != len(inputs):
+            raise MeasureError(f"{what}:{number}: step {step}, {len(inputs)} expected")
+        if not all(math.isfinite(value) for value in (difference, raise_idle, lower_idle, raise_end, lower_end)):
+            raise MeasureError(f"{what}:{number}: NaN or infinite value")
+        if max(raise_idle, lower_idle) > low:
+            raise MeasureError(f"{what}:{number}: outputs not precharged before the edge")
+        if max(raise_end, lower_end) < high or min(raise_end, lower_end) > low:
+            raise MeasureError(f"{what}:{number}: decision unresolved ({raise_end:.3g} V, {lower_end:.3g} V)")
+        inputs.append(difference)
+        decisions.append(int(raise_end > lower_end))
+    if not inputs:
+        raise MeasureError(f"{what}: no decision lines")
+    return np.array(inputs), np.array(decisions)
