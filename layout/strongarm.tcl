@@ -101,8 +101,8 @@ via1 0.0 $y_clk_low
 ring_bar $tail_source 0.965 [expr {$y1 + 2.0}]
 
 # C1 tracks, bottom to top: shield, xn, shield, xp, shield, tail. Each
-# drain track lies between two gnd shields, and the drains are no more
-# than 0.7 um from the pair, so that xn and xp see the same surroundings.
+# drain track lies between two gnd shields, so that xn and xp see the
+# same surroundings, and the tail is nearest the pair.
 set y_shield0 [expr {$tail_top + 0.8}]
 set y_xn1     [expr {$y_shield0 + $t}]
 set y_shield1 [expr {$y_xn1 + $t}]
@@ -119,7 +119,7 @@ via1 $tail_drain $y_tail
 # axis. A's drain is its inner strip and B's its outer, so that each
 # drain faces the other across the shared ring and the sources face the
 # dummies and each other.
-set y_quad [expr {$y_xp1 + 0.8}]
+set y_quad [expr {$y_tail + 0.8}]
 set quad_x [list [expr {-2.5 * $pitch_long}] [expr {-1.5 * $pitch_long}] [expr {-0.5 * $pitch_long}] \
                  [expr {0.5 * $pitch_long}] [expr {1.5 * $pitch_long}] [expr {2.5 * $pitch_long}]]
 set quad_role {dummy a b b a dummy}
@@ -151,13 +151,12 @@ foreach xc $quad_x role $quad_role name $quad_name {
 set quad_top $y2
 set quad_mid [expr {($y1 + $y2) / 2}]
 
-# sources to the tail track, which reaches past the xn stubs so that
-# both drains cross it twice
+# sources to the tail track, which both drains' stubs cross twice
 foreach x $tail_x {
     stub $x $quad_strip_y $y_tail
     via1 $x $y_tail
 }
-track -3.5 3.5 $y_tail
+track [lindex $tail_x 0] [lindex $tail_x end] $y_tail
 
 # the tail drain's via and the inner source's sit 0.35 um apart: one pad
 # holds both, as a gap between them would break the metal spacing
