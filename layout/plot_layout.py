@@ -22,7 +22,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, longest=1000):
+def main(gds, png, longest=640):
     view = lay.LayoutView()
     view.load_layout(gds, 0)
 

@@ -579,3 +579,46 @@ bench (clk_duty, 0.5 unless set) and of the model (duty), the model
 decides at the rising edge (1 - duty)*Ts after the falling one, and the
 bench compares the model's bits with the sampled bs (model_bits_differ).
 `make channel-duty-45` gives every bit matched at tt and ss_cold.
+
+## 41. Comparator offset bench: every step decided one way
+
+The first offset bench walked its bisection to the end of its -20 mV range
+on every corner, and its post script refused the run with no change of
+decision. In ngspice's control language `let up = raise_end > lower_end`
+redirects the output to a file named lower_end instead of comparing. Fix:
+the comparison is written with `gt`.
+
+## 42. Comparator layout: offset from unequal wiring
+
+The first drawn comparator read +0.85 mV of offset without mismatch at tt
+(bench comparator_offset of signoff/strongarm.toml), and a reordering of
+its tracks made it +1.12 mV, against a limit of 0.5 mV. outp's gate track
+ran beside a full-width clk track (0.38 fF against 0.26 fF on outn), the
+tail track lay beside one drain node only (0.93 fF to xn, 1.37 fF to xp)
+and the inp track lay beside xn. On the schematic at tt one femtofarad
+moves the offset by -5.4 mV from outp to gnd, +11.5 mV from xn to gnd,
++10.1 mV from xn to the tail, +18.1 mV from xn to clk_buf and +11.5 mV from
+xn to inp. Fix: clk reaches the precharge gates in two mirrored halves,
+the drain tracks are mirror images between gnd shields, the tail track is
+nearest the pair, the A units' drains are inner and the B units' outer, and
+a gnd shield lies between the input and drain tracks. The offset is now
++0.011 to +0.057 mV over the corners.
+
+## 43. Comparator layout: DRC and a device reached through the well
+
+Signoff's DRC found four licon.2 errors where the w = 1 um latch PMOS rings
+were shared with the w = 0.5 um precharge rings, because the kit's
+generator places ring contacts at a pitch that depends on the device. A
+quick `drc count` in Magic on the top cell had reported none, and
+signoff's full Magic rules and KLayout's deck both caught them. Fix: the
+pairs stand 0.6 um apart inside one n-well drawn over the row. LVS then
+reported the latch PMOS reaching vdda_i only through the well, since the
+rail's jog no longer touched their rings. Fix: the jog runs on to them.
+
+## 44. Comparator fault too weak
+
+The first planted comparator fault drew outp's spine from the height of
+the xn track, which added 1.26 fF to outp but moved the offset only to
+-0.44 mV, inside the limit, because the added coupling to xn partly
+cancels the added load. It was replaced by outp's PMOS gate track drawn
+from the clk spine, which moves the offset to -3.35 to -3.97 mV.
