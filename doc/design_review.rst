@@ -325,3 +325,140 @@ records outside CI.
        +0.014 counts (CI, ``make channel-ramp-1ms``); the ramps of 1 to
        50 us reach the branch after vdd_min (row startup_branch_fast,
        unmet, section 4)
+
+4. Review of the drawn bias cell
+--------------------------------
+
+The drawn bias cell was read and run outside its benches' own grids. Every
+finding below is answered on the extracted cell unless the run says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - what it showed
+   * - D1
+     - the extracted cell reached its branch 4.4 us after vdd_min on a
+       30 us ramp and 0.33 us after it on a 50 us ramp at ss_cold, while
+       the documents claimed every ramp of 50 us or longer on time
+     - serious
+     - the branch rows run 1, 10, 20, 30, 50, 70, 100 and 300 us and 1 ms;
+       the ramps the cell misses join the unmet row startup_branch_fast;
+       the documents state the extracted figures; a fourth attempt, a
+       PTAT tail boost switched by the start node, was drawn and extracted
+     - own rows startup_branch (70 us to 1 ms) and startup_branch_fast
+       (1 to 50 us), CI; ``doc/failures.md`` entry 14
+     - on time on every ramp of 70 us and longer (-3.2 us at ss_cold,
+       70 us ramp); late by +10.7 us at worst on the 1 us ramp (ff_hot) and
+       +0.33 us on the 50 us ramp (ss_cold); the boost brought the 50 us
+       ramp on time but made the 1 us ramp +12.2 us late and was not kept;
+       the row carries ``out_of_reach`` with the four attempts
+   * - D2
+     - bias_dc ran unguarded with one-sided rows, so a false point (a ratio
+       of 7.6) would pass ratio_cold
+     - serious
+     - the working-branch guard, the trim bench's tolerances, and bands of
+       5 % about the working ratio on both sides (0.55 to 0.61 at 0 C,
+       0.69 to 0.76 at 70 C), wider than the 3-sigma Rp/Rn spread of 2.9 %
+     - rows ratio_cold and ratio_hot of ``signoff/bias_cell.toml`` (CI)
+     - 0.578 and 0.723 at every corner; on the schematic at ff_hot the
+       guard caught a false point at 0 C (ratio 1.50) and its retry
+       returned to the branch (``doc/failures.md`` entry 37)
+   * - D3
+     - the PMOS mirror row centred only M1/M2 and Q, with the k units 7
+       positions from them
+     - serious
+     - 29 units with a dummy at the centre, every matched group about it;
+       the layout script prints each matched group's centroid offset
+     - ``tests/test_centroids.py`` on the table that ``make layout``
+       prints, failing above 0.5 um (CI)
+     - 23 matched groups, every offset 0.000 um
+   * - D4
+     - supply_shift fell from 0.055 C to 0.022 C after extraction, and the
+       start node and a k*Iptat tail differed, both untraced
+     - moderate
+     - traced to the layout's split amplifier loads (a pfet bin boundary at
+       W = 7 um for L = 8 um) and to the wiring of the start-up pull-up's
+       inner nodes beside the iptat track
+     - supply bench on the schematic with the layout's halves written in;
+       startup bench saved to 405 us (``doc/extraction.md`` section 3)
+     - with every group in halves the schematic gives 0.0217 C, the
+       extracted figure; the tail is displacement current, +2.7 ppm at
+       200 us
+   * - D5
+     - ``make sim`` on a fresh clone failed for lack of the GDS
+     - moderate
+     - every target that simulates builds every drawn block first
+       (``make layout``)
+     - ``make sim BENCH=release CORNER=tt`` on a fresh clone
+     - it built the three layouts, then ran the bench (release_bs_low 1.25 uV, all three blocks extracted)
+   * - D6
+     - the script printed the floorplan's extent, not the drawn box
+     - minor
+     - every layout script prints the bounding box of what it drew
+     - ``make layout``
+     - bias_cell 243.605 x 370.805 um (90,330 um2), sd_integrator
+       98.140 x 110.235 um (10,818 um2), strongarm 19.600 x 32.010 um
+       (627 um2)
+   * - D9
+     - the channel bench stopped with "Timestep too small" at ss, 1.62 V,
+       35.000 C with no fallback
+     - serious
+     - a failed transient runs once more with Gear integration, which the
+       bench prints (transient_retries), and a second failure fails it
+     - ``make channel-35c``
+     - CHANNEL_35C_RESULT
+   * - D10
+     - the model and the bench assumed a 50 % clock, so 28 to 32 of 128
+       bits differed at 45/55
+     - moderate
+     - the clock's high fraction is a parameter of the bench (clk_duty)
+       and of the model (duty); the bench prints model_bits_differ
+     - ``make channel-duty-45`` at tt and ss_cold
+     - DUTY_RESULT
+   * - D11
+     - removing ``.option trtol=1`` changed nothing at the failing point
+     - minor
+     - ngspice sets trtol to 1 by itself in a circuit with XSPICE devices,
+       so the option acts only in the benches without the counter; the
+       comment now says so, with the figures
+     - a 16-clock conversion at tt with rst from the bench, at trtol 1, at
+       the default and at 10 ps fine steps (schematic integrator and
+       comparator, extracted bias cell)
+     - Iref edges at trtol 1 within 2 ps of the 10 ps run; at the default
+       trtol 38 and 12 ps later, with a skew of 0.045 against 0.016 ns
+
+D7 and D8 belong to the power-down mode and the counter's modes, which are
+not built yet (``signoff/pending``, key modes).
+
+5. Review of the fourth and fifth phases
+----------------------------------------
+
+Of this review's findings only E2 concerns the drawn core. E1 and E3 to E7
+belong to the power-down mode and are listed as not built in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - what it showed
+   * - E2
+     - the integrator's ports iptat and vint were one net, which LVS of the
+       drawn block reports as merged ports
+     - moderate
+     - one port vint, wired in the top to the bias cell's iptat; the unused
+       vdda_i port is dropped too
+     - LVS of ``signoff/sd_integrator.toml`` (CI)
+     - LVS matches with the ports vddd gnd iref vhold bs bsb rst rstb vint

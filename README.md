@@ -74,17 +74,27 @@ at the bench's own corner, and `doc/model.md` gives the equations, the
 parameters and the records made with the model.
 
 The blocks are hand-written SPICE subcircuits in `blocks/`, one a file, with
-the reason for each size beside the device. The bias cell is drawn by
-`layout/bias_cell.tcl` in Magic from the kit's device generators: a 5 x 5
-pnp array with Q1 at the centre, its eight Q2 units around it and a ring of
-dummies, Q3 and the other pnps beside it, Rp (four units) interleaved with
-Rn (eleven units) between end dummies, the PMOS mirror units interdigitated
-with the core's M1 and M2 units in the middle, the amplifier pairs, loads and
-the M1/M2 cascodes split in halves about a common centre, every device in its
-own guard ring, and the MIM units in rows of their own. Each row of devices
-has a channel of metal2 tracks below and above it, reached by metal1 stubs,
-and metal3 trunks at the left join a net's tracks. `make layout` writes the
-GDS under `build/layout` and `doc/bias_cell_layout.png` shows it.
+the reason for each size beside the device. The three analog blocks are
+drawn in Magic from the kit's device generators, one Tcl script each in
+`layout/` with the shared primitives of `layout/draw.tcl`, and no router.
+The bias cell (`layout/bias_cell.tcl`) has a 5 x 5 pnp array with Q1 at the
+centre, its eight Q2 units around it and a ring of dummies, Q3 and the
+other pnps beside it, Rp (four units) interleaved with Rn (eleven units)
+between end dummies, the PMOS mirror row of 29 units with every matched
+group about a centre dummy, the amplifier pairs, loads and the M1/M2
+cascodes split in halves about a common centre, every device in its own
+guard ring, and the MIM units in rows of their own. Each row of devices has
+a channel of metal2 tracks below and above it, reached by metal1 stubs, and
+metal3 trunks at the left join a net's tracks. The integrator
+(`layout/sd_integrator.tcl`) places C_int's nine units as one 3 x 3 block
+with vint on the top plates, and above it the steering pair side by side in
+one orientation with equal drain runs to vint and to vhold, beside the
+reset gate. Its logic lines leave upwards to pins of their own, away from
+vint. The comparator (`layout/strongarm.tcl`) is mirrored about its
+vertical axis, with the input pair as an ABBA quad between end dummies, the
+tail switch on the axis, and outp and outn on mirror-image tracks.
+`make layout` writes the GDS under `build/layout` and prints each block's
+bounding box, and `doc/*_layout.png` show them.
 
 `doc/operating-points.md` gives the headroom at each corner,
 `doc/design_review.rst` the design review and the runs that answer it,
@@ -100,17 +110,17 @@ with the worst figure over the corners, ramps or samples where the row
 applies. Every figure comes from one run of `make test` (`signoff run
 signoff/lugatherm.toml`) on a clean clone. The source column says what was
 simulated. The bias cell's benches run its extracted layout, and the
-whole-channel benches run the extracted bias cell with the integrator,
-comparator and logic as schematics. The loop-gain benches break the loops
+whole-channel benches run the extracted bias cell, integrator and
+comparator, with the top's wiring estimates and its logic (kit cells) as
+schematics. The loop-gain benches break the loops
 inside the cell, so they run the children's schematics behind the rail
 filter, and the offset and the start-up's standing current run the
 schematic, the first because the specification holds it there and the second
 because it probes devices by name. The model's figures take their parameters
-from block simulations of the extracted bias cell and the schematic
-integrator, comparator and logic at the same corner. The same
-figures are in `build/signoff/lugatherm/spec/table.md` after a run, and
-`doc/extraction.md` sets the schematic and extracted figures of the bias cell
-side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench alone.
+from block simulations of the three extracted blocks and the logic at the
+same corner. The same figures are in `build/signoff/lugatherm/spec/table.md`
+after a run, and `doc/extraction.md` sets the schematic and extracted
+figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench alone.
 
 | row | limit | worst figure | at | source | bench |
 |---|---|---|---|---|---|
@@ -156,13 +166,21 @@ side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench alone.
 | channel_pull_back (own) | <= 128 clocks | 17.8 clocks | ss_cold | extracted bias cell, counter in Icarus | channel |
 | integrator_leak (own) | <= 0.5 counts | 0.132 counts | ff_hot | model, extracted bias cell | model |
 
-The drawn cell's own configuration, `signoff/bias_cell.toml`, signs off
-with DRC, LVS, the extraction, the planted layout fault and two rows on its
-DC ratio, 0.578 at 0 C (at least 0.1) and 0.723 at 70 C (at most 0.9),
-extracted, at every corner. Every row not yet met stands in
-`signoff/pending`, with its reason. The row startup_branch_fast is unmet,
-because ramps of 1 us and 10 us leave the cell too little time between its
-lowest working supply and vdd_min (`doc/failures.md`, entry 14).
+Each drawn block has a configuration of its own that signs off with DRC,
+LVS, the extraction, a planted layout fault and rows on that block alone,
+extracted, at every corner. The table below gives them.
+
+| configuration | rows | figures (ss_cold / tt / ff_hot) | planted fault, caught by |
+|---|---|---|---|
+| `signoff/bias_cell.toml` | ratio_cold 0.55 to 0.61, ratio_hot 0.69 to 0.76 | 0.578 / 0.578 / 0.578 and 0.722 / 0.723 / 0.723 | Q1's emitter wired on a Q2 unit, LVS |
+| `signoff/sd_integrator.toml` | c_int 14.3 to 19.5 pF | 19.11 / 17.11 / 15.22 pF | the vint bar short of three units, LVS |
+| `signoff/strongarm.toml` | comparator_offset -0.5 to 0.5 mV | +0.011 / +0.034 / +0.057 mV | outp's gate track drawn from the clk spine, comparator_offset |
+
+Every row not yet met stands in `signoff/pending`, with its reason. The row
+startup_branch_fast is unmet, because ramps of 50 us and shorter bring the
+cell to its working branch only after the source has passed vdd_min
+(`doc/failures.md`, entry 14), and it carries the records of its four
+attempts. The power-down mode and the reading modes are not built yet.
 
 Four planted faults, each a patch applied to a copy, must make their rows
 fail: the CTAT loop's Miller capacitor without its nulling resistor
@@ -170,9 +188,7 @@ fail: the CTAT loop's Miller capacitor without its nulling resistor
 layout (startup_slow_iptat), the Iref sink's cascode gate on its bottom gate
 line in schematic and layout, which moves the model's Iref and sink
 conductance (integrator_leak), and the counter clocked on the falling edge
-(counter_bench). The drawn cell's configuration plants Q1's emitter on Q2's
-net in the layout, which LVS must catch. `doc/datasheet.md` is the IP's
-datasheet.
+(counter_bench). `doc/datasheet.md` is the IP's datasheet.
 
 ## 3. Tools and set-up
 
@@ -194,15 +210,17 @@ The commands are listed in the table below.
 |---|---|
 | `make` | layout, sign-off run of `signoff/lugatherm.toml`, then the specification table |
 | `make test` | pytest of the measurement code, the layout, then `signoff run` on every configuration in `signoff/` |
-| `make layout` | the bias cell's GDS under `build/layout` |
+| `make layout` | the drawn blocks' GDS under `build/layout` |
 | `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner |
-| `make layout-png` | `doc/bias_cell_layout.png` from the drawn cell |
+| `make layout-png` | `doc/CELL_layout.png` for every drawn block |
 | `make ripple-half-step CORNER=tt` | the ripple bench at half its time step, a convergence check outside CI |
 | `make startup-dip` | the bias cell through a 5 us dip of the source to 0.8 V, at each corner, outside CI |
 | `make offset-200` | the offset bench over 200 seeds at tt, outside CI |
 | `make crossings` | each block's shortest bench at the corner crossings of `benches/records.toml`, outside CI |
 | `make conversion-512` | a 512-clock conversion of the whole channel at ss_cold, rst from the bench, outside CI |
 | `make channel-ramp-1ms` | the whole channel with the counter from its own reset on a 1 ms ramp at ss_cold, outside CI |
+| `make channel-35c` | the whole channel at ss, 1.62 V and 35.000 C, where its transient is run again with Gear integration, outside CI |
+| `make channel-duty-45` | the whole channel with a clock high for 45 % of its period at tt and ss_cold, outside CI |
 | `make model-trim-4096` | the model's 4096-clock trimmed error over 0 to 70 C at each corner, outside CI |
 | `make missing-clock` | the counts that a reader's pause of 1 to 10 us adds, from the model, outside CI |
 | `make model-noise` | the model bench at tt, whose noise spectrum the datasheet plots |
@@ -222,9 +240,9 @@ The repository holds the files below.
 | `blocks/` | rail_filter, ptat_loop, ctat_loop, bias_mirrors, bias_cell, sd_integrator, strongarm, lugatherm |
 | `rtl/` | the decimation counter |
 | `flow/` | the counter's ORFS configuration, timing constraints and report hooks |
-| `layout/` | the Magic script of the bias cell, its picture script, the wiring-capacitance report |
+| `layout/` | the Magic scripts of the drawn blocks and their shared primitives, the picture script, the centroid and wiring-capacitance reports |
 | `benches/` | ngspice decks, their post scripts, the channel, model, counter and flow command benches, the counter's Icarus testbenches, the configuration of the records outside CI |
 | `lugatherm/` | measurement functions, the discrete-time model, the ngspice runner, the flow report readers |
-| `signoff/` | the locked limits, the channel's configuration, the drawn cell's configuration, the pending list |
+| `signoff/` | the locked limits, the channel's configuration, the drawn blocks' configurations, the pending list |
 | `tests/` | pytest tests, `cases/` (decks with closed-form answers and their output, the counter's bitstreams and their generator), `faults/` (planted faults) |
 | `doc/` | datasheet and its curves, model, design review, design failures, operating points, extraction, mismatch, crossings, layout picture |
