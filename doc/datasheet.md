@@ -487,9 +487,33 @@ includes the 4kT/R of each unit's body, which the kit leaves silent in
 `.noise` and the model bench adds. The dotted line marks clk_f/4096 =
 207 Hz, the first null of a 4096-clock reading's sinc^2 weight.
 
+The three analog blocks are drawn in Magic and extracted with
+capacitance only. Their bounding boxes, as `make layout` prints them, and
+the wiring that each extraction adds (figure CELL.wiring_fF of the block's
+own sign-off run in CI) are given below. The top's wiring, which the
+channel's netlist carries as estimates (Cw_vint, Cw_vcm, Cw_vhold, Cw_iref
+of 20 fF each), its logic of kit standard cells and the digital rail's
+C_fd are still schematic, since the top is not drawn.
+
+| block | bounding box | area | wiring | script |
+|---|---|---|---|---|
+| bias_cell | 243.605 x 370.805 um | 90,330 um^2 | 3.69 pF | `layout/bias_cell.tcl` |
+| sd_integrator | 98.140 x 110.235 um | 10,818 um^2 | 0.76 pF | `layout/sd_integrator.tcl` |
+| strongarm | 19.600 x 32.010 um | 627 um^2 | 0.049 pF | `layout/strongarm.tcl` |
+
 ![Bias cell layout](bias_cell_layout.png)
 
-The drawn bias cell, 240.2 x 370.5 um, from `make layout-png`.
+The drawn bias cell, from `make layout-png`.
+
+![Integrator layout](sd_integrator_layout.png)
+
+The drawn integrator: C_int's 3 x 3 block below, the switch row above it,
+from `make layout-png`.
+
+![Comparator layout](strongarm_layout.png)
+
+The drawn comparator, mirrored about its vertical axis, with the input
+quad in the middle row, from `make layout-png`.
 
 ## 8. Usage notes
 

@@ -1,4 +1,4 @@
-# Lugatherm bias cell: schematic and extracted layout
+# Lugatherm: schematic and extracted layouts
 
 ## 1. Drawn cell
 
@@ -159,3 +159,64 @@ once the cell runs, so the extracted cell reaches its branch later than the
 schematic on the ramps where the injectors act near vdd_min: 4.37 us
 against 4.07 us after vdd_min on a 30 us ramp at ss_cold, and 0.33 us
 against -0.06 us on a 50 us ramp.
+
+## 4. Drawn integrator
+
+The integrator is drawn by `layout/sd_integrator.tcl` and signed off by
+`signoff run signoff/sd_integrator.toml`. It is 98.14 x 110.24 um
+(10,818 um2), and its extraction adds 0.758 pF of wiring, of which 0.743 pF
+is on vint and 0.740 pF of that to gnd. The logic lines couple into vint
+by 0.056 fF (bs), 0.005 fF (bsb) and 0.071 fF each (rst, rstb). The table
+below gives the block's own row, bench integrator_node, with C_int from the
+admittance at 10 kHz and the off conductance from a DC step of 50 mV, both
+with the switches off.
+
+| figure | corner | schematic | extracted |
+|---|---|---|---|
+| c_int_pf (14.3 to 19.5 pF) | ss_cold | 18.365 pF | 19.108 pF |
+| c_int_pf (14.3 to 19.5 pF) | tt | 16.368 pF | 17.110 pF |
+| c_int_pf (14.3 to 19.5 pF) | ff_hot | 14.476 pF | 15.218 pF |
+| g_off_fs | ss_cold | 4.42 fS | 4.70 fS |
+| g_off_fs | tt | 38.4 fS | 38.0 fS |
+| g_off_fs | ff_hot | 353 fS | 353 fS |
+
+Nearly all of the 0.74 pF on vint is counted between the metal4 straps of
+the kit's MIM array generator, which lie over the top plates, and the
+metal3 bottom plates below them. The top plate lies between the two and is
+vint itself, so in silicon it screens most of that capacitance. The
+extracted C_int therefore reads up to about 4.5 % high, and the integrator
+step in the channel benches correspondingly low, so the schematic's C_int is
+the better estimate of the part. The extraction was left as it is, because
+signoff requires its own extraction to stand. The step stays inside the
+architecture's 0.2 V either way. A 0.5-count leak over 4096 clocks would
+take about 1.8 nS, four orders of magnitude above g_off.
+
+## 5. Drawn comparator
+
+The comparator is drawn by `layout/strongarm.tcl` and signed off by
+`signoff run signoff/strongarm.toml`. It is 19.60 x 32.01 um (627 um2), and
+its extraction adds 49.2 fF of wiring. outn and outp carry 3.30 and 3.33 fF,
+and xn and xp 7.75 and 7.77 fF, apart from the coupling within each pair.
+The block's own row, bench comparator_offset, bisects the input difference
+at which the decision flips, with both inputs at vcm's level and no
+mismatch. The table below gives it, and the comparator parameters that the
+model takes from the block at tt (bench model_params, with the comparator
+schematic or extracted and the other blocks extracted).
+
+| figure | corner | schematic | extracted |
+|---|---|---|---|
+| comparator_offset (-0.5 to 0.5 mV) | ss_cold | -0.0003 mV | +0.011 mV |
+| comparator_offset (-0.5 to 0.5 mV) | tt | +0.0003 mV | +0.034 mV |
+| comparator_offset (-0.5 to 0.5 mV) | ff_hot | +0.0003 mV | +0.057 mV |
+| model v_offset | tt | -0.402 mV | -0.329 mV |
+| model aperture | tt | 2.25 ns | 6.18 ns |
+| regeneration time constant | tt | 0.309 ns | 0.604 ns |
+| decision delay | tt | 6.4 ns | 16.4 ns |
+| metastability window | tt | 0 | 0 |
+| kick at clk falling | tt | 1.97 fC | 2.19 fC |
+| kick at clk rising | tt | -2.06 fC | -2.29 fC |
+
+The schematic's offset is at the bisection's resolution. The drawn wiring
+on xn, xp, the outputs and their gnd shields doubles the regeneration time
+constant and the decision delay, which stays far inside the half clock of
+590 ns. The bs flop at clk falling makes the Iref pulse independent of it.
