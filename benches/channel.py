@@ -21,7 +21,7 @@ from lugatherm.ngspice import echoed
 from lugatherm.measure import (MeasureError, average_power, bus_value, count_samples, counter_release, crossings,
                                edge_delays, peak_to_peak, pulse_skew, ramp_capacitance, read_table, release_edge,
                                sampled_bits, settle_time, value_at, window_range)
-from model_params import block_params
+from model_params import DC_OPTIONS, RETRIES, block_params
 
 
 # ------------------------------------------------------------
@@ -117,8 +117,13 @@ def run_ngspice(name, deck):
 # Bias cell current ratio
 # ------------------------------------------------------------
 def phase_ratio():
+    # At the default tolerances the drawn cell's operating point at tt lands
+    # on a false point (vdda_i at -2.3 V); the trim bench's tolerances hold
+    # it on the branch, and a point still off it is solved again 1 mC
+    # higher with twice the gmin, as the bias benches' guard does.
     deck = """channel phase 1: bias cell current ratio
 {includes}
+{options}
 Vsrc     src       0         {{vdd}}
 Rsrc     src       vdda      {{src_r}}
 Xbias    vdda vdda_i 0 vcm vhold iptat_out iref_in  bias_cell
@@ -128,6 +133,7 @@ Ehold    hold      0         vcm 0 1
 {nodeset}
 .control
 set num_threads=1
+{retry}
 op
 let ratio = i(vptat)/i(vref)
 echo "ratio_raw = $&ratio"
@@ -139,19 +145,34 @@ echo "vhold_raw = $&v(vhold)"
 quit
 .endc
 .end
-""".format(includes=INCLUDES, nodeset=NODESET.format(p="", s=SEP))
-    values = echoed(run_ngspice("ratio", deck),
-                    ("ratio_raw", "iptat_raw", "iref_raw", "vdda_i_raw", "vcm_raw", "vhold_raw"), "phase 1")
+"""
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    for attempt in range(RETRIES + 1):
+        retry = "" if not attempt else "option temp = %.4f\noption gmin = %g" % (temp + 1e-3 * attempt,
+                                                                             1e-12 * 2 ** attempt)
+        values = echoed(run_ngspice("ratio", deck.format(includes=INCLUDES, options=DC_OPTIONS, retry=retry,
+                                                         nodeset=NODESET.format(p="", s=SEP))),
+                        ("ratio_raw", "iptat_raw", "iref_raw", "vdda_i_raw", "vcm_raw", "vhold_raw"), "phase 1")
+        problem = bias_off_branch(values)
+        if not problem:
+            return values
+        print("ratio: attempt %d: %s" % (attempt + 1, problem), file=sys.stderr)
+    raise RuntimeError("bias cell: no operating point on the working branch in %d attempts (%s)"
+                       % (RETRIES + 1, problem))
+
+
+def bias_off_branch(values):
+    """Why the bias cell's operating point is off its working branch, or None."""
     # a false operating point (zero-current state, a runaway poly resistor)
     # shows here as a dead current or a node off its range
     if not (values["iptat_raw"] > 0 and values["iref_raw"] > 0):
-        raise RuntimeError("bias cell currents have the wrong sign: %r" % values)
+        return "currents have the wrong sign: %r" % values
     if not 0.1 < values["ratio_raw"] < 0.9:
-        raise RuntimeError("current ratio %g is out of range" % values["ratio_raw"])
+        return "current ratio %g is out of range" % values["ratio_raw"]
     if not (0.8 * VDD < values["vdda_i_raw"] <= VDD and 0.3 < values["vcm_raw"] < 1.0
             and 0.3 < values["vhold_raw"] < 1.0):
-        raise RuntimeError("bias cell operating point is off its range: %r" % values)
-    return values
+        return "operating point is off its range: %r" % values
+    return None
 
 
 # ------------------------------------------------------------
@@ -513,6 +534,7 @@ def powerup():
     deck = """channel reset level: lugatherm with rst held
 {includes}
 .include {root}/blocks/lugatherm.spice
+{options}
 {top}
 Vclk     clk_src   0         0
 Vrst     rst_src   0         {{vdd}}
@@ -525,7 +547,7 @@ echo "vhold_level = $&v(xtop.vhold)"
 quit
 .endc
 .end
-""".format(includes=INCLUDES, root=ROOT, top=top("top"), nodeset=NODESET.format(p="xtop.", s=SEP))
+""".format(includes=INCLUDES, root=ROOT, options=DC_OPTIONS, top=top("top"), nodeset=NODESET.format(p="xtop.", s=SEP))
     levels = echoed(run_ngspice("reset_level", deck), ("reset_level", "vhold_level"), "reset level")
     level = levels["reset_level"]
 

@@ -180,11 +180,11 @@ with the switches off.
 | g_off_fs | tt | 38.4 fS | 38.0 fS |
 | g_off_fs | ff_hot | 353 fS | 353 fS |
 
-Nearly all of the 0.74 pF on vint is counted between the metal4 straps of
-the kit's MIM array generator, which lie over the top plates, and the
+Nearly all of the 0.74 pF on vint matches the overlap of the metal4 straps
+of the kit's MIM array generator, which lie over the top plates, with the
 metal3 bottom plates below them. The top plate lies between the two and is
-vint itself, so in silicon it screens most of that capacitance. The
-extracted C_int therefore reads up to about 4.5 % high, and the integrator
+vint itself, so in silicon it would screen most of that capacitance, and
+the extracted C_int then reads up to about 4.5 % high, and the integrator
 step in the channel benches correspondingly low, so the schematic's C_int is
 the better estimate of the part. The extraction was left as it is, because
 signoff requires its own extraction to stand. The step stays inside the

@@ -622,3 +622,16 @@ the xn track, which added 1.26 fF to outp but moved the offset only to
 -0.44 mV, inside the limit, because the added coupling to xn partly
 cancels the added load. It was replaced by outp's PMOS gate track drawn
 from the clk spine, which moves the offset to -3.35 to -3.97 mV.
+
+## 45. Channel bench: false operating point of the redrawn bias cell at tt
+
+After the mirror row was centred, the channel bench's first phase, one
+operating point of the extracted bias cell at tt, landed on a false point
+(vdda_i at -2.26 V, Iref -29 mA, a ratio of 7e-10), and the channel and
+powerup benches failed at tt. The deck ran at ngspice's default tolerances
+with no retry, where every other bias bench has the trim bench's
+tolerances and the guard's retries. Fix: the phase runs at reltol 1e-6,
+vntol 1e-9 and abstol 1e-15 and solves a point off the working branch
+again up to four times, 1 mC higher with twice the gmin each time; the
+powerup bench's reset level takes the same tolerances. At tt the first
+solve is then on the branch (ratio 0.63357).
