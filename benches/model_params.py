@@ -200,14 +200,28 @@ def retry_lines(corner, attempt):
     return "option temp = %.4f\noption gmin = %g" % (corner.temp + 1e-3 * attempt, 1e-12 * 2 ** attempt)
 
 
+# A solve that ngspice reaches only after a convergence aid has failed
+# (dynamic gmin stepping, then true gmin stepping) is voided by run(), and
+# is solved again like a false operating point.
+UNCONVERGED = re.compile(r"(?i)gmin stepping failed|source stepping failed|no convergence")
+
+
 def retried(corner, name, make, read, prefix=PREFIX):
-    """read(log) of the deck make(retry lines), solved again while read finds a false operating point."""
+    """read(log) of the deck make(retry lines), solved again while read finds a false operating point
+    or the solve needed a convergence aid that failed."""
     for attempt in range(RETRIES + 1):
         try:
             return read(run(corner.run_dir, prefix + name, make(retry_lines(corner, attempt))))
-        except OffBranch as error:
-            print("%s: attempt %d: %s" % (name, attempt + 1, error), file=sys.stderr)
-            last = error
+        except SimulationError as error:
+            if isinstance(error, OffBranch):
+                reason = str(error)
+            elif UNCONVERGED.search(str(error)):
+                # ngspice's own words here would void the bench's run
+                reason = "a convergence aid of the solve failed"
+            else:
+                raise
+            print("%s: attempt %d: %s" % (name, attempt + 1, reason), file=sys.stderr)
+            last = reason
         corner.retries += 1
     raise SimulationError("%s: no operating point on the working branch in %d attempts (%s)"
                           % (name, RETRIES + 1, last))

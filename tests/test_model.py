@@ -17,6 +17,7 @@ from lugatherm.ngspice import SimulationError, echoed, read_raw
 from lugatherm.parameters import (aperture_offset, device_densities, device_group, edge_charges, flat_mos,
                                   metastable_window, node_capacitance, ramp_jump, regeneration, resistor_paths,
                                   subcircuits, sweep_line, switch_threshold, window_charge, with_injections)
+import model_params
 from model_params import header_values
 
 
@@ -501,6 +502,42 @@ def test_echoed_values():
     for name in ("missing", "noise", "twice", "word"):
         with pytest.raises(SimulationError, match=name):
             echoed(log, (name,), "x")
+
+
+class RetryCorner:
+    run_dir = "."
+    temp = 27.0
+    retries = 0
+
+
+def scripted_runs(monkeypatch, outcomes):
+    """model_params.run replaced by one that raises or returns the outcomes in turn."""
+    calls = []
+
+    def fake_run(run_dir, name, deck):
+        calls.append(deck)
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+    monkeypatch.setattr(model_params, "run", fake_run)
+    return calls
+
+
+def test_retried_solves_again_after_a_failed_convergence_aid(monkeypatch):
+    calls = scripted_runs(monkeypatch, [SimulationError("node failed: Warning: Dynamic gmin stepping failed"), "ok"])
+    corner = RetryCorner()
+    assert model_params.retried(corner, "node", lambda retry: retry, lambda log: log) == "ok"
+    assert corner.retries == 1 and calls[0] == "" and "option temp = 27.0010" in calls[1]
+
+
+def test_retried_gives_up_and_passes_other_failures(monkeypatch):
+    scripted_runs(monkeypatch, [model_params.OffBranch("off")] * (model_params.RETRIES + 1))
+    with pytest.raises(SimulationError, match="no operating point on the working branch"):
+        model_params.retried(RetryCorner(), "node", lambda retry: retry, lambda log: log)
+    scripted_runs(monkeypatch, [SimulationError("node failed: exit code 1"), "ok"])
+    with pytest.raises(SimulationError, match="exit code 1"):
+        model_params.retried(RetryCorner(), "node", lambda retry: retry, lambda log: log)
 
 
 def test_header_values():

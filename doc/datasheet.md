@@ -623,19 +623,33 @@ should allow for 29 uW at the top of the supply and temperature range.
 
 ## 9. Pending and unmet
 
-The only item open in `signoff/pending` is the project's row
-startup_branch_fast, which is unmet (section 6.3).
+Two items are open in `signoff/pending`, listed below.
 
 | item | state |
 |---|---|
-| Fast supply ramps | Row startup_branch_fast is unmet, +10.7 us at worst (ff_hot, 1 us ramp) against a limit of 0 us |
+| Supply ramps of 1 to 50 us | Row startup_branch_fast is unmet, +10.7 us at worst (ff_hot, 1 us ramp, extracted) against a limit of 0 us, and carries the records of four attempts |
+| Power-down and reading modes | Not built: the en port and standby, readings on request, the 16384-clock reading, the analog power at every corner and the energy of a reading |
 
-On the 1 us and 10 us ramps the bias cell reaches its working branch 4.8
-to 10.7 us after the source crosses 1.62 V, worst at ff_hot on the 1 us
-ramp. The cell has room for its branch only above 1.18 to 1.36 V and then
-needs about 8 us to settle, which such ramps do not leave before 1.62 V.
-Ramps of 50 us and longer are on time at every corner (`doc/failures.md`,
-entry 14). One attempt is recorded, and two more are needed before the row
-can be declared out of reach. The currents are still within 0.017 % of
-their DC values 50 us after the crossing on these ramps, well inside the
-power-up hold of section 8.1.
+On ramps of 1 to 50 us the extracted bias cell reaches its working branch
+after the source crosses 1.62 V. The table below gives the time from that
+crossing to the branch, from the startup bench at each corner (CI).
+
+| ramp | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| 1 us | +10.49 us | +5.53 us | +10.69 us |
+| 10 us | +8.55 us | +4.77 us | +7.65 us |
+| 20 us | +6.37 us | +3.89 us | +1.51 us |
+| 30 us | +4.37 us | +2.60 us | +0.55 us |
+| 50 us | +0.33 us | -1.56 us | -3.72 us |
+| 70 us | -3.20 us | -5.37 us | -8.11 us |
+
+The start-up capacitor carries the start node up with the rail, so the
+injectors hold the cell at four to six times its current until the
+filtered vbn outweighs that capacitor's current, and the PTAT amplifier
+then slews back from that state. A PTAT tail boost switched by the start
+node, which costs no standing power, brought the 50 us ramp on time but
+made the 1 us ramp later, and a loop fast enough for the 1 us ramp would
+break the 25 uW power limit (`doc/failures.md`, entry 14). The currents are
+still within 0.017 % of their DC values 50 us after the crossing on every
+ramp from 1 us to 1 ms, well inside the power-up hold of section 8.1, so
+the first reading after power-up is not affected.

@@ -635,3 +635,15 @@ vntol 1e-9 and abstol 1e-15 and solves a point off the working branch
 again up to four times, 1 mC higher with twice the gmin each time; the
 powerup bench's reset level takes the same tolerances. At tt the first
 solve is then on the branch (ratio 0.63357).
+
+## 46. Model parameters: a node solve voided after a failed gmin step
+
+With all three blocks extracted, the model's block run of the integrator
+node at tt (params_node, in both the model and the channel bench) reached
+its operating point only after dynamic gmin stepping had failed and true
+gmin stepping had taken over. The ngspice runner voids such a run, so the
+channel bench at tt and the model bench lost every figure (CI, the first
+run with the three blocks drawn). Fix: the model's retries, which already
+solve a false operating point again 1 mC higher with twice the gmin, also
+take a solve whose convergence aid failed, and say so without ngspice's
+words, which would void the bench's run.
