@@ -413,7 +413,10 @@ otherwise.
      - a failed transient runs once more with Gear integration, which the
        bench prints (transient_retries), and a second failure fails it
      - ``make channel-35c``
-     - CHANNEL_35C_RESULT
+     - with the integrator and comparator as schematics the first transient
+       stopped at 203.5 us and the Gear retry gave count 83, count_err -0.19,
+       model_diff 0 (transient_retries 1); with the three blocks extracted
+       the first run completes, count 83, model_diff 0, every bit matched
    * - D10
      - the model and the bench assumed a 50 % clock, so 28 to 32 of 128
        bits differed at 45/55
@@ -421,7 +424,11 @@ otherwise.
      - the clock's high fraction is a parameter of the bench (clk_duty)
        and of the model (duty); the bench prints model_bits_differ
      - ``make channel-duty-45`` at tt and ss_cold
-     - DUTY_RESULT
+     - count 74 at ss_cold with every bit matched (three blocks extracted);
+       count 81 at tt with every bit matched (integrator and comparator
+       schematic); at 50 % the bench now prints model_bits_differ, which
+       is 0 to 12 of 128 bits where vint passes within a fraction of a
+       millivolt of the threshold, with model_diff 0
    * - D11
      - removing ``.option trtol=1`` changed nothing at the failing point
      - minor
