@@ -427,8 +427,8 @@ otherwise.
      - count 74 at ss_cold with every bit matched (three blocks extracted);
        count 81 at tt with every bit matched (integrator and comparator
        schematic); at 50 % the bench now prints model_bits_differ, which
-       is 0 to 12 of 128 bits where vint passes within a fraction of a
-       millivolt of the threshold, with model_diff 0
+       was 0 to 12 of 128 bits over the corners with model_diff 0; where
+       those bits part was not traced
    * - D11
      - removing ``.option trtol=1`` changed nothing at the failing point
      - minor
