@@ -110,15 +110,18 @@ with the worst figure over the corners, ramps or samples where the row
 applies. Every figure comes from one run of `make test` (`signoff run
 signoff/lugatherm.toml`) on a clean clone. The source column says what was
 simulated. The bias cell's benches run its extracted layout, and the
-whole-channel benches run the extracted bias cell, integrator and
-comparator, with the top's wiring estimates and its logic (kit cells) as
-schematics. The loop-gain benches break the loops
+whole-channel benches run the extracted bias cell and integrator, with the
+comparator, the top's wiring estimates and its logic (kit cells) as
+schematics. The comparator is drawn and signs off on its own, but the
+model bench's comparator noise deck cannot yet find the drawn latch's
+balance point, so the channel's configuration simulates its schematic
+(`signoff/pending`). The loop-gain benches break the loops
 inside the cell, so they run the children's schematics behind the rail
 filter, and the offset and the start-up's standing current run the
 schematic, the first because the specification holds it there and the second
 because it probes devices by name. The model's figures take their parameters
-from block simulations of the three extracted blocks and the logic at the
-same corner. The same figures are in `build/signoff/lugatherm/spec/table.md`
+from block simulations of the extracted bias cell and integrator, the
+schematic comparator and the logic at the same corner. The same figures are in `build/signoff/lugatherm/spec/table.md`
 after a run, and `doc/extraction.md` sets the schematic and extracted
 figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench alone.
 

@@ -264,8 +264,8 @@ same corner. A row that the specification holds at tt only is judged there,
 and a figure shown at another corner is for information. The source column
 says what was simulated. The bias cell's benches run its extracted layout.
 The whole-channel benches (channel, release, powerup) and the model's block
-simulations run the extracted bias cell with the integrator, comparator and
-logic as schematics, written "extracted bias cell". The loop-gain benches
+simulations run the extracted bias cell and integrator with the comparator
+and logic as schematics, written "extracted bias cell and integrator". The loop-gain benches
 break the loops inside the cell, so they run the children's schematics
 behind the rail filter.
 
