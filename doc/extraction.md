@@ -220,3 +220,31 @@ The schematic's offset is at the bisection's resolution. The drawn wiring
 on xn, xp, the outputs and their gnd shields doubles the regeneration time
 constant and the decision delay, which stays far inside the half clock of
 590 ns. The bs flop at clk falling makes the Iref pulse independent of it.
+
+## 6. Channel rows with the drawn blocks
+
+The table below sets the worst figure of each channel row over the three
+corners beside each other for three netlists. Column A is the extracted
+bias cell with the integrator and comparator as schematics (`signoff sim
+signoff/lugatherm.toml channel release powerup model` with those two cells
+listed without layouts). Column B is the configuration as it stands, the
+bias cell and integrator extracted with the comparator's schematic (CI).
+Column C is a CI run with all three blocks extracted, in which the channel
+bench ran at every corner but the model bench stopped at its comparator
+noise deck (`signoff/pending`).
+
+| row (limit) | A | B | C |
+|---|---|---|---|
+| function_corners, channel_from_ramp (-2 to 2 counts) | +0.478 | +0.479 | +0.479 |
+| function_typical (-2 to 2 counts, tt) | -0.097 | -0.097 | -0.097 |
+| model_agreement (<= 1 count) | 0 | 0 | 0 |
+| analog_power (<= 25 uW, tt) | 18.74 uW | 18.73 uW | 18.80 uW |
+| channel_pull_back (<= 128 clocks) | 17.8 | 17.8 | 17.8 |
+| iref_edge_skew (<= 0.1 ns) | 0.046 ns | 0.060 ns | 0.058 ns |
+| release_bs_low (<= 0.18 V) | 1.2 uV | 1.2 uV | not kept |
+| powerup_pull_back (<= 128 clocks) | 14.1 | 14.7 | not kept |
+| integrator_leak (<= 0.5 counts) | 0.135 | 0.151 | not run |
+| noise, stretch (<= 0.1 C rms) | 0.0756 C | 0.0757 C | not run |
+
+The extracted integrator moves no count. Its wiring raises the Iref edge
+skew and the leak slightly, both far inside their limits.
