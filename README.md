@@ -153,21 +153,21 @@ figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench al
 | startup_ramps (own) | <= 1 % | 0.016 % | ss_cold, 1 us ramp | extracted | startup |
 | startup_ramps_iptat (own) | <= 1 % | 0.017 % | ss_cold, 1 us ramp | extracted | startup |
 | startup_ramps_iref (own) | <= 1 % | 0.0093 % | tt, 1 ms ramp | extracted | startup |
-| startup_branch (own) | <= 0 us | -7.5 us | ss_cold, 100 us ramp | extracted | startup |
+| startup_branch (own) | <= 0 us | -3.2 us | ss_cold, 70 us ramp | extracted | startup |
 | startup_branch_fast (own) | <= 0 us | +10.7 us, unmet | ff_hot, 1 us ramp | extracted | startup |
-| startup_mismatch_branch (own) | <= 0 us | -125 us | ss_cold, 30 samples | extracted | startup_samples |
+| startup_mismatch_branch (own) | <= 0 us | -122 us | ss_cold, 30 samples | extracted | startup_samples |
 | startup_mismatch_ratio (own) | <= 1 % | 0.0022 % | ss_cold, 30 samples | extracted | startup_samples |
 | startup_mismatch_iptat (own) | <= 1 % | 0.0028 % | ss_cold, 30 samples | extracted | startup_samples |
 | startup_mismatch_iref (own) | <= 1 % | 0.0016 % | ss_cold, 30 samples | extracted | startup_samples |
 | startup_standing (own) | <= 50 nA | 29 nA | ff_hot | schematic | startup_standing |
-| trim_error_mismatch (own) | <= 2.0 C | 0.111 C | tt, 30 samples | extracted | trim |
+| trim_error_mismatch (own) | <= 2.0 C | 0.100 C | tt, 30 samples | extracted | trim |
 | trim_error_mismatch_sigma (own) | sigma <= 0.667 C | 0.020 C | tt, 30 samples | extracted | trim |
 | iref_edge_skew (own) | <= 0.1 ns | 0.047 ns | ss_cold | extracted bias cell | channel |
 | release_bs_low (own) | <= 0.18 V | 1.7 uV | ss_cold | extracted bias cell | release |
 | powerup_pull_back (own) | <= 128 clocks | 14.1 clocks | ss_cold | extracted bias cell | powerup |
 | channel_from_ramp (own) | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell, counter in Icarus | channel |
 | channel_pull_back (own) | <= 128 clocks | 17.8 clocks | ss_cold | extracted bias cell, counter in Icarus | channel |
-| integrator_leak (own) | <= 0.5 counts | 0.132 counts | ff_hot | model, extracted bias cell | model |
+| integrator_leak (own) | <= 0.5 counts | 0.151 counts | ff_hot | model, extracted bias cell and integrator | model |
 
 Each drawn block has a configuration of its own that signs off with DRC,
 LVS, the extraction, a planted layout fault and rows on that block alone,

@@ -343,8 +343,8 @@ information.
 | startup_ramps, 1 us to 1 ms | <= 1 % | 0.016 % | 0.0016 % | 0.0031 % | extracted | CI, startup |
 | startup_ramps_iptat | <= 1 % | 0.017 % | 0.011 % | 0.011 % | extracted | CI, startup |
 | startup_ramps_iref | <= 1 % | 0.0011 % | 0.0093 % | 0.0080 % | extracted | CI, startup |
-| startup_branch, 100 us to 1 ms | <= 0 us | -7.5 us | -10.3 us | -14.1 us | extracted | CI, startup |
-| startup_branch_fast, 1 and 10 us | <= 0 us | +10.5 us, unmet | +5.5 us, unmet | +10.7 us, unmet | extracted | CI, startup |
+| startup_branch, 70 us to 1 ms | <= 0 us | -3.2 us | -5.4 us | -8.1 us | extracted | CI, startup |
+| startup_branch_fast, 1 to 50 us | <= 0 us | +10.5 us, unmet | +5.5 us, unmet | +10.7 us, unmet | extracted | CI, startup |
 | startup_mismatch_branch, 1 ms ramp | <= 0 us | -125 us | | | extracted | CI, startup_samples |
 | startup_mismatch_ratio | <= 1 % | 0.0022 % | | | extracted | CI, startup_samples |
 | startup_mismatch_iptat | <= 1 % | 0.0028 % | | | extracted | CI, startup_samples |
@@ -358,8 +358,8 @@ information.
 | channel_from_ramp | -2 to 2 counts at ss_cold and ff_hot | +0.014 | -0.097 | +0.478 | extracted bias cell | CI, channel |
 | channel_pull_back | <= 128 clocks | 17.8 | 11.6 | 5.6 | extracted bias cell | CI, channel |
 | integrator_leak, 4096 clocks | <= 0.5 counts | 0.033 counts | 0.105 counts | 0.132 counts | model | CI, model |
-| ratio_cold, D at 0 C | >= 0.1 | 0.578 | 0.578 | 0.578 | extracted | bias_cell, bias_dc |
-| ratio_hot, D at 70 C | <= 0.9 | 0.722 | 0.723 | 0.723 | extracted | bias_cell, bias_dc |
+| ratio_cold, D at 0 C | 0.55 to 0.61 | 0.578 | 0.578 | 0.578 | extracted | bias_cell, bias_dc |
+| ratio_hot, D at 70 C | 0.69 to 0.76 | 0.722 | 0.723 | 0.723 | extracted | bias_cell, bias_dc |
 
 The last two rows belong to the drawn cell's own configuration, run by
 `signoff run signoff/bias_cell.toml`, which also holds the cell to zero DRC
