@@ -132,9 +132,9 @@ figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench al
 | ripple_shift | <= 0.2 % | 0.0034 % | tt | extracted | ripple |
 | ptat_offset | sigma <= 1.5 mV | 0.98 mV | tt, 30 seeds | schematic | offset |
 | startup | <= 1 % | 0.014 % | ss_cold | extracted | startup |
-| analog_power | <= 25 uW | 18.7 uW | tt | extracted bias cell | channel |
-| function_typical | -2 to 2 counts | -0.10 counts | tt | extracted bias cell, counter in Icarus | channel |
-| function_corners | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell, counter in Icarus | channel |
+| analog_power | <= 25 uW | 18.7 uW | tt | extracted bias cell and integrator | channel |
+| function_typical | -2 to 2 counts | -0.10 counts | tt | extracted bias cell and integrator, counter in Icarus | channel |
+| function_corners | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell and integrator, counter in Icarus | channel |
 | model_agreement | <= 1 count | 0 counts | every corner | model against extracted bias cell | channel |
 | noise (stretch) | <= 0.1 C | 0.0755 C rms, .noise estimate | ss_cold | model, extracted bias cell | model |
 | ptat_stability | >= 45 deg | 71.5 deg | ss_cold | schematic | ptat_lg |
@@ -162,11 +162,11 @@ figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench al
 | startup_standing (own) | <= 50 nA | 29 nA | ff_hot | schematic | startup_standing |
 | trim_error_mismatch (own) | <= 2.0 C | 0.100 C | tt, 30 samples | extracted | trim |
 | trim_error_mismatch_sigma (own) | sigma <= 0.667 C | 0.020 C | tt, 30 samples | extracted | trim |
-| iref_edge_skew (own) | <= 0.1 ns | 0.047 ns | ss_cold | extracted bias cell | channel |
-| release_bs_low (own) | <= 0.18 V | 1.7 uV | ss_cold | extracted bias cell | release |
-| powerup_pull_back (own) | <= 128 clocks | 14.1 clocks | ss_cold | extracted bias cell | powerup |
-| channel_from_ramp (own) | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell, counter in Icarus | channel |
-| channel_pull_back (own) | <= 128 clocks | 17.8 clocks | ss_cold | extracted bias cell, counter in Icarus | channel |
+| iref_edge_skew (own) | <= 0.1 ns | 0.060 ns | ss_cold | extracted bias cell and integrator | channel |
+| release_bs_low (own) | <= 0.18 V | 1.2 uV | ff_hot | extracted bias cell and integrator | release |
+| powerup_pull_back (own) | <= 128 clocks | 14.7 clocks | ss_cold | extracted bias cell and integrator | powerup |
+| channel_from_ramp (own) | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell and integrator, counter in Icarus | channel |
+| channel_pull_back (own) | <= 128 clocks | 17.8 clocks | ss_cold | extracted bias cell and integrator, counter in Icarus | channel |
 | integrator_leak (own) | <= 0.5 counts | 0.151 counts | ff_hot | model, extracted bias cell and integrator | model |
 
 Each drawn block has a configuration of its own that signs off with DRC,
