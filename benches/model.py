@@ -37,6 +37,11 @@ UNIT_BIAS = 0.05
 # comparator input noise, integrated to well past 1/decision delay
 COMPARE_NOISE_START = 1e3
 COMPARE_NOISE_STOP = 1e11
+# noiseless loop that holds the latch at its balance point (comparator_noise);
+# a balance offset beyond 50 mV, several sigmas of the latch's mismatch
+# offset, means a false solution
+BALANCE_LOOP_GAIN = 1000
+BALANCE_OFFSET_BOUND = 0.05
 
 # nets inside the two OTAs of the drawn cell
 OTA_NETS = ("xptat_load1", "xptat_stage1", "xptat_tail", "xctat_load1", "xctat_stage1", "xctat_tail")
@@ -225,22 +230,37 @@ quit
 
 def comparator_noise(corner, params, vdda_i):
     """Rms input noise of one decision: the input-referred density at the balance point,
-    averaged over the decision delay (sinc^2 of that window)."""
+    averaged over the decision delay (sinc^2 of that window).
+
+    With clk high the latch has three DC solutions, and the two resolved ones
+    are stable. The extracted latch's netlist is not ordered symmetrically, so
+    Newton from a symmetric start lands on a resolved state. Efb closes a
+    noiseless loop from the outputs back in series with the input source, and
+    the nodeset starts both outputs level, so Newton settles on the balance
+    point; the input difference there is printed, and it is near zero since the
+    extraction adds only capacitance. A noiseless loop leaves the input-referred
+    density as it is (output noise and gain both fall by 1 + G*A); with the
+    schematic latch the open and the closed deck agree to ten digits.
+    """
     deck = """model comparator noise: strongarm at its balance point, clk high
 {includes}
 Vana     vdda_i    0         {vdda_i}
 Vlogic   vddd      0         {{vdd}}
 Vclk     clk       0         {{vdd}}
 Vinn     inn       0         {vcm}
-Vinp     inp       0         DC {vcm} AC 1
+Vinp     inp       fb        DC 0 AC 1
+Efb      fb        inn       outn outp {loop_gain}
 Xcmp     vdda_i 0 clk inp inn outp outn  strongarm
 Xoutp    outp 0 0 vddd vddd lower  sky130_fd_sc_hd__inv_1
 Xoutn    outn 0 0 vddd vddd raise  sky130_fd_sc_hd__inv_1
+.nodeset v(outp)={level} v(outn)={level}
 .control
 set num_threads=1
 op
 let imbalance = v(outp) - v(outn)
+let balance_offset = v(inp) - v(inn)
 echo "imbalance = $&imbalance"
+echo "balance_offset = $&balance_offset"
 noise v(outp, outn) vinp dec {points} {start} {stop} 1
 setplot noise1
 set filetype=ascii
@@ -249,10 +269,13 @@ quit
 .endc
 .end
 """.format(includes=includes(corner), vdda_i=vdda_i, vcm=params.v_cm, points=NOISE_POINTS,
-           start=COMPARE_NOISE_START, stop=COMPARE_NOISE_STOP)
+           start=COMPARE_NOISE_START, stop=COMPARE_NOISE_STOP, loop_gain=BALANCE_LOOP_GAIN,
+           level=vdda_i / 2)
     log = run(corner.run_dir, "model_comparator_noise", deck)
-    if abs(echoed(log, ("imbalance",), "comparator noise")["imbalance"]) > 1e-3:
+    found = echoed(log, ("imbalance", "balance_offset"), "comparator noise")
+    if abs(found["imbalance"]) > 1e-3 or abs(found["balance_offset"]) > BALANCE_OFFSET_BOUND:
         raise SimulationError("comparator noise: the latch is not at its balance point")
+    stderr("comparator_balance_offset_uv = %.4g (DC, clk high)" % (found["balance_offset"] * 1e6))
     vectors = read_raw(corner.run_dir / "model_comparator_noise.raw")
     freq, density = vectors["frequency"], vectors["inoise_spectrum"] ** 2
     window = params.decision_delay

@@ -110,18 +110,17 @@ with the worst figure over the corners, ramps or samples where the row
 applies. Every figure comes from one run of `make test` (`signoff run
 signoff/lugatherm.toml`) on a clean clone. The source column says what was
 simulated. The bias cell's benches run its extracted layout, and the
-whole-channel benches run the extracted bias cell and integrator, with the
-comparator, the top's wiring estimates and its logic (kit cells) as
-schematics. The comparator is drawn and signs off on its own, but the
-model bench's comparator noise deck cannot yet find the drawn latch's
-balance point, so the channel's configuration simulates its schematic
-(`signoff/pending`). The loop-gain benches break the loops
+whole-channel benches run the three analog blocks extracted (bias cell,
+integrator and comparator), with the top's wiring estimates and its logic
+(kit cells) as schematics. The model bench's comparator noise deck holds the
+drawn latch at its DC balance point with a noiseless loop (`doc/failures.md`,
+entry 47). The loop-gain benches break the loops
 inside the cell, so they run the children's schematics behind the rail
 filter, and the offset and the start-up's standing current run the
 schematic, the first because the specification holds it there and the second
 because it probes devices by name. The model's figures take their parameters
-from block simulations of the extracted bias cell and integrator, the
-schematic comparator and the logic at the same corner. The same figures are in `build/signoff/lugatherm/spec/table.md`
+from block simulations of the three extracted analog blocks and the logic
+at the same corner. The same figures are in `build/signoff/lugatherm/spec/table.md`
 after a run, and `doc/extraction.md` sets the schematic and extracted
 figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench alone.
 
@@ -132,11 +131,11 @@ figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench al
 | ripple_shift | <= 0.2 % | 0.0034 % | tt | extracted | ripple |
 | ptat_offset | sigma <= 1.5 mV | 0.98 mV | tt, 30 seeds | schematic | offset |
 | startup | <= 1 % | 0.014 % | ss_cold | extracted | startup |
-| analog_power | <= 25 uW | 18.7 uW | tt | extracted bias cell and integrator | channel |
-| function_typical | -2 to 2 counts | -0.10 counts | tt | extracted bias cell and integrator, counter in Icarus | channel |
-| function_corners | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell and integrator, counter in Icarus | channel |
-| model_agreement | <= 1 count | 0 counts | every corner | model against extracted bias cell | channel |
-| noise (stretch) | <= 0.1 C | 0.0755 C rms, .noise estimate | ss_cold | model, extracted bias cell | model |
+| analog_power | <= 25 uW | 18.7 uW | tt | extracted analog blocks | channel |
+| function_typical | -2 to 2 counts | -0.10 counts | tt | extracted analog blocks, counter in Icarus | channel |
+| function_corners | -2 to 2 counts | +0.48 counts | ff_hot | extracted analog blocks, counter in Icarus | channel |
+| model_agreement | <= 1 count | 0 counts | every corner | model against extracted analog blocks | channel |
+| noise (stretch) | <= 0.1 C | 0.0755 C rms, .noise estimate | ss_cold | model, extracted analog blocks | model |
 | ptat_stability | >= 45 deg | 71.5 deg | ss_cold | schematic | ptat_lg |
 | ctat_stability | >= 45 deg | 63.2 deg | ss_cold | schematic | ctat_lg |
 | counter_bench | 0 checks | 0 failed | no corner | RTL in Icarus | counter |
@@ -162,12 +161,12 @@ figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench al
 | startup_standing (own) | <= 50 nA | 29 nA | ff_hot | schematic | startup_standing |
 | trim_error_mismatch (own) | <= 2.0 C | 0.100 C | tt, 30 samples | extracted | trim |
 | trim_error_mismatch_sigma (own) | sigma <= 0.667 C | 0.020 C | tt, 30 samples | extracted | trim |
-| iref_edge_skew (own) | <= 0.1 ns | 0.060 ns | ss_cold | extracted bias cell and integrator | channel |
-| release_bs_low (own) | <= 0.18 V | 1.2 uV | ff_hot | extracted bias cell and integrator | release |
-| powerup_pull_back (own) | <= 128 clocks | 14.7 clocks | ss_cold | extracted bias cell and integrator | powerup |
-| channel_from_ramp (own) | -2 to 2 counts | +0.48 counts | ff_hot | extracted bias cell and integrator, counter in Icarus | channel |
-| channel_pull_back (own) | <= 128 clocks | 17.8 clocks | ss_cold | extracted bias cell and integrator, counter in Icarus | channel |
-| integrator_leak (own) | <= 0.5 counts | 0.151 counts | ff_hot | model, extracted bias cell and integrator | model |
+| iref_edge_skew (own) | <= 0.1 ns | 0.060 ns | ss_cold | extracted analog blocks | channel |
+| release_bs_low (own) | <= 0.18 V | 1.2 uV | ff_hot | extracted analog blocks | release |
+| powerup_pull_back (own) | <= 128 clocks | 14.7 clocks | ss_cold | extracted analog blocks | powerup |
+| channel_from_ramp (own) | -2 to 2 counts | +0.48 counts | ff_hot | extracted analog blocks, counter in Icarus | channel |
+| channel_pull_back (own) | <= 128 clocks | 17.8 clocks | ss_cold | extracted analog blocks, counter in Icarus | channel |
+| integrator_leak (own) | <= 0.5 counts | 0.151 counts | ff_hot | model, extracted analog blocks | model |
 
 Each drawn block has a configuration of its own that signs off with DRC,
 LVS, the extraction, a planted layout fault and rows on that block alone,

@@ -647,3 +647,22 @@ run with the three blocks drawn). Fix: the model's retries, which already
 solve a false operating point again 1 mC higher with twice the gmin, also
 take a solve whose convergence aid failed, and say so without ngspice's
 words, which would void the bench's run.
+
+## 47. Model comparator noise: the drawn latch off its balance point
+
+With all three blocks extracted, the model bench's comparator noise deck
+stopped at every corner: its operating point, both inputs at vcm with clk
+high, had the outputs 1.78 V apart. With clk high the latch has three DC
+solutions, of which only the two resolved ones are stable, and the
+extracted netlist is not ordered symmetrically, so Newton from a symmetric
+start reaches a resolved state; an input difference of tens of mV, far
+beyond the drawn latch's offset, does not bring it back (DC hysteresis).
+A noiseless loop from the outputs back in series with the input source,
+gain 1000, found the balance point at tt but a false solution at ss_cold
+(inp at -748 V). Fix: the loop together with a nodeset that starts both
+outputs level at vdda_i/2, and a bound of 50 mV on the input difference at
+the balance point so that a false solution fails; the deck prints that
+difference (about 1e-12 V at ss_cold, since the extraction adds only
+capacitance). The noiseless loop leaves the input-referred density as it
+is; with the schematic latch the open and the closed deck agree to ten
+digits.
