@@ -131,11 +131,11 @@ figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench al
 | ripple_shift | <= 0.2 % | 0.0034 % | tt | extracted | ripple |
 | ptat_offset | sigma <= 1.5 mV | 0.98 mV | tt, 30 seeds | schematic | offset |
 | startup | <= 1 % | 0.014 % | ss_cold | extracted | startup |
-| analog_power | <= 25 uW | 18.7 uW | tt | extracted analog blocks | channel |
+| analog_power | <= 25 uW | 18.8 uW | tt | extracted analog blocks | channel |
 | function_typical | -2 to 2 counts | -0.10 counts | tt | extracted analog blocks, counter in Icarus | channel |
 | function_corners | -2 to 2 counts | +0.48 counts | ff_hot | extracted analog blocks, counter in Icarus | channel |
 | model_agreement | <= 1 count | 0 counts | every corner | model against extracted analog blocks | channel |
-| noise (stretch) | <= 0.1 C | 0.0755 C rms, .noise estimate | ss_cold | model, extracted analog blocks | model |
+| noise (stretch) | <= 0.1 C | 0.0757 C rms, .noise estimate | ss_cold | model, extracted analog blocks | model |
 | ptat_stability | >= 45 deg | 71.5 deg | ss_cold | schematic | ptat_lg |
 | ctat_stability | >= 45 deg | 63.2 deg | ss_cold | schematic | ctat_lg |
 | counter_bench | 0 checks | 0 failed | no corner | RTL in Icarus | counter |
@@ -161,12 +161,12 @@ figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench al
 | startup_standing (own) | <= 50 nA | 29 nA | ff_hot | schematic | startup_standing |
 | trim_error_mismatch (own) | <= 2.0 C | 0.100 C | tt, 30 samples | extracted | trim |
 | trim_error_mismatch_sigma (own) | sigma <= 0.667 C | 0.020 C | tt, 30 samples | extracted | trim |
-| iref_edge_skew (own) | <= 0.1 ns | 0.060 ns | ss_cold | extracted analog blocks | channel |
-| release_bs_low (own) | <= 0.18 V | 1.2 uV | ff_hot | extracted analog blocks | release |
+| iref_edge_skew (own) | <= 0.1 ns | 0.058 ns | ss_cold | extracted analog blocks | channel |
+| release_bs_low (own) | <= 0.18 V | 1.3 uV | tt | extracted analog blocks | release |
 | powerup_pull_back (own) | <= 128 clocks | 14.7 clocks | ss_cold | extracted analog blocks | powerup |
 | channel_from_ramp (own) | -2 to 2 counts | +0.48 counts | ff_hot | extracted analog blocks, counter in Icarus | channel |
 | channel_pull_back (own) | <= 128 clocks | 17.8 clocks | ss_cold | extracted analog blocks, counter in Icarus | channel |
-| integrator_leak (own) | <= 0.5 counts | 0.151 counts | ff_hot | model, extracted analog blocks | model |
+| integrator_leak (own) | <= 0.5 counts | 0.122 counts | ff_hot | model, extracted analog blocks | model |
 
 Each drawn block has a configuration of its own that signs off with DRC,
 LVS, the extraction, a planted layout fault and rows on that block alone,

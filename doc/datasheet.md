@@ -264,8 +264,8 @@ same corner. A row that the specification holds at tt only is judged there,
 and a figure shown at another corner is for information. The source column
 says what was simulated. The bias cell's benches run its extracted layout.
 The whole-channel benches (channel, release, powerup) and the model's block
-simulations run the extracted bias cell and integrator with the comparator
-and logic as schematics, written "extracted bias cell and integrator". The loop-gain benches
+simulations run the three analog blocks extracted (bias cell, integrator and
+comparator) with the logic as schematics, written "extracted analog blocks". The loop-gain benches
 break the loops inside the cell, so they run the children's schematics
 behind the rail filter.
 
@@ -276,11 +276,11 @@ behind the rail filter.
 | ripple_shift | <= 0.2 % | 0.0023 % | 0.0034 % | 0.0021 % | extracted | CI, ripple |
 | ptat_offset | sigma <= 1.5 mV at tt | | 0.98 mV, 30 seeds | | schematic | CI, offset |
 | startup, 20 us ramp | <= 1 % | 0.014 % | 0.0005 % | 0.0003 % | extracted | CI, startup |
-| analog_power | <= 25 uW at tt | 13.9 uW | 18.7 uW | 26.1 uW | extracted bias cell | CI, channel |
-| function_typical | -2 to 2 counts at tt | | -0.097 | | extracted bias cell | CI, channel |
-| function_corners | -2 to 2 counts | +0.014 | -0.097 | +0.478 | extracted bias cell | CI, channel |
-| model_agreement, 128 clocks | <= 1 count | 0 | 0 | 0 | model against the extracted bias cell | CI, channel |
-| noise (stretch), 4096 clocks | <= 0.1 C rms | 0.0755 C | 0.0738 C | 0.0711 C | model, .noise estimate | CI, model |
+| analog_power | <= 25 uW at tt | 14.0 uW | 18.8 uW | 26.2 uW | extracted analog blocks | CI, channel |
+| function_typical | -2 to 2 counts at tt | | -0.097 | | extracted analog blocks | CI, channel |
+| function_corners | -2 to 2 counts | +0.014 | -0.097 | +0.479 | extracted analog blocks | CI, channel |
+| model_agreement, 128 clocks | <= 1 count | 0 | 0 | 0 | model against the extracted analog blocks | CI, channel |
+| noise (stretch), 4096 clocks | <= 0.1 C rms | 0.0757 C | 0.0738 C | 0.0711 C | model, .noise estimate | CI, model |
 | ptat_stability | >= 45 deg | 71.5 deg | 72.4 deg | 72.9 deg | schematic | CI, ptat_lg |
 | ctat_stability | >= 45 deg | 63.2 deg | 64.6 deg | 67.3 deg | schematic | CI, ctat_lg |
 
@@ -292,7 +292,10 @@ its own corner (`doc/model.md`, section 2). The noise figure is the spread
 of the unquantised reading over 512 back-to-back 4096-clock readings of the
 model, whose error current is drawn from the extracted bias cell's `.noise`
 density at the corner. At ss_cold the mirrors carry 81.4 % of its variance,
-the amplifiers 18.6 %, the resistors 0.021 % and the comparator 0.007 %.
+the amplifiers 18.5 %, the resistors 0.022 % and the comparator 0.005 %.
+The comparator's input noise comes from a `.noise` run of the extracted
+latch held at its DC balance point by a noiseless loop, 479 uV rms over
+its decision time at ss_cold (`doc/failures.md`, entry 47).
 The kit's xhigh_po body is silent in `.noise`, so the model bench adds the
 4kT/R of each resistor unit itself (`doc/model.md`, section 3).
 
@@ -352,12 +355,12 @@ information.
 | startup_standing | <= 50 nA | 0.19 nA | 5.0 nA | 29 nA | schematic | CI, startup_standing |
 | trim_error_mismatch | <= 2.0 C | | 0.111 C | | extracted | CI, trim |
 | trim_error_mismatch_sigma | sigma <= 0.667 C | | 0.020 C | | extracted | CI, trim |
-| iref_edge_skew | <= 0.1 ns | 0.047 ns | 0.021 ns | 0.018 ns | extracted bias cell | CI, channel |
-| release_bs_low, 10 ns edges | <= 0.18 V | 1.7 uV | 0.6 uV | 1.2 uV | extracted bias cell | CI, release |
-| powerup_pull_back | <= 128 clocks | 14.1 | 14.0 | 13.6 | extracted bias cell | CI, powerup |
-| channel_from_ramp | -2 to 2 counts at ss_cold and ff_hot | +0.014 | -0.097 | +0.478 | extracted bias cell | CI, channel |
-| channel_pull_back | <= 128 clocks | 17.8 | 11.6 | 5.6 | extracted bias cell | CI, channel |
-| integrator_leak, 4096 clocks | <= 0.5 counts | 0.033 counts | 0.105 counts | 0.132 counts | model | CI, model |
+| iref_edge_skew | <= 0.1 ns | 0.058 ns | 0.027 ns | 0.023 ns | extracted analog blocks | CI, channel |
+| release_bs_low, 10 ns edges | <= 0.18 V | 0.4 uV | 1.3 uV | 1.1 uV | extracted analog blocks | CI, release |
+| powerup_pull_back | <= 128 clocks | 14.7 | 14.6 | 14.3 | extracted analog blocks | CI, powerup |
+| channel_from_ramp | -2 to 2 counts at ss_cold and ff_hot | +0.014 | -0.097 | +0.479 | extracted analog blocks | CI, channel |
+| channel_pull_back | <= 128 clocks | 17.8 | 11.8 | 5.6 | extracted analog blocks | CI, channel |
+| integrator_leak, 4096 clocks | <= 0.5 counts | 0.025 counts | 0.097 counts | 0.122 counts | model | CI, model |
 | ratio_cold, D at 0 C | 0.55 to 0.61 | 0.578 | 0.578 | 0.578 | extracted | bias_cell, bias_dc |
 | ratio_hot, D at 70 C | 0.69 to 0.76 | 0.722 | 0.723 | 0.723 | extracted | bias_cell, bias_dc |
 
@@ -371,8 +374,8 @@ The row integrator_leak is the largest shift of a 4096-clock reading (count
 plus the final state over dV) that vint's conductances cause in the model,
 against the same readings with those conductances at zero, over starting
 levels of vcm +- dV, with the model's parameters from block simulations of
-the extracted bias cell at the corner. Its worst figure, 0.132 counts at
-ff_hot, is 0.016 C. The planted fault iref_sink_cascode_on_sum, which moves
+the three extracted analog blocks at the corner. Its worst figure, 0.122
+counts at ff_hot, is 0.014 C. The planted fault iref_sink_cascode_on_sum, which moves
 no transistor row of the bias cell, raises it to 1.06 counts at tt
 (`doc/model.md`, section 4.1).
 
@@ -394,13 +397,13 @@ E1 to EN. The figures below come from the channel bench in the CI run.
 |---|---|---|---|---|---|
 | count, 128 clocks | | 74 | 81 | 93 | |
 | 128*D, the bias cell's DC ratio | | 73.99 | 81.10 | 92.52 | |
-| count_err | -2 to 2 counts | +0.014 | -0.097 | +0.478 | function_typical, function_corners, channel_from_ramp |
+| count_err | -2 to 2 counts | +0.014 | -0.097 | +0.479 | function_typical, function_corners, channel_from_ramp |
 | model count from the same v_0 | within 1 count | 74 | 81 | 93 | model_agreement |
-| Clocks from por_n until vint stays within 1 mV of its level at t_0 | <= 128 | 17.8 | 11.6 | 5.6 | channel_pull_back |
-| Analog power | <= 25 uW at tt | 13.9 uW | 18.7 uW | 26.1 uW | analog_power |
-| Iref edge skew | <= 0.1 ns | 0.047 ns | 0.021 ns | 0.018 ns | iref_edge_skew |
-| v_0 - vcm | | -3.84 mV | +0.48 mV | +9.26 mV | |
-| vint over the conversion | | 0.641 to 0.772 V | 0.581 to 0.751 V | 0.495 to 0.721 V | |
+| Clocks from por_n until vint stays within 1 mV of its level at t_0 | <= 128 | 17.8 | 11.8 | 5.6 | channel_pull_back |
+| Analog power | <= 25 uW at tt | 14.0 uW | 18.8 uW | 26.2 uW | analog_power |
+| Iref edge skew | <= 0.1 ns | 0.058 ns | 0.027 ns | 0.023 ns | iref_edge_skew |
+| v_0 - vcm | | -3.83 mV | +0.49 mV | +9.26 mV | |
+| vint over the conversion | | 0.644 to 0.768 V | 0.584 to 0.745 V | 0.499 to 0.712 V | |
 
 v_0 sits at the reset level that vhold sets, so it adds
 |v_0 - vcm - Vos|/dV of 0.04, 0.01 and 0.06 counts to the bound of section
@@ -447,10 +450,10 @@ section 6.4.
 | D at the corner | 0.5780 | 0.6336 | 0.7228 |
 | k*Iptat | 0.794 uA | 1.003 uA | 1.350 uA |
 | Iref | 1.374 uA | 1.583 uA | 1.867 uA |
-| C_int | 18.37 pF | 16.37 pF | 14.48 pF |
-| Integrator step dV | 88.3 mV | 114.1 mV | 152.2 mV |
-| vint over a conversion | 0.641 to 0.772 V | 0.581 to 0.751 V | 0.495 to 0.721 V |
-| Analog power | 13.9 uW | 18.7 uW | 26.1 uW |
+| C_int | 19.11 pF | 17.11 pF | 15.22 pF |
+| Integrator step dV | 84.9 mV | 109.2 mV | 144.8 mV |
+| vint over a conversion | 0.644 to 0.768 V | 0.584 to 0.745 V | 0.499 to 0.712 V |
+| Analog power | 14.0 uW | 18.8 uW | 26.2 uW |
 
 The kit's xhigh_po resistors lose their temperature coefficient in the
 simulator, so the currents, dV and the power at 0 and 70 C differ on
@@ -595,8 +598,9 @@ section 6.6. The tt columns at 0 and 70 C take the currents from
 the trim bench at those temperatures (`signoff sim signoff/lugatherm.toml
 trim --corner tt --at temp=0,70`) and C_int at 27 C. Their analog power is
 the bias cell's power at that operating point plus (1 - D)*Iref*vdd, which
-the holding node draws in the channel, and this sum is within 0.1 % of the
-channel bench's 18.74 uW at 27 C.
+the holding node draws in the channel. At 27 C that sum came within 0.1 %
+of the channel bench's 18.74 uW with the comparator as a schematic, and
+the extracted comparator adds 0.06 uW (18.80 uW, CI).
 
 | value | ss_cold, 0 C | tt, 0 C | tt, 27 C | tt, 70 C | ff_hot, 70 C |
 |---|---|---|---|---|---|
@@ -605,10 +609,10 @@ channel bench's 18.74 uW at 27 C.
 | k*Iptat with tc | 0.744 uA | 0.858 uA | 1.008 uA | 1.283 uA | 1.498 uA |
 | Iref simulated | 1.374 uA | 1.579 uA | 1.583 uA | 1.588 uA | 1.867 uA |
 | Iref with tc | 1.288 uA | 1.485 uA | 1.591 uA | 1.776 uA | 2.072 uA |
-| Analog power simulated | 13.9 uW | 17.9 uW | 18.7 uW | 20.1 uW | 26.1 uW |
-| Analog power with tc | 13.1 uW | 16.8 uW | 18.8 uW | 22.4 uW | 29.0 uW |
-| dV simulated | 88.3 mV | 113.8 mV | 114.1 mV | 114.5 mV | 152.2 mV |
-| dV with tc | 82.7 mV | 107.1 mV | 114.7 mV | 128.0 mV | 168.9 mV |
+| Analog power simulated | 14.0 uW | 17.9 uW | 18.8 uW | 20.1 uW | 26.2 uW |
+| Analog power with tc | 13.1 uW | 16.8 uW | 18.9 uW | 22.4 uW | 29.1 uW |
+| dV simulated | 84.9 mV | 108.9 mV | 109.2 mV | 109.5 mV | 144.8 mV |
+| dV with tc | 79.6 mV | 102.4 mV | 109.7 mV | 122.4 mV | 160.7 mV |
 
 The step stays below 0.2 V at ff_hot, and vint's swing about vcm grows by
 the same 11 %, which keeps its lowest level near 0.49 V there, above the
@@ -616,11 +620,11 @@ the same 11 %, which keeps its lowest level near 0.49 V there, above the
 
 ### 8.4 Analog power at ff_hot
 
-The analog rail draws 26.1 uW at ff_hot (1.98 V, 70 C) in the channel
-bench (section 6.4), and about 29.0 uW once the resistors' coefficient is
+The analog rail draws 26.2 uW at ff_hot (1.98 V, 70 C) in the channel
+bench (section 6.4), and about 29.1 uW once the resistors' coefficient is
 applied (section 8.3).
 The specification's 25 uW limit holds at 1.8 V and 27 C at the typical
-corner only, where the channel draws 18.7 uW. The tag's power budget
+corner only, where the channel draws 18.8 uW. The tag's power budget
 should allow for 29 uW at the top of the supply and temperature range.
 
 ## 9. Pending and unmet

@@ -227,11 +227,9 @@ The table below sets the worst figure of each channel row over the three
 corners beside each other for three netlists. Column A is the extracted
 bias cell with the integrator and comparator as schematics (`signoff sim
 signoff/lugatherm.toml channel release powerup model` with those two cells
-listed without layouts). Column B is the configuration as it stands, the
-bias cell and integrator extracted with the comparator's schematic (CI).
-Column C is a CI run with all three blocks extracted, in which the channel
-bench ran at every corner but the model bench stopped at its comparator
-noise deck (`signoff/pending`).
+listed without layouts). Column B is the bias cell and integrator
+extracted with the comparator's schematic (an earlier CI run). Column C is
+the configuration as it stands, all three blocks extracted (CI).
 
 | row (limit) | A | B | C |
 |---|---|---|---|
@@ -241,10 +239,19 @@ noise deck (`signoff/pending`).
 | analog_power (<= 25 uW, tt) | 18.74 uW | 18.73 uW | 18.80 uW |
 | channel_pull_back (<= 128 clocks) | 17.8 | 17.8 | 17.8 |
 | iref_edge_skew (<= 0.1 ns) | 0.046 ns | 0.060 ns | 0.058 ns |
-| release_bs_low (<= 0.18 V) | 1.2 uV | 1.2 uV | not kept |
-| powerup_pull_back (<= 128 clocks) | 14.1 | 14.7 | not kept |
-| integrator_leak (<= 0.5 counts) | 0.135 | 0.151 | not run |
-| noise, stretch (<= 0.1 C rms) | 0.0756 C | 0.0757 C | not run |
+| release_bs_low (<= 0.18 V) | 1.2 uV | 1.2 uV | 1.3 uV |
+| powerup_pull_back (<= 128 clocks) | 14.1 | 14.7 | 14.7 |
+| integrator_leak (<= 0.5 counts) | 0.135 | 0.151 | 0.122 |
+| noise, stretch (<= 0.1 C rms) | 0.0756 C | 0.0757 C | 0.0757 C |
+
+The model bench holds the extracted latch at its DC balance point for the
+comparator's `.noise` run (`doc/failures.md`, entry 47). The input difference
+there is below 1 pV at every corner, and the input noise over the decision
+time is 479, 387 and 382 uV rms at ss_cold, tt and ff_hot, which leaves the
+comparator 0.005 % of the reading's noise variance at ss_cold. The leak
+falls from 0.151 to 0.122 counts (ff_hot) once the model takes its
+comparator parameters from the drawn latch; which parameter moves it was
+not traced.
 
 The extracted integrator moves no count. Its wiring raises the Iref edge
 skew and the leak slightly, both far inside their limits.

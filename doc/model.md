@@ -81,47 +81,47 @@ half-period integrals of the holding source's current, less what the DC
 currents of the node deck carry over the same time. The metastability
 window is the input below which the fitted regeneration (delay growing by τ
 per e-fold of a smaller input) would finish after half a period. With τ of
-0.2 to 0.6 ns against 590 ns it underflows to zero at every corner, so no
-decision of the model falls inside it. δ_rip is zero here, since neither the
+0.5 to 1.2 ns against 590 ns it is zero or below 1e-200 V at every corner,
+so no decision of the model falls inside it. δ_rip is zero here, since neither the
 channel bench nor the model bench applies the aggressors. A reading under
 them takes the ripple bench's shift_pct/100.
 
 The parameters at the three corners are listed below, from the model bench
-(`signoff sim signoff/lugatherm.toml model --corner C`) on the extracted
-bias cell with the integrator, comparator and logic as schematics.
+(`signoff sim signoff/lugatherm.toml model --corner C`, CI) on the three
+extracted analog blocks with the logic as schematics.
 
 | parameter | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| C_int | 18.421 pF | 16.424 pF | 14.532 pF |
-| C_int, charge ramp on the MIM units | 18.365 pF | 16.368 pF | 14.476 pF |
-| k·Iptat at vint | 0.794464 uA | 1.003210 uA | 1.349680 uA |
-| Iref at vint | 1.374350 uA | 1.583360 uA | 1.867180 uA |
-| D = k·Iptat/Iref | 0.578065 | 0.633596 | 0.722844 |
+| C_int | 19.167 pF | 17.169 pF | 15.277 pF |
+| C_int, charge ramp on the MIM units | 19.108 pF | 17.110 pF | 15.219 pF |
+| k·Iptat at vint | 0.794460 uA | 1.003210 uA | 1.349680 uA |
+| Iref at vint | 1.374340 uA | 1.583370 uA | 1.867180 uA |
+| D = k·Iptat/Iref | 0.578067 | 0.633592 | 0.722844 |
 | D at the terminals (channel bench's ratio) | 0.578010 | 0.633572 | 0.722825 |
-| ΔV | 88.03 mV | 113.76 mV | 151.61 mV |
-| v_ref = v_cm | 0.696085 V | 0.643396 V | 0.557757 V |
-| v_hold (bs = 0) | 0.672138 V | 0.621517 V | 0.538223 V |
+| ΔV | 84.61 mV | 108.82 mV | 144.21 mV |
+| v_ref = v_cm | 0.696085 V | 0.643394 V | 0.557757 V |
+| v_hold (bs = 0) | 0.672141 V | 0.621515 V | 0.538223 V |
 | v_reset − v_cm | −3.906 mV | +0.440 mV | +9.252 mV |
-| g_ptat | 78.9 pS | 67.1 pS | 66.3 pS |
-| g_ref at vint (at the terminal) | 2.389 nS (3.075 nS) | 3.020 nS (3.118 nS) | 3.043 nS (3.020 nS) |
-| g_leak | 18.5 pS | 6.3 pS | 6.8 pS |
+| g_ptat | 78.9 pS | 68.2 pS | 66.3 pS |
+| g_ref at vint (at the terminal) | 2.384 nS (3.075 nS) | 3.023 nS (3.119 nS) | 3.043 nS (3.020 nS) |
+| g_leak | 10.5 pS | 9.3 pS | 6.8 pS |
 | g_reset | below 1e-25 S | below 1e-25 S | below 1e-25 S |
-| C_iref | 41.1 fF | 52.6 fF | 53.9 fF |
-| release_charge | −0.35 fC | −0.66 fC | −1.19 fC |
-| kick_fall, kick_rise | +1.87 fC, −2.02 fC | +1.98 fC, −2.08 fC | +2.01 fC, −2.13 fC |
-| switch_on, slope | −0.24 fC, −44.5 fF | +0.20 fC, −58.0 fF | +1.33 fC, −59.9 fF |
-| switch_off, slope | +0.23 fC, +3.1 fF | −0.73 fC, +1.7 fF | −1.82 fC, +1.5 fF |
-| latency (rise, fall) | 1.069 ns (1.090, 1.047) | 0.664 ns (0.672, 0.655) | 0.472 ns (0.479, 0.464) |
-| aperture | 1.960 ns | 2.072 ns | 2.941 ns |
-| V_os | −339.4 uV | −407.2 uV | −437.6 uV |
-| regeneration τ | 0.205 ns | 0.284 ns | 0.597 ns |
-| decision delay at 1 mV | 4.98 ns | 5.84 ns | 12.77 ns |
-| window | 0 | 0 | 0 |
+| C_iref | 45.6 fF | 58.2 fF | 59.8 fF |
+| release_charge | −0.33 fC | −0.61 fC | −1.13 fC |
+| kick_fall, kick_rise | +2.05 fC, −2.19 fC | +2.19 fC, −2.29 fC | +2.25 fC, −2.38 fC |
+| switch_on, slope | −0.07 fC, −49.1 fF | +0.37 fC, −63.9 fF | +1.52 fC, −65.9 fF |
+| switch_off, slope | +0.02 fC, +2.3 fF | −0.97 fC, +1.6 fF | −2.11 fC, +2.0 fF |
+| latency (rise, fall) | 1.175 ns (1.197, 1.153) | 0.731 ns (0.745, 0.718) | 0.523 ns (0.532, 0.514) |
+| aperture | 5.897 ns | 6.168 ns | 8.924 ns |
+| V_os | −294.9 uV | −334.9 uV | −329.6 uV |
+| regeneration τ | 0.544 ns | 0.626 ns | 1.167 ns |
+| decision delay at 1 mV | 15.14 ns | 16.40 ns | 32.09 ns |
+| window | 0 | 0 | below 1e-200 V |
 
 V_os is negative at every corner because the decision kick pulls vcm down
-by about 0.7 mV while the comparator resolves, and vcm's 2 pF is far
-smaller than vint's 14.5 to 18.4 pF. The thresholds on the rising and
-falling ramps differ by the ramp times the aperture (147 uV at ss_cold).
+while the comparator resolves, and vcm's 2 pF is far smaller than vint's
+15 to 19 pF. The thresholds on the rising and falling ramps differ by the
+ramp times the aperture (424 uV at ss_cold).
 
 ## 3. Noise
 
