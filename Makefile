@@ -151,7 +151,7 @@ plots: $(VENV)/plots-ready layout model-trim-4096 model-noise
 # ==============================================================
 # Model records outside CI
 # ==============================================================
-.PHONY: model-trim-4096 missing-clock model-noise
+.PHONY: model-trim-4096 model-trim-16384 missing-clock model-noise
 MODEL_CORNERS := tt,ss_cold,ff_hot
 MODEL_TEMPS   := 0,10,20,30,40,50,60,70
 MODEL_JOBS    ?= 2
@@ -163,6 +163,13 @@ model-trim-4096: $(VENV)/ready layout
 		-j $(MODEL_JOBS) --out build/model_trim_4096/runs
 	python3 benches/model_records.py trim build/model_trim_4096/runs/spec/model_reading \
 		--corners $(MODEL_CORNERS) --out build/model_trim_4096
+
+# The same for the 16384-clock reading, from runs of their own
+model-trim-16384: $(VENV)/ready layout
+	signoff sim signoff/lugatherm.toml model_reading --corner $(MODEL_CORNERS) --at temp=$(MODEL_TEMPS) \
+		-j $(MODEL_JOBS) --out build/model_trim_16384/runs
+	python3 benches/model_records.py trim build/model_trim_16384/runs/spec/model_reading \
+		--corners $(MODEL_CORNERS) --clocks 16384 --out build/model_trim_16384
 
 # Counts that a reader's pause of 1 to 10 us adds, at each corner
 missing-clock: $(VENV)/ready layout

@@ -18,7 +18,7 @@ from lugatherm import ngspice
 from lugatherm.model import convert
 from lugatherm.ngspice import echoed
 
-from lugatherm.measure import (MeasureError, average_power, bus_value, count_samples, counter_release, crossings,
+from lugatherm.measure import (MeasureError, average_power, bus_value, count_samples, crossings,
                                edge_delays, peak_to_peak, pulse_skew, ramp_capacitance, read_table, release_edge,
                                sampled_bits, settle_time, value_at, window_range)
 from model_params import DC_OPTIONS, RETRIES, block_params
@@ -62,14 +62,21 @@ MAX_STEP = 20e-9
 FINE_AFTER_FALL = 10e-9
 T_RELEASE_EDGE = (1 + RESET_CLOCKS) * TS
 
-# counter: its windows (count_n to short_read), its power-up hold and the
-# synchroniser on por_n
-COUNTER_WINDOWS = {128: 1, 4096: 0}
+# counter: its reading lengths (count_n to mode), the synchroniser on
+# por_n, the clocks from the por release to the request, the standby
+# average before it, and the hold of rst from en rising
+COUNTER_MODES = {4096: 0, 128: 1, 16384: 2}
 COUNTER_SYNC_CLOCKS = 2
+STANDBY_CLOCKS = 16
+STANDBY_AVERAGE_CLOCKS = 8
 COUNTER_HOLD_CLOCKS = 128
-COUNTER_BITS = 13
+COUNTER_BITS = 15
 FINE_LEAD_CLOCKS = 2
 PULL_BACK_BAND = 1e-3
+
+# energy of a reading: the hold from en rising is simulated, the
+# conversion's power over count_n clocks is scaled to each length
+ENERGY_LENGTHS = (128, 4096, 16384)
 
 # release: 10 ns edges, rst from a counter that launches it at clk rising
 SLOW_EDGE = 10e-9
@@ -196,7 +203,7 @@ def step_grid(windows, start=0.0):
 
 
 def top(name, ramp_t=None):
-    """A lugatherm top with its own supply path, on the shared clk_src and rst_src."""
+    """A lugatherm top with its own supply path, on the shared clk_src, rst_src and en_src."""
     source = "PWL(0 0 %g {vdd})" % ramp_t if ramp_t else "{vdd}"
     return """Vsrc_{n}   src_{n}   0         {source}
 Rsrc_{n}   src_{n}   rail_{n}  {{src_r}}
@@ -204,10 +211,16 @@ Vanalog_{n} rail_{n} vdda_{n}  0
 Vdigital_{n} rail_{n} vddd_{n} 0
 Rclk_{n}   clk_src   clk_{n}   {r}
 Rrst_{n}   rst_src   rst_{n}   {r}
-X{n}       vdda_{n} vddd_{n} 0 clk_{n} rst_{n} bs_{n}  lugatherm
+Ren_{n}    en_src    en_{n}    {r}
+X{n}       vdda_{n} vddd_{n} 0 clk_{n} rst_{n} bs_{n} en_{n}  lugatherm
 * counter flop input and wire
 Cload_{n}  bs_{n}    0         10f
 """.format(n=name, r=DRIVE_R, source=source)
+
+
+# en from the bench for the runs with rst from the bench: high from the
+# start, on the top's own supply
+EN_HIGH = "Ven      en_src    0         {vdd}"
 
 
 def clock(edge):
@@ -301,21 +314,26 @@ def counter_model():
         raise RuntimeError("iverilog failed on the counter: %s" % result.stdout.strip())
 
 
-def counter_stage(short_read):
-    """The counter on the top's clk and bs, driving its rst through the same source resistance."""
+def counter_stage(mode, t_request):
+    """The counter on the top's clk and bs, driving its en and rst through the same source resistance,
+    with its por from the bench and a one-clock request at t_request."""
     bits = " ".join("count%d" % k for k in reversed(range(COUNTER_BITS)))
     levels = " ".join("q%d" % k for k in reversed(range(COUNTER_BITS)))
-    return """* decimation counter (Icarus through d_cosim), its own reset por from the bench
+    return """* decimation counter (Icarus through d_cosim), its por and request from the bench
 Vpor     por       0         PWL(0 0 {t_por} 0 {t_por_end} {{vdd}})
-Vshort   short     0         {short}
-Aindig   [clk_top por short bs_top] [clk_d por_d short_d bs_d] counter_in
-Acount   [clk_d por_d short_d bs_d] [rst_d valid_d {bits}] counter
-Aoutdig  [rst_d valid_d {bits}] [rst_src valid {levels}] counter_out
+Vstart   start     0         PWL(0 0 {t_start} 0 {t_start_rise} {{vdd}} {t_start_fall} {{vdd}} {t_start_end} 0)
+Vmode1   mode1     0         {mode1}
+Vmode0   mode0     0         {mode0}
+Aindig   [clk_top por start mode1 mode0 bs_top] [clk_d por_d start_d mode1_d mode0_d bs_d] counter_in
+Acount   [clk_d por_d start_d mode1_d mode0_d bs_d] [en_d rst_d valid_d {bits}] counter
+Aoutdig  [en_d rst_d valid_d {bits}] [en_src rst_src valid {levels}] counter_out
 .model counter    d_cosim     simulation="ivlng" sim_args=["counter.vvp"]
 .model counter_in adc_bridge  in_low={threshold} in_high={threshold}
 .model counter_out dac_bridge out_low=0 out_high={vdd} t_rise={edge} t_fall={edge}
-""".format(t_por=counter_por_time(), t_por_end=counter_por_time() + EDGE, short=VDD * short_read,
-           bits=bits, levels=levels, threshold=THRESHOLD, vdd=VDD, edge=EDGE)
+""".format(t_por=counter_por_time(), t_por_end=counter_por_time() + EDGE, t_start=t_request,
+           t_start_rise=t_request + EDGE, t_start_fall=t_request + TS, t_start_end=t_request + TS + EDGE,
+           mode1=VDD * (mode >> 1), mode0=VDD * (mode & 1), bits=bits, levels=levels, threshold=THRESHOLD,
+           vdd=VDD, edge=EDGE)
 
 
 def counter_por_time():
@@ -332,6 +350,12 @@ def counter_por_time():
     return (edges[first] + edges[first + 1]) / 2
 
 
+def request_time():
+    """Falling edge at which the bench raises start, for one clock, after the counter's synchroniser and the
+    standby clocks."""
+    return float(np.ceil(counter_por_time() / TS + COUNTER_SYNC_CLOCKS + STANDBY_CLOCKS) * TS)
+
+
 def counter_count(w, t_0):
     """The counter's count and valid after the conversion."""
     valid = crossings(w["time"], w["v(valid)"], THRESHOLD, falling=False)
@@ -341,24 +365,54 @@ def counter_count(w, t_0):
     return bus_value([w["v(q%d)" % k][-1] for k in range(COUNTER_BITS)], THRESHOLD, VDD / 4)
 
 
+def resistor_factor(temp, sheet):
+    """Factor by which the currents set by the xhigh_po bodies exceed their simulated values at temp: the
+    kit card's tc1 = -1.47e-3 - 5e-7*Rs and tc2 = 2.7e-6 about 25 C, which ngspice drops."""
+    tc1 = -1.47e-3 - 5e-7 * sheet
+    tc2 = 2.7e-6
+    return 1.0 / (1.0 + tc1 * (temp - 25.0) + tc2 * (temp - 25.0) ** 2)
+
+
+def counter_reading_power():
+    """The counter's power through a reading, from the flow's power report (flow/counter_power.toml)."""
+    path = os.path.join(ROOT, "flow", "counter_power.toml")
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise RuntimeError("cannot read %s (%s)" % (path, error.strerror or error)) from None
+    match = re.search(r"(?m)^reading_power_uw\s*=\s*([0-9.eE+-]+)\s*$", text)
+    if not match:
+        raise RuntimeError("%s has no reading_power_uw" % path)
+    return float(match.group(1)) * 1e-6
+
+
 def conversion():
-    if COUNT_N not in COUNTER_WINDOWS:
+    if COUNT_N not in COUNTER_MODES:
         return conversion_bench_reset()
     bias = phase_ratio()
     ratio = bias["ratio_raw"]
     counter_model()
-    t_expected = counter_release(counter_por_time(), TS, COUNTER_SYNC_CLOCKS, COUNTER_HOLD_CLOCKS, RISE / TS)
+    t_request = request_time()
+    # the counter samples start at the next rising edge, raises en there,
+    # holds rst over the 128 clocks from it and drops it on the last
+    t_en_edge = t_request + RISE
+    t_expected = t_en_edge + COUNTER_HOLD_CLOCKS * TS + DUTY * TS
     t_stop = t_expected + COUNT_N * TS + 20e-9
 
-    # From 0 V on every node: the source ramps over ramp_t and the counter
-    # holds rst from its own reset, so vint starts at ground and is pulled
-    # back by vhold inside the hold.
-    body = """* supply ramp, clock and the counter's rst through a source resistance
+    # From 0 V on every node: the source ramps over ramp_t with en low and
+    # the counter idle, so vint starts at ground as after a long power-down
+    # and is pulled back by vhold inside the hold from en.
+    body = """* supply ramp, clock and the counter's en and rst through a source resistance
 {top}
 {clock}
-{counter}""".format(top=top("top", RAMP_T), clock=clock(EDGE), counter=counter_stage(COUNTER_WINDOWS[COUNT_N]))
-    saved = ["v(clk_top)", "v(bs_top)", "v(xtop.rst_retimed)", "v(xtop.bit)", "v(xtop.bs_gate)",
-             "v(xtop.vint)", "v(xtop.vcm)", "v(vdda_top)", "i(vanalog_top)", "v(valid)"]
+{counter}
+* sheet resistance of the xhigh_po bodies at the corner, for the power
+Bsheet   sheet     0         V={{sw_sky130_fd_pr__res_xhigh_po_rs}}
+Rsheet   sheet     0         1meg""".format(top=top("top", RAMP_T), clock=clock(EDGE),
+                                         counter=counter_stage(COUNTER_MODES[COUNT_N], t_request))
+    saved = ["v(clk_top)", "v(bs_top)", "v(en_top)", "v(xtop.rst_retimed)", "v(xtop.bit)", "v(xtop.bs_gate)",
+             "v(xtop.vint)", "v(xtop.vcm)", "v(vdda_top)", "i(vanalog_top)", "v(vddd_top)", "i(vdigital_top)",
+             "v(valid)", "v(sheet)"]
     saved += ["v(q%d)" % k for k in range(COUNTER_BITS)]
     grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (RISE, FINE_AFTER_RISE, FINE_STEP)],
                      start=t_expected - FINE_LEAD_CLOCKS * TS)
@@ -367,9 +421,20 @@ def conversion():
     if not 0.9 * VDD < w["v(vdda_top)"][-1] <= VDD:
         raise RuntimeError("supply at the end of the run: %g V" % w["v(vdda_top)"][-1])
 
-    # the release, up to the rising edge where the counter raises rst again
+    # standby: en low and the clock running, before the request
     t_por = counter_por_time()
-    window = (t > t_por) & (t < t_expected + (COUNT_N - 1) * TS)
+    en_rises = crossings(t, w["v(en_top)"], THRESHOLD, falling=False)
+    if en_rises.size != 1 or not t_en_edge < en_rises[0] < t_en_edge + TS / 4:
+        raise RuntimeError("en rose at %s s, once just after %g s expected" % (en_rises, t_en_edge))
+    t_en = float(en_rises[0])
+    standby_from = t_request - STANDBY_AVERAGE_CLOCKS * TS
+    if standby_from < max(RAMP_T, t_por):
+        raise RuntimeError("standby window from %g s starts inside the ramp" % standby_from)
+    standby_analog = average_power(t, np.ones_like(t), w["i(vanalog_top)"], standby_from, t_request)
+    standby_digital = average_power(t, np.ones_like(t), w["i(vdigital_top)"], standby_from, t_request)
+
+    # the release, up to the rising edge where the counter raises rst again
+    window = (t > t_en) & (t < t_expected + (COUNT_N - 1) * TS)
     t_0, t_rst = release_edge(t[window], clk[window], w["v(xtop.rst_retimed)"][window], THRESHOLD, TS / 4)
     if abs(t_0 - t_expected) > TS / 4:
         raise RuntimeError("rst was released at %g s, not on the falling edge at %g s" % (t_0, t_expected))
@@ -381,12 +446,36 @@ def conversion():
     bits = sampled_bits(t, clk, w["v(bs_top)"], t_0, COUNT_N, THRESHOLD, VDD / 4)
     if bits.sum() != count:
         raise RuntimeError("the counter counted %d, bs at the rising edges has %d ones" % (count, bits.sum()))
-    held = (t >= t_por) & (t <= t_0)
+    held = (t >= t_en) & (t <= t_0)
     pull_back = settle_time(t[held], vint[held], value_at(t, vint, t_0), PULL_BACK_BAND)
+
+    # analog power with the resistors' temperature coefficient, and the
+    # energy of a reading from en rising to valid
+    factor = resistor_factor(float(os.environ["SIGNOFF_TEMP"]), value_at(t, w["v(sheet)"], t_0))
+    p_analog = dict(figures)["p_analog_uw"] * 1e-6
+    supply = lambda t0, t1: (average_power(t, w["v(vdda_top)"], w["i(vanalog_top)"], t0, t1)
+                             + average_power(t, w["v(vddd_top)"], w["i(vdigital_top)"], t0, t1))
+    hold_energy = supply(t_en, t_0) * (t_0 - t_en)
+    p_channel = supply(t_0, t_end)
+    p_counter = counter_reading_power()
+    energies = []
+    for length in ENERGY_LENGTHS:
+        channel_energy = hold_energy + p_channel * length * TS
+        counter_energy = p_counter * (t_0 - t_en + length * TS)
+        energies += [("energy_%d_channel_nj" % length, channel_energy * 1e9),
+                     ("energy_%d_counter_nj" % length, counter_energy * 1e9),
+                     ("energy_%d_nj" % length, (channel_energy + counter_energy) * 1e9)]
+
     report([("count", count), ("ratio", ratio), ("count_err", count - COUNT_N * ratio)] + figures
-           + [("pull_back_clocks", (pull_back - t_por) / TS)] + model_figures(bits, v0_minus_vcm))
+           + [("p_analog_tc_uw", p_analog * factor * 1e6), ("resistor_factor", factor),
+              ("p_channel_uw", p_channel * 1e6), ("standby_na", (standby_analog + standby_digital) * 1e9),
+              ("standby_analog_na", standby_analog * 1e9), ("standby_digital_na", standby_digital * 1e9),
+              ("pull_back_clocks", (pull_back - t_en) / TS), ("hold_energy_nj", hold_energy * 1e9)]
+           + energies + model_figures(bits, v0_minus_vcm))
     diagnostics(bias, t_0, t_rst, timing)
     print("por_release_us = %.6g" % (t_por * 1e6), file=sys.stderr)
+    print("en_rise_us = %.6g" % (t_en * 1e6), file=sys.stderr)
+    print("counter_reading_power_uw = %.6g (flow/counter_power.toml)" % (p_counter * 1e6), file=sys.stderr)
 
 
 def conversion_figures(w, t_0, t_end, t_last):
@@ -461,12 +550,13 @@ def conversion_bench_reset():
 {top}
 {clock}
 Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
+{en}
 {nodeset}
 * rst sets the retiming flop and clears the bs flop from t = 0, so the
 * operating point holds the reset. vint starts at its reset level, as
 * after the counter's 128 power-up clocks with rst held; the powerup bench
 * shows the pull-back from either rail within them.
-.ic v(xtop.vint)={vint_start}""".format(top=top("top"), clock=clock(EDGE), t_rst=t_rst, t_rst_end=t_rst + EDGE,
+.ic v(xtop.vint)={vint_start}""".format(top=top("top"), clock=clock(EDGE), t_rst=t_rst, t_rst_end=t_rst + EDGE, en=EN_HIGH,
                                          nodeset=NODESET.format(p="xtop.", s=SEP), vint_start=bias["vhold_raw"])
     saved = ["v(clk_top)", "v(bs_top)", "v(xtop.rst_retimed)", "v(xtop.bit)", "v(xtop.bs_gate)",
              "v(xtop.vint)", "v(xtop.vcm)", "v(vdda_top)", "i(vanalog_top)"]
@@ -501,7 +591,8 @@ def release():
 {top}
 {clock}
 Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
-{nodeset}""".format(top=top("top"), clock=clock(SLOW_EDGE), t_rst=t_rst, t_rst_end=t_rst + SLOW_EDGE,
+{en}
+{nodeset}""".format(top=top("top"), clock=clock(SLOW_EDGE), t_rst=t_rst, t_rst_end=t_rst + SLOW_EDGE, en=EN_HIGH,
                      nodeset=NODESET.format(p="xtop.", s=SEP))
     saved = ["v(clk_top)", "v(bs_top)", "v(xtop.rst_retimed)", "v(xtop.bs_gate)", "v(xtop.vint)",
              "v(xtop.vcm)", "v(vdda_top)"]
@@ -538,6 +629,7 @@ def powerup():
 {top}
 Vclk     clk_src   0         0
 Vrst     rst_src   0         {{vdd}}
+{en}
 {nodeset}
 .control
 set num_threads=1
@@ -547,7 +639,8 @@ echo "vhold_level = $&v(xtop.vhold)"
 quit
 .endc
 .end
-""".format(includes=INCLUDES, root=ROOT, options=DC_OPTIONS, top=top("top"), nodeset=NODESET.format(p="xtop.", s=SEP))
+""".format(includes=INCLUDES, root=ROOT, options=DC_OPTIONS, top=top("top"), en=EN_HIGH,
+           nodeset=NODESET.format(p="xtop.", s=SEP))
     levels = echoed(run_ngspice("reset_level", deck), ("reset_level", "vhold_level"), "reset level")
     level = levels["reset_level"]
 
@@ -562,6 +655,7 @@ quit
 {high}
 {clock}
 Vrst     rst_src   0         {{vdd}}
+{en}
 {nodeset_low}
 {nodeset_high}
 .ic v(xlow.vint)=0 v(xhigh.vint)={vdda_i} v(xlow.vhold)={vhold} v(xhigh.vhold)={vhold}
@@ -572,7 +666,7 @@ Vcaphold caphold   0         {{vdd/3}}
 Icap     0         capin     PWL(0 0 10n {charge_i} {charge_t} {charge_i} {charge_end} 0)
 Vcapin   capin     capvint   0
 Xcap     capsup 0 caphold caphold 0 0 0 capsup capvint  sd_integrator
-.ic v(capvint)={{vdd/3}}""".format(low=top("low"), high=top("high"), clock=clock(EDGE),
+.ic v(capvint)={{vdd/3}}""".format(low=top("low"), high=top("high"), clock=clock(EDGE), en=EN_HIGH,
                                     nodeset_low=NODESET.format(p="xlow.", s=SEP), nodeset_high=NODESET.format(p="xhigh.", s=SEP),
                                     vdda_i=bias["vdda_i_raw"], vhold=levels["vhold_level"], charge_i=CAP_CHARGE_I, charge_t=CAP_CHARGE_T,
                                     charge_end=CAP_CHARGE_T + 10e-9)

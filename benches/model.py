@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================
-# model.py  Model bench: noise of a reading, 4096-clock readings
+# model.py  Model bench: noise of a reading, model readings
 # ==============================================================
 import argparse
 import math
@@ -24,6 +24,7 @@ from model_params import (BOLTZMANN, DC_OPTIONS, block_results, check_branch, in
                           setup)
 
 READING_CLOCKS = 4096
+LONG_READING_CLOCKS = 16384
 READINGS = 512
 SEED = 20261223
 GROUPS = ("resistors", "mirrors", "amplifiers")
@@ -285,12 +286,12 @@ quit
 # ==============================================================
 # Readings
 # ==============================================================
-def spread(params, readings, seed, comparator=True):
+def spread(params, readings, seed, comparator=True, clocks=READING_CLOCKS):
     """Rms of count + (v_N - v_0)/dV over back-to-back readings from v_reset, counts."""
     rng = np.random.default_rng(seed)
-    record = error_current_noise(params, readings * READING_CLOCKS, rng).reshape(readings, READING_CLOCKS)
-    threshold = rng.normal(0.0, 1.0, (readings, READING_CLOCKS)) * (params.comparator_noise if comparator else 0.0)
-    result = convert_batch(params, np.full(readings, params.v_reset), READING_CLOCKS, 0, record, threshold)
+    record = error_current_noise(params, readings * clocks, rng).reshape(readings, clocks)
+    threshold = rng.normal(0.0, 1.0, (readings, clocks)) * (params.comparator_noise if comparator else 0.0)
+    result = convert_batch(params, np.full(readings, params.v_reset), clocks, 0, record, threshold)
     return float(np.std(result.residue, ddof=1)), float(np.std(result.count, ddof=1)), int(result.metastable.sum())
 
 
@@ -322,8 +323,13 @@ def noise_mode(corner):
     if not summed > 0:
         raise SimulationError("noise: no spread in the readings")
 
+    # the 16384-clock reading, all sources together; its record of readings
+    # reaches down to 0.1 Hz, the bottom of the .noise sweep
+    long_rms, long_count_rms, long_metastable = spread(noisy, READINGS, SEED, clocks=LONG_READING_CLOCKS)
+
     slope = abs(gain) / READING_CLOCKS
-    report([("noise_c_rms", rms * slope)] +
+    long_slope = abs(gain) / LONG_READING_CLOCKS
+    report([("noise_c_rms", rms * slope), ("noise_16384_c_rms", long_rms * long_slope)] +
            [("noise_share_%s_pct" % name, 100 * variances[name] / summed) for name in GROUPS + ("comparator",)] +
            [("leak_counts", leak_shift(params, READING_CLOCKS))])
 
@@ -336,23 +342,30 @@ def noise_mode(corner):
     stderr("noise_counts_sinc2 = %.4g (.noise estimate, sinc^2 of the %.4g ms window from %.3g Hz)"
            % (analytic, window * 1e3, 1 / record))
     stderr("noise_count_integer_rms = %.4g (integer counts, quantisation included)" % count_rms)
+    stderr("noise_16384_c_rms is a .noise estimate: %.4g C rms, %.4g counts rms over %d readings of %d clocks "
+           "(seed %d), %.4g integer counts rms" % (long_rms * long_slope, long_rms, READINGS, LONG_READING_CLOCKS,
+                                                   SEED, long_count_rms))
+    stderr("lsb_c = %.4g (4096 clocks), %.4g (16384 clocks)" % (slope, long_slope))
     stderr("comparator_noise_uv = %.4g (.noise estimate at the balance point, over %.3g ns)"
            % (sigma_comparator * 1e6, params.decision_delay * 1e9))
     stderr("decoder_gain_c = %.6g (trim ratios %.6f at %g C, %.6f at %g C)"
            % (gain, ratios[0], corner.values["trim_t1"], ratios[1], corner.values["trim_t2"]))
     stderr("resistor units = %d, 4kT/R added to .noise, which leaves the xhigh_po bodies silent" % units)
-    stderr("metastable decisions = %d" % metastable)
+    stderr("metastable decisions = %d (4096 clocks), %d (16384 clocks)" % (metastable, long_metastable))
     stderr("retries after the parameters = %d" % corner.retries)
     for name, value in params.table():
         stderr("param %-18s %.6g" % (name, value))
 
 
 def reading_mode(corner):
-    """A noiseless 4096-clock reading from the reset level, and the counts a reader's pause adds."""
+    """Noiseless 4096- and 16384-clock readings from the reset level, and the counts a reader's pause adds
+    to the first."""
     params, _ = block_results(corner)
     base = convert(params, params.v_reset, READING_CLOCKS)
+    long = convert(params, params.v_reset, LONG_READING_CLOCKS)
     figures = [("temp_c", corner.temp), ("ratio", params.ratio), ("count", base.count),
-               ("residue", base.residue), ("metastable", base.metastable)]
+               ("residue", base.residue), ("metastable", base.metastable), ("count_16384", long.count),
+               ("residue_16384", long.residue), ("metastable_16384", long.metastable)]
     # a pause after a falling edge that left bs low, and one that left it high
     for pulse in (0, 1):
         later = np.flatnonzero(base.bs[READING_CLOCKS // 2 - 1:-1] == pulse)

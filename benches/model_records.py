@@ -15,10 +15,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lugatherm.measure import MeasureError, log_figures, trim_gain
 from model_params import header_values
 
-READING_CLOCKS = 4096
+# the count figure of each reading length in the model_reading log
+COUNT_FIGURES = {4096: "count", 16384: "count_16384"}
 
 
-def runs(folder, corner):
+def runs(folder, corner, count_figure="count"):
     """{temperature: figures} of the model_reading runs of one corner under folder,
     and the corner parameters of their headers."""
     found = {}
@@ -32,7 +33,7 @@ def runs(folder, corner):
             figures = log_figures(log.read_text())
         except OSError as error:
             raise MeasureError("%s: cannot read (%s)" % (log, error.strerror or error)) from None
-        for name in ("temp_c", "ratio", "count"):
+        for name in ("temp_c", "ratio", count_figure):
             if name not in figures:
                 raise MeasureError("%s: no %s (the run failed?)" % (log, name))
         if abs(figures["temp_c"] - float(match.group(1))) > 1e-9:
@@ -50,7 +51,8 @@ def runs(folder, corner):
 def trim(arguments):
     status = 0
     for corner in arguments.corners.split(","):
-        points, values = runs(arguments.runs, corner)
+        clocks = arguments.clocks
+        points, values = runs(arguments.runs, corner, COUNT_FIGURES[clocks])
         t1, t2 = values["trim_t1"], values["trim_t2"]
         wanted = np.arange(values["temp_min"], values["temp_max"] + arguments.step / 2, arguments.step)
         missing = [temp for temp in wanted if not any(abs(temp - have) < 1e-9 for have in points)]
@@ -60,16 +62,16 @@ def trim(arguments):
             continue
         temp = np.array(sorted(points))
         ratio = np.array([points[value]["ratio"] for value in temp])
-        count = np.array([points[value]["count"] for value in temp])
-        density = count / READING_CLOCKS
+        count = np.array([points[value][COUNT_FIGURES[clocks]] for value in temp])
+        density = count / clocks
         gain, offset = trim_gain(temp, density, t1, t2)
         error = gain * density + offset - temp
         with open(Path(arguments.out) / ("%s.csv" % corner), "w") as table:
             table.write("temp_c,ratio,count,error_c\n")
             for row in zip(temp, ratio, count, error):
                 table.write("%g,%.8f,%d,%.6f\n" % row)
-        print("%s: worst trimmed error %.4f C at %g C (model, 4096 clocks, trim at %g and %g C)"
-              % (corner, np.max(np.abs(error)), temp[np.argmax(np.abs(error))], t1, t2))
+        print("%s: worst trimmed error %.4f C at %g C (model, %d clocks, trim at %g and %g C)"
+              % (corner, np.max(np.abs(error)), temp[np.argmax(np.abs(error))], clocks, t1, t2))
     return status
 
 
@@ -102,11 +104,13 @@ def pause(arguments):
 def main():
     parser = argparse.ArgumentParser(description="Records of the model_reading bench")
     commands = parser.add_subparsers(dest="command", required=True)
-    trimmed = commands.add_parser("trim", help="4096-clock trimmed error over temperature, one CSV per corner")
+    trimmed = commands.add_parser("trim", help="trimmed error over temperature, one CSV per corner")
     trimmed.add_argument("runs", help="folder of the model_reading runs, CORNER_temp_T under it")
     trimmed.add_argument("--out", required=True)
     trimmed.add_argument("--corners", default="tt,ss_cold,ff_hot")
     trimmed.add_argument("--step", type=float, default=10, help="temperature step of the runs, C")
+    trimmed.add_argument("--clocks", type=int, choices=sorted(COUNT_FIGURES), default=4096,
+                         help="reading length")
     paused = commands.add_parser("pause", help="counts added by a reader's pause, per corner")
     paused.add_argument("runs", help="folder of the model_reading runs, CORNER under it")
     paused.add_argument("--corners", default="tt,ss_cold,ff_hot")
