@@ -386,22 +386,12 @@ def counter_reading_power():
     return float(match.group(1)) * 1e-6
 
 
-def conversion():
-    if COUNT_N not in COUNTER_MODES:
-        return conversion_bench_reset()
-    bias = phase_ratio()
-    ratio = bias["ratio_raw"]
-    counter_model()
-    t_request = request_time()
-    # the counter samples start at the next rising edge, raises en there,
-    # holds rst over the 128 clocks from it and drops it on the last
-    t_en_edge = t_request + RISE
-    t_expected = t_en_edge + COUNTER_HOLD_CLOCKS * TS + DUTY * TS
-    t_stop = t_expected + COUNT_N * TS + 20e-9
-
+def from_power_down(mode, t_stop):
+    """The transient from 0 V with en low: the supply ramp, the idle counter and a request at request_time()."""
     # From 0 V on every node: the source ramps over ramp_t with en low and
     # the counter idle, so vint starts at ground as after a long power-down
     # and is pulled back by vhold inside the hold from en.
+    counter_model()
     body = """* supply ramp, clock and the counter's en and rst through a source resistance
 {top}
 {clock}
@@ -409,29 +399,66 @@ def conversion():
 * sheet resistance of the xhigh_po bodies at the corner, for the power
 Bsheet   sheet     0         V={{sw_sky130_fd_pr__res_xhigh_po_rs}}
 Rsheet   sheet     0         1meg""".format(top=top("top", RAMP_T), clock=clock(EDGE),
-                                         counter=counter_stage(COUNTER_MODES[COUNT_N], t_request))
+                                         counter=counter_stage(mode, request_time()))
     saved = ["v(clk_top)", "v(bs_top)", "v(en_top)", "v(xtop.rst_retimed)", "v(xtop.bit)", "v(xtop.bs_gate)",
              "v(xtop.vint)", "v(xtop.vcm)", "v(vdda_top)", "i(vanalog_top)", "v(vddd_top)", "i(vdigital_top)",
              "v(valid)", "v(sheet)"]
     saved += ["v(q%d)" % k for k in range(COUNTER_BITS)]
-    grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (RISE, FINE_AFTER_RISE, FINE_STEP)],
-                     start=t_expected - FINE_LEAD_CLOCKS * TS)
-    w, _ = run_transient("transient", body, saved, t_stop, MAX_STEP, grid, EDGE_OPTIONS, "uic")
-    t, clk, vint = w["time"], w["v(clk_top)"], w["v(xtop.vint)"]
+    t_fine = release_time() - FINE_LEAD_CLOCKS * TS
+    grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (RISE, FINE_AFTER_RISE, FINE_STEP)], start=t_fine)
+    name = "transient" if t_stop > t_fine else "standby"
+    w, _ = run_transient(name, body, saved, t_stop, MAX_STEP, grid, EDGE_OPTIONS, "uic")
     if not 0.9 * VDD < w["v(vdda_top)"][-1] <= VDD:
         raise RuntimeError("supply at the end of the run: %g V" % w["v(vdda_top)"][-1])
+    return w
 
-    # standby: en low and the clock running, before the request
+
+def release_time():
+    """The falling edge t_0 at which the channel releases its integrator: the counter samples start at the
+    rising edge after the request, raises en there, holds rst over the 128 clocks from it and drops it on the
+    last, and the top retimes the release to the next falling edge."""
+    return request_time() + RISE + COUNTER_HOLD_CLOCKS * TS + DUTY * TS
+
+
+def standby_figures(w):
+    """Current from vdda and vddd with en low and the clock running, over the clocks before the request."""
+    t = w["time"]
+    t_request = request_time()
+    standby_from = t_request - STANDBY_AVERAGE_CLOCKS * TS
+    if standby_from < max(RAMP_T, counter_por_time()):
+        raise RuntimeError("standby window from %g s starts inside the ramp" % standby_from)
+    if np.any(w["v(en_top)"][t <= t_request] > THRESHOLD / 4):
+        raise RuntimeError("en is not low before the request")
+    analog = average_power(t, np.ones_like(t), w["i(vanalog_top)"], standby_from, t_request)
+    digital = average_power(t, np.ones_like(t), w["i(vdigital_top)"], standby_from, t_request)
+    return [("standby_na", (analog + digital) * 1e9), ("standby_analog_na", analog * 1e9),
+            ("standby_digital_na", digital * 1e9)]
+
+
+def standby():
+    w = from_power_down(COUNTER_MODES[128], request_time() + 20e-9)
+    report(standby_figures(w))
+
+
+def conversion():
+    if COUNT_N not in COUNTER_MODES:
+        return conversion_bench_reset()
+    bias = phase_ratio()
+    ratio = bias["ratio_raw"]
+    t_request = request_time()
+    t_en_edge = t_request + RISE
+    t_expected = release_time()
+    t_stop = t_expected + COUNT_N * TS + 20e-9
+    w = from_power_down(COUNTER_MODES[COUNT_N], t_stop)
+    t, clk, vint = w["time"], w["v(clk_top)"], w["v(xtop.vint)"]
+
+    # standby before the request, then en from the counter
     t_por = counter_por_time()
+    idle = standby_figures(w)
     en_rises = crossings(t, w["v(en_top)"], THRESHOLD, falling=False)
     if en_rises.size != 1 or not t_en_edge < en_rises[0] < t_en_edge + TS / 4:
         raise RuntimeError("en rose at %s s, once just after %g s expected" % (en_rises, t_en_edge))
     t_en = float(en_rises[0])
-    standby_from = t_request - STANDBY_AVERAGE_CLOCKS * TS
-    if standby_from < max(RAMP_T, t_por):
-        raise RuntimeError("standby window from %g s starts inside the ramp" % standby_from)
-    standby_analog = average_power(t, np.ones_like(t), w["i(vanalog_top)"], standby_from, t_request)
-    standby_digital = average_power(t, np.ones_like(t), w["i(vdigital_top)"], standby_from, t_request)
 
     # the release, up to the rising edge where the counter raises rst again
     window = (t > t_en) & (t < t_expected + (COUNT_N - 1) * TS)
@@ -468,9 +495,8 @@ Rsheet   sheet     0         1meg""".format(top=top("top", RAMP_T), clock=clock(
 
     report([("count", count), ("ratio", ratio), ("count_err", count - COUNT_N * ratio)] + figures
            + [("p_analog_tc_uw", p_analog * factor * 1e6), ("resistor_factor", factor),
-              ("p_channel_uw", p_channel * 1e6), ("standby_na", (standby_analog + standby_digital) * 1e9),
-              ("standby_analog_na", standby_analog * 1e9), ("standby_digital_na", standby_digital * 1e9),
-              ("pull_back_clocks", (pull_back - t_en) / TS), ("hold_energy_nj", hold_energy * 1e9)]
+              ("p_channel_uw", p_channel * 1e6), ("pull_back_clocks", (pull_back - t_en) / TS),
+              ("hold_energy_nj", hold_energy * 1e9)] + idle
            + energies + model_figures(bits, v0_minus_vcm))
     diagnostics(bias, t_0, t_rst, timing)
     print("por_release_us = %.6g" % (t_por * 1e6), file=sys.stderr)
@@ -696,10 +722,10 @@ Xcap     capsup 0 caphold caphold 0 0 0 capsup capvint  sd_integrator
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--mode", choices=("conversion", "release", "powerup"), default="conversion")
+    parser.add_argument("--mode", choices=("conversion", "standby", "release", "powerup"), default="conversion")
     mode = parser.parse_args().mode
     os.chdir(RUN)
-    {"conversion": conversion, "release": release, "powerup": powerup}[mode]()
+    {"conversion": conversion, "standby": standby, "release": release, "powerup": powerup}[mode]()
 
 
 if __name__ == "__main__":
