@@ -5,7 +5,7 @@
 
 Vsrc   source  0      {vdd}
 Rsrc   source  vdda   {src_r}
-Xdut   vdda  vdda_i  0  vcm  vhold  iptat  iref  bias_cell
+Xdut   vdda  vdda_i  0  vcm  vhold  iptat  iref  vdda  bias_cell
 Ehold  hold    0      vcm  0  1
 Vip    iptat   hold   0
 Vir    hold    iref   0

@@ -12,5 +12,5 @@
 Xfilter   vdda    vdda_i  gnd  rail_filter
 Xptat     vdda_i  gnd  vgp  vcp  vbn  vgp  ptat_loop
 Xctat     vdda_i  gnd  vgp  vcp  vbn  vgc  vgc  ctat_loop
-Xmirrors  vdda_i  gnd  vgp  vcp  vgc  vbn  vcm  vhold  iptat  iref  bias_mirrors
+Xmirrors  vdda_i  gnd  vgp  vcp  vgc  vbn  vcm  vhold  iptat  iref  vdda  bias_mirrors
 .ends bias_schematic

@@ -126,7 +126,7 @@ def phase_ratio():
 {options}
 Vsrc     src       0         {{vdd}}
 Rsrc     src       vdda      {{src_r}}
-Xbias    vdda vdda_i 0 vcm vhold iptat_out iref_in  bias_cell
+Xbias    vdda vdda_i 0 vcm vhold iptat_out iref_in vdda  bias_cell
 Vptat    iptat_out hold      0
 Vref     hold      iref_in   0
 Ehold    hold      0         vcm 0 1
@@ -204,7 +204,7 @@ Vanalog_{n} rail_{n} vdda_{n}  0
 Vdigital_{n} rail_{n} vddd_{n} 0
 Rclk_{n}   clk_src   clk_{n}   {r}
 Rrst_{n}   rst_src   rst_{n}   {r}
-X{n}       vdda_{n} vddd_{n} 0 clk_{n} rst_{n} bs_{n}  lugatherm
+X{n}       vdda_{n} vddd_{n} 0 clk_{n} rst_{n} bs_{n} vddd_{n}  lugatherm
 * counter flop input and wire
 Cload_{n}  bs_{n}    0         10f
 """.format(n=name, r=DRIVE_R, source=source)

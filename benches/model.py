@@ -74,7 +74,7 @@ def trim_ratios(corner):
 {includes}
 Vsrc     src       0         {{vdd}}
 Rsrc     src       vdda      {{src_r}}
-Xbias    vdda vdda_i 0 vcm vhold iptat_out iref_in  bias_cell
+Xbias    vdda vdda_i 0 vcm vhold iptat_out iref_in vdda  bias_cell
 Vptat    iptat_out hold      0
 Vref     hold      iref_in   0
 Ehold    hold      0         vcm 0 1
@@ -166,7 +166,7 @@ destroy $curplot""".format(source=source, points=NOISE_POINTS, start=NOISE_START
 {includes}
 Vsrc     src       0         {{vdd}} AC 1
 Rsrc     src       vdda      {{src_r}} noisy=0
-Xbias    vdda vdda_i 0 vcm vhold iptat_out iref_in  bias_cell
+Xbias    vdda vdda_i 0 vcm vhold iptat_out iref_in vdda  bias_cell
 Vptat    iptat_out hold      0
 Vref     hold      iref_in   0
 Ehold    hold      0         vcm 0 1

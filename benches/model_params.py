@@ -304,7 +304,7 @@ def currents(corner):
 {includes}
 Vsrc     src       0         {{vdd}}
 Rsrc     src       vdda      {{src_r}}
-Xbias    vdda vdda_i 0 vcm vhold iptat_out iref_in  bias_cell
+Xbias    vdda vdda_i 0 vcm vhold iptat_out iref_in vdda  bias_cell
 Vptat    iptat_out hold      0
 Vref     hold      iref_in   0
 Vshift   hold      level     0
@@ -381,7 +381,7 @@ let const.low_imag = drive_imag
 Vsrc     src       0         {{vdd}}
 Rsrc     src       vdda      {{src_r}}
 Vlogic   vddd      0         {{vdd}}
-Xbias    vdda vdda_i 0 vcm vhold vint iref  bias_cell
+Xbias    vdda vdda_i 0 vcm vhold vint iref vddd  bias_cell
 Xint     vddd 0 iref vhold bs bsb rst rstb vint  sd_integrator
 * the comparator's input, precharging, and the top's wire load
 Xcmp     vdda_i 0 clk_cmp vint vcm outp outn  strongarm
@@ -685,7 +685,7 @@ def steering(corner, bias, states):
 Vsrc     src       0         {{vdd}}
 Rsrc     src       vdda      {{src_r}}
 Vlogic   vddd      0         {{vdd}}
-Xbias    vdda vdda_i 0 vcm vhold vint iref  bias_cell
+Xbias    vdda vdda_i 0 vcm vhold vint iref vddd  bias_cell
 Xint     vddd 0 iref vhold bs_gate bsb_gate 0 vddd vint  sd_integrator
 Cwire    vint      0         {wire}
 
@@ -812,7 +812,7 @@ Vanalog  rail      vdda      0
 Vdigital rail      vddd      0
 Rclk     clk_src   clk       {drive}
 Rrst     rst_src   rst       {drive}
-Xtop     vdda vddd 0 clk rst bs  lugatherm
+Xtop     vdda vddd 0 clk rst bs vddd  lugatherm
 Cload    bs        0         10f
 Vclk     clk_src   0         PULSE(0 {{vdd}} {half} {edge} {edge} {high} {ts})
 Vrst     rst_src   0         PWL(0 {{vdd}} {t_rst} {{vdd}} {t_rst_end} 0)
@@ -865,7 +865,7 @@ Vanalog  rail      vdda      0
 Vdigital rail      vddd      0
 Vclk     clk       0         0
 Vrst     rst       0         {{vdd}}
-Xtop     vdda vddd 0 clk rst bs  lugatherm
+Xtop     vdda vddd 0 clk rst bs vddd  lugatherm
 Cload    bs        0         10f
 {nodeset}
 {options}

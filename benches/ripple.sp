@@ -14,7 +14,7 @@ Rsrc    source  vdda     {src_r}
 * one pulse at each clock edge, both edges
 Vclock  edges   0        pulse(0 1 0 0.1n 0.1n {pulse_w-0.1n} {0.5/clk_f})
 Gpulse  vdda    0        edges  0  0
-Xdut    vdda  vdda_i  0  vcm  vhold  iptat  iref  bias_cell
+Xdut    vdda  vdda_i  0  vcm  vhold  iptat  iref  vdda  bias_cell
 Ehold   hold    0        vcm  0  1
 Vip     iptat   hold     0
 Vir     hold    iref     0

@@ -8,14 +8,14 @@
 * ==============================================================
 Vlo     source_lo  0        {vdd_min}
 Rlo     source_lo  vdda_lo  {src_r}
-Xlo     vdda_lo  vdda_i_lo  0  vcm_lo  vhold_lo  iptat_lo  iref_lo  bias_cell
+Xlo     vdda_lo  vdda_i_lo  0  vcm_lo  vhold_lo  iptat_lo  iref_lo  vdda_lo  bias_cell
 Ehlo    hold_lo    0        vcm_lo  0  1
 Viplo   iptat_lo   hold_lo  0
 Virlo   hold_lo    iref_lo  0
 
 Vhi     source_hi  0        {vdd_max}
 Rhi     source_hi  vdda_hi  {src_r}
-Xhi     vdda_hi  vdda_i_hi  0  vcm_hi  vhold_hi  iptat_hi  iref_hi  bias_cell
+Xhi     vdda_hi  vdda_i_hi  0  vcm_hi  vhold_hi  iptat_hi  iref_hi  vdda_hi  bias_cell
 Ehhi    hold_hi    0        vcm_hi  0  1
 Viphi   iptat_hi   hold_hi  0
 Virhi   hold_hi    iref_hi  0

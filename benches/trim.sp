@@ -8,7 +8,7 @@
 * ==============================================================
 Vsrc   source  0      {vdd}
 Rsrc   source  vdda   {src_r}
-Xdut   vdda  vdda_i  0  vcm  vhold  iptat  iref  bias_cell
+Xdut   vdda  vdda_i  0  vcm  vhold  iptat  iref  vdda  bias_cell
 * iptat and iref end on a copy of vcm, at vint's mean level
 Ehold  hold    0      vcm  0  1
 Vip    iptat   hold   0

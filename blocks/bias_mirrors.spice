@@ -5,7 +5,7 @@
 * Ashry, 2007, section 5.2.3); k*Iptat = Iptat at the iptat port.
 * Every PMOS unit is W/L = 1/4 um at Iptat/4 or Ictat/4.
 
-.subckt bias_mirrors vdda_i gnd vgp vcp vgc vbn vcm vhold iptat iref
+.subckt bias_mirrors vdda_i gnd vgp vcp vgc vbn vcm vhold iptat iref en
 
 * ==============================================================
 * Weighted sum a*Iptat + b*Ictat
@@ -86,7 +86,7 @@ XMPs   vcp      vbn  gnd      gnd     sky130_fd_pr__nfet_01v8  w=4     l=4   ad=
 * Once the PTAT loop runs, the vbn sense holds start within 15 mV of
 * ground and the injectors below 3 pA.
 * pull-up, 0.2 nA at ss_cold, 5 nA at tt, 29 nA at ff_hot once vbc is up
-XMUa   pullup1  vbc    vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMUa   pullup1  vbc    pullup0  vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMUb   pullup2  vbc    pullup1  vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMUc   start    vbc    pullup2  vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * 0.2 pF against 20 fF of injector gates
@@ -135,5 +135,30 @@ XCholdb  vhold  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6
 XBgp   vdda_i  vgp  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 XBgc   vdda_i  vgc  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
 XBcp   vdda_i  vcp  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=5  l=10  ad=1.45  as=1.45  pd=10.58  ps=10.58
+
+* ==============================================================
+* Power-down, en low
+* ==============================================================
+* en comes from vddd, which is never below vdda_i. Two long inverters on
+* vdda_i restore it here, so a slow en edge draws little crowbar current.
+XMEbp  en_b     en       vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMEbn  en_b     en       gnd      gnd     sky130_fd_pr__nfet_01v8  w=0.42  l=4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMEap  en_a     en_b     vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMEan  en_a     en_b     gnd      gnd     sky130_fd_pr__nfet_01v8  w=0.42  l=4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* PMOS gate lines to vdda_i, which turns every mirror and cascode off.
+* With en high each switch sits at Vgs = 0, picoamps against the lines.
+XMOgp  vgp      en_a     vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMOgc  vgc      en_a     vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMOcp  vcp      en_a     vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* vbn clamped after its filter: the OTA tails, their second-stage sinks,
+* vcp's diode current and the vhold sinks go off; XCbn empties through it
+XMObn  vbn      en_b     gnd      gnd     sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMObc  vbc      en_b     gnd      gnd     sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* start held low, so the injectors cannot fight the gate-line switches
+XMOst  start    en_b     gnd      gnd     sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* Pull-up cut: with vbc at ground the stack XMUa-c would carry 35 to
+* 265 nA into the start clamp. On with en high, a few mV at 29 nA.
+XMUe   pullup0  en_b     vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 .ends bias_mirrors

@@ -4,13 +4,13 @@
 * The children (bias_cell, sd_integrator, strongarm) and the kit's standard
 * cells are supplied with the netlist, so none is included here.
 
-.subckt lugatherm vdda vddd gnd clk rst bs
+.subckt lugatherm vdda vddd gnd clk rst bs en
 
 * ------------------------------------------------------------
 * Analog core
 * ------------------------------------------------------------
 * The bias cell's k*Iptat source drives vint directly.
-Xbias    vdda vdda_i gnd vcm vhold vint iref
+Xbias    vdda vdda_i gnd vcm vhold vint iref en
 +        bias_cell
 Xint     vddd gnd iref vhold bs_gate bsb_gate rst_gate rstb_gate vint
 +        sd_integrator
@@ -41,11 +41,16 @@ Xcfd11   vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
 Xcfd12   vddd gnd  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
 
 * ------------------------------------------------------------
-* Clock buffer
+* Clock gate and buffer
 * ------------------------------------------------------------
+* The tag's clock keeps running while en is low. The gate latches en
+* while clk is low, so clk_gated stops low without a short pulse, and the
+* buffer and everything behind it stop switching in standby.
+Xclkgate clk      en  gnd gnd vddd vddd clk_gated   sky130_fd_sc_hd__dlclkp_1
+
 * Every clocked element takes clk_buf, the comparator's own clock, so the
 * latch gating and both flops see one edge whatever the slope of clk.
-Xclkbuf  clk      gnd gnd vddd vddd clk_buf     sky130_fd_sc_hd__clkbuf_2
+Xclkbuf  clk_gated gnd gnd vddd vddd clk_buf    sky130_fd_sc_hd__clkbuf_2
 Xclkinv  clk_buf  gnd gnd vddd vddd clk_bufn    sky130_fd_sc_hd__clkinv_1
 
 * ------------------------------------------------------------

@@ -309,7 +309,7 @@ set rows {
         {mos p mck  2 1     vbc vcp sourcec}
         {mos p mmk  2 1     vcm vcp sourcem}
         {mos p mpd  0.42 20 vcp vcp vdda_i}
-        {mos p mua  0.42 20 pullup1 vbc vdda_i}
+        {mos p mua  0.42 20 pullup1 vbc pullup0}
         {mos p mub  0.42 20 pullup2 vbc pullup1}
         {mos p muc  0.42 20 start vbc pullup2}
     }
@@ -327,6 +327,21 @@ set rows {
         {mos p mbgp   5 10  vdda_i vgp vdda_i}
         {mos p mbgc   5 10  vdda_i vgc vdda_i}
         {mos p mbcp   5 10  vdda_i vcp vdda_i}
+    }
+    {
+        {mos n mebn   0.42 4  en_b en gnd}
+        {mos n mean   0.42 4  en_a en_b gnd}
+        {mos n mobn   0.42 1  vbn en_b gnd}
+        {mos n mobc   0.42 1  vbc en_b gnd}
+        {mos n most   0.42 1  start en_b gnd}
+    }
+    {
+        {mos p mebp   0.42 4  en_b en vdda_i}
+        {mos p meap   0.42 4  en_a en_b vdda_i}
+        {mos p mogp   0.42 1  vgp en_a vdda_i}
+        {mos p mogc   0.42 1  vgc en_a vdda_i}
+        {mos p mocp   0.42 1  vcp en_a vdda_i}
+        {mos p mue    0.42 1  pullup0 en_b vdda_i}
     }
 }
 
@@ -451,7 +466,7 @@ foreach key [array names track] {
 # ==============================================================
 # Trunks and ports
 # ==============================================================
-set ports {vdda vdda_i gnd vcm vhold iptat iref}
+set ports {vdda vdda_i gnd vcm vhold iptat iref en}
 foreach net $nets {
     set xt [expr {1.0 + [lsearch $nets $net] * $trunk_pitch}]
     set low [expr {min([tcl::mathfunc::min {*}$span($net)], $height - 3.0)}]
