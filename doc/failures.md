@@ -666,3 +666,21 @@ difference (about 1e-12 V at ss_cold, since the extraction adds only
 capacitance). The noiseless loop leaves the input-referred density as it
 is; with the schematic latch the open and the closed deck agree to ten
 digits.
+
+## 48. Bias cell: slow return from power-down
+
+With en low, vgp, vgc and vcp sit at vdda_i and each OTA's stage1 rests
+about 0.45 V below vdda_i, far from its working level, so the Miller
+capacitors hold a charge far from their working one. After en rises the
+start-up pulls vgp and vcp down within about 7 us, but the CTAT amplifier
+slews vgc down at its tail current over Cc (0.1 uA into 5 pF), and at tt
+the PTAT amplifier recovers just as slowly from the injectors' overdrive.
+The extracted cell reached its working branch 58.3 us (ss_cold), 57.5 us
+(tt) and 13.3 us (ff_hot) after en rose (`signoff sim signoff/bias_cell.toml
+enable`), which is inside the 128-clock hold (151 us) but far longer than
+the start-up itself. A PMOS switch that also holds each OTA's stage1 at
+vdda_i keeps both Miller charges near their working values and brought
+the times to 15.9 us (ss_cold) and 12.0 us (ff_hot). With it, the DC
+solve of bias_dc at ss_cold and 0 C settled on a second point (vcp at
+42 mV, ratio 0.638 against 0.578), so those switches are not in the cell,
+and the slow return stands open.
