@@ -133,7 +133,7 @@ def phase_ratio():
 {options}
 Vsrc     src       0         {{vdd}}
 Rsrc     src       vdda      {{src_r}}
-Xbias    vdda vdda_i 0 vcm vhold iptat_out iref_in  bias_cell
+Xbias    vdda vdda_i 0 vcm vhold iptat_out iref_in vdda  bias_cell
 Vptat    iptat_out hold      0
 Vref     hold      iref_in   0
 Ehold    hold      0         vcm 0 1
