@@ -505,7 +505,7 @@ def step_grid(ts, windows):
 
 
 def comparator_deck(corner, bias, slope_current, start):
-    """A strongarm with the top's clock buffer and output inverters, its inputs on replica nodes.
+    """A strongarm with the top's clock gate, clock buffer and output inverters, its inputs on replica nodes.
 
     inn is a vcm replica (a pnp on an Iptat unit's current, the 2 pF of vcm
     and the wire), inp a spare integrator's vint fed with the current that
@@ -521,7 +521,8 @@ Vana     vdda_i    0         {vdda_i}
 Vlogic   vddd      0         {{vdd}}
 Vclk     clk_src   0         PULSE(0 {{vdd}} {half} {edge} {edge} {high} {ts})
 Rclk     clk_src   clk       {drive}
-Xclkbuf  clk 0 0 vddd vddd clk_buf  sky130_fd_sc_hd__clkbuf_2
+Xclkgate clk vddd 0 0 vddd vddd clk_gated  sky130_fd_sc_hd__dlclkp_1
+Xclkbuf  clk_gated 0 0 vddd vddd clk_buf  sky130_fd_sc_hd__clkbuf_2
 Xcmp     vdda_i 0 clk_buf inp inn outp outn  strongarm
 Xoutp    outp 0 0 vddd vddd lower  sky130_fd_sc_hd__inv_1
 Xoutn    outn 0 0 vddd vddd raise  sky130_fd_sc_hd__inv_1
@@ -689,10 +690,11 @@ Xbias    vdda vdda_i 0 vcm vhold vint iref vddd  bias_cell
 Xint     vddd 0 iref vhold bs_gate bsb_gate 0 vddd vint  sd_integrator
 Cwire    vint      0         {wire}
 
-* comparator on the top's clock buffer, with its output and clock loads
+* comparator on the top's clock gate and buffer, with its output and clock loads
 Vclk     clk_src   0         PULSE(0 {{vdd}} {half} {edge} {edge} {high} {ts})
 Rclk     clk_src   clk       {drive}
-Xclkbuf  clk 0 0 vddd vddd clk_buf  sky130_fd_sc_hd__clkbuf_2
+Xclkgate clk vddd 0 0 vddd vddd clk_gated  sky130_fd_sc_hd__dlclkp_1
+Xclkbuf  clk_gated 0 0 vddd vddd clk_buf  sky130_fd_sc_hd__clkbuf_2
 Xclkinv  clk_buf 0 0 vddd vddd clk_bufn  sky130_fd_sc_hd__clkinv_1
 Xcmp     vdda_i 0 clk_buf vint vcm outp outn  strongarm
 Xoutp    outp 0 0 vddd vddd lower  sky130_fd_sc_hd__inv_1
