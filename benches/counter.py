@@ -70,6 +70,12 @@ def main():
     # ------------------------------------------------------------
     log = run(["vvp", "-n", images["counter_reset_tb"]], "counter_reset_tb.log")
     unknown = bench_figure(log, "unknown_outputs")
+    reset_failures = bench_figure(log, "failures")
+    print("reset test: %d failed checks" % reset_failures, file=sys.stderr)
+    failures += reset_failures
+    for line in log.splitlines():
+        if line.startswith(("first rising edge", "unknown:")):
+            print("reset test: %s" % line, file=sys.stderr)
 
     print("failures = %d" % failures)
     print("unknown_outputs = %d" % unknown)

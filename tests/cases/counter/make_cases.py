@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from lugatherm.model import Params, convert  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-LONG_WIDTH = 12
-SHORT_WIDTH = 7
+WIDTHS = {0: 12, 1: 7, 2: 14, 3: 12}   # reading mode: log2 of its window
+LONG, SHORT, LONGEST, CONTINUOUS = 0, 1, 2, 3
 RATIOS = (0.1, 0.578, 0.723, 0.9)
 V0_STEPS = (0.0, 0.45)
 BITS_PER_LINE = 64
@@ -58,10 +58,11 @@ def pattern(width, ones):
 # ------------------------------------------------------------
 # Writer
 # ------------------------------------------------------------
-def conversion(label, width, bits, count, por=-1):
+def conversion(label, mode, bits, count, por=-1):
+    width = WIDTHS[mode]
     if len(bits) != (1 << width) + 1:
         raise ValueError("%s: %d bits for a window of %d" % (label, len(bits), 1 << width))
-    lines = ["conversion %s short_read %d count %d por %d" % (label, int(width == SHORT_WIDTH), count, por)]
+    lines = ["conversion %s mode %d count %d por %d" % (label, mode, count, por)]
     text = "".join(str(int(bit)) for bit in bits)
     lines += [text[start:start + BITS_PER_LINE] for start in range(0, len(text), BITS_PER_LINE)]
     lines.append("end")
@@ -74,7 +75,7 @@ def write(name, notes, conversions, source=" from lugatherm.model"):
         f.write(HEADER % source)
         for note in notes:
             f.write("# %s\n" % note)
-        f.write("# conversion LABEL short_read S count EXPECTED por PERIOD, then bits b_0 .. b_N,\n")
+        f.write("# conversion LABEL mode M count EXPECTED por PERIOD, then bits b_0 .. b_N,\n")
         f.write("# b_N being the bit the channel shows after the window; por -1 is no reset.\n")
         for text in conversions:
             f.write(text)
@@ -88,26 +89,30 @@ def model_streams():
     items = []
     for ratio in RATIOS:
         for v0_step in V0_STEPS:
-            for width in (LONG_WIDTH, SHORT_WIDTH):
-                bits, count = model_stream(ratio, width, v0_step)
-                label = "d%.3f_v0%+.2fdv_n%d" % (ratio, v0_step, 1 << width)
-                items.append(conversion(label, width, bits, count))
+            for mode in (LONG, SHORT):
+                bits, count = model_stream(ratio, WIDTHS[mode], v0_step)
+                label = "d%.3f_v0%+.2fdv_n%d" % (ratio, v0_step, 1 << WIDTHS[mode])
+                items.append(conversion(label, mode, bits, count))
+    for ratio in RATIOS[1:3]:
+        bits, count = model_stream(ratio, WIDTHS[LONGEST], 0.0)
+        items.append(conversion("d%.3f_n16384" % ratio, LONGEST, bits, count))
     write("model_streams.txt",
-          ["Ideal channel, noiseless, back to back, the window length alternating.",
+          ["Ideal channel, noiseless, one request a reading, the window length alternating.",
            "v0 is vcm plus the given multiple of Iref*Ts/C_int."],
           items)
 
 
 def window_edges():
     items = []
-    for width in (SHORT_WIDTH, LONG_WIDTH):
+    for mode in (SHORT, LONG, LONGEST):
+        width = WIDTHS[mode]
         n = 1 << width
-        items.append(conversion("zeros_n%d" % n, width, pattern(width, []), 0))
-        items.append(conversion("full_scale_n%d" % n, width, pattern(width, range(1, n + 1)), n - 1))
-        items.append(conversion("last_only_n%d" % n, width, pattern(width, [n - 1]), 1))
-        items.append(conversion("after_only_n%d" % n, width, pattern(width, [n]), 0))
-        items.append(conversion("ones_n%d" % n, width, pattern(width, range(n + 1)), n))
-        items.append(conversion("first_only_n%d" % n, width, pattern(width, [0]), 1))
+        items.append(conversion("zeros_n%d" % n, mode, pattern(width, []), 0))
+        items.append(conversion("full_scale_n%d" % n, mode, pattern(width, range(1, n + 1)), n - 1))
+        items.append(conversion("last_only_n%d" % n, mode, pattern(width, [n - 1]), 1))
+        items.append(conversion("after_only_n%d" % n, mode, pattern(width, [n]), 0))
+        items.append(conversion("ones_n%d" % n, mode, pattern(width, range(n + 1)), n))
+        items.append(conversion("first_only_n%d" % n, mode, pattern(width, [0]), 1))
     write("window_edges.txt",
           ["All-0 and all-1 streams and streams whose only 1 sits at an edge of the window.",
            "ones_* and first_only_* set b_0, which the channel never does, to count",
@@ -115,24 +120,47 @@ def window_edges():
           items, source="")
 
 
+def continuous():
+    items = []
+    for ratio in (0.1, 0.578, 0.9):
+        bits, count = model_stream(ratio, WIDTHS[CONTINUOUS], 0.0)
+        items.append(conversion("run1_d%.3f_n4096" % ratio, CONTINUOUS, bits, count))
+    bits, count = model_stream(0.723, WIDTHS[SHORT], 0.0)
+    items.append(conversion("single_d0.723_n128", SHORT, bits, count))
+    for ratio in (0.723, 0.9):
+        bits, count = model_stream(ratio, WIDTHS[CONTINUOUS], V0_STEPS[1])
+        items.append(conversion("run2_d%.3f_v0%+.2fdv_n4096" % (ratio, V0_STEPS[1]), CONTINUOUS, bits, count))
+    bits, count = model_stream(0.578, WIDTHS[LONG], 0.0)
+    items.append(conversion("single_d0.578_n4096", LONG, bits, count))
+    write("continuous.txt",
+          ["Continuous readings: mode 3 conversions in a row are one run from one request,",
+           "which leaves mode 3 during its last reading."],
+          items)
+
+
 def power_on_reset():
-    long_723, _ = model_stream(0.723, LONG_WIDTH, 0.0)
-    short_578, count_578 = model_stream(0.578, SHORT_WIDTH, 0.0)
-    short_9, _ = model_stream(0.9, SHORT_WIDTH, 0.0)
-    long_1, count_1 = model_stream(0.1, LONG_WIDTH, 0.0)
-    short_723, count_723 = model_stream(0.723, SHORT_WIDTH, V0_STEPS[1])
-    items = [conversion("d0.723_n4096_por1000", LONG_WIDTH, long_723, -1, por=1000),
-             conversion("d0.578_n128", SHORT_WIDTH, short_578, count_578),
-             conversion("d0.900_n128_por5", SHORT_WIDTH, short_9, -1, por=5),
-             conversion("d0.100_n4096", LONG_WIDTH, long_1, count_1),
-             conversion("d0.723_v0+0.45dv_n128", SHORT_WIDTH, short_723, count_723)]
+    long_723, _ = model_stream(0.723, WIDTHS[LONG], 0.0)
+    short_578, count_578 = model_stream(0.578, WIDTHS[SHORT], 0.0)
+    short_9, _ = model_stream(0.9, WIDTHS[SHORT], 0.0)
+    long_1, count_1 = model_stream(0.1, WIDTHS[LONG], 0.0)
+    short_723, count_723 = model_stream(0.723, WIDTHS[SHORT], V0_STEPS[1])
+    run_578, count_run = model_stream(0.578, WIDTHS[CONTINUOUS], 0.0)
+    items = [conversion("d0.723_n4096_por1000", LONG, long_723, -1, por=1000),
+             conversion("d0.578_n128", SHORT, short_578, count_578),
+             conversion("d0.900_n128_por5", SHORT, short_9, -1, por=5),
+             conversion("d0.100_n4096", LONG, long_1, count_1),
+             conversion("run_d0.578_n4096", CONTINUOUS, run_578, count_run),
+             conversion("run_d0.723_n4096_por2000", CONTINUOUS, long_723, -1, por=2000),
+             conversion("run_d0.100_n4096", CONTINUOUS, long_1, count_1),
+             conversion("d0.723_v0+0.45dv_n128", SHORT, short_723, count_723)]
     write("power_on_reset.txt",
-          ["por_n pulses low inside the given period of two conversions, which must",
-           "end without valid; the counter then holds rst for its power-up clocks."],
+          ["por_n pulses low inside the given period of a conversion, which must end",
+           "without valid; the counter then waits for a request."],
           items)
 
 
 if __name__ == "__main__":
     model_streams()
     window_edges()
+    continuous()
     power_on_reset()
