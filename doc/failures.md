@@ -666,3 +666,27 @@ difference (about 1e-12 V at ss_cold, since the extraction adds only
 capacitance). The noiseless loop leaves the input-referred density as it
 is; with the schematic latch the open and the closed deck agree to ten
 digits.
+
+## 48. Counter clock tree switching through every reading
+
+The first routed counter with its four clock gates drew 3.22 uW through a
+4096-clock reading at the typical Liberty corner (`make sim BENCH=flow`,
+routed and extracted), of which 2.43 uW was the clock group. CTS had built
+a tree of clkbuf_16 cells under every gate, with three delay buffers and a
+dummy load to balance the first gate's registers against the gates below
+it, and eleven of those buffers switched on every clock of the reading.
+Fix: CTS is given clk alone (`CTS_ARGS = -clk_nets clk` in
+`flow/config.mk`), whose one sink is the first gate, and each gate drives
+its own registers, at most 17 clock pins within about 60 um, without
+buffers. The hold skew this leaves between the gated groups is repaired on
+the data paths.
+
+## 49. Counter leakage misread at the fast corner
+
+With both Liberty corners loaded, as the flow's final report has them,
+OpenSTA gave the unplaced counter a leakage of 145 nW at ff_n40C_1v95
+against 1.35 nW with that Liberty alone (the kit gives dfrtp_1 0.014 nW
+there), and a different figure again at ss_100C_1v60 when the fast Liberty
+was read first. Only the corner read first was right. Fix: the power
+figures come from one OpenROAD a corner (`flow/power_states.tcl`), each
+with a single Liberty, the routed database and its SPEF.
