@@ -670,8 +670,9 @@ digits.
 ## 48. Counter clock tree switching through every reading
 
 The first routed counter with its four clock gates drew 3.22 uW through a
-4096-clock reading at the typical Liberty corner (`make sim BENCH=flow`,
-routed and extracted), of which 2.43 uW was the clock group. CTS had built
+4096-clock reading at the typical Liberty corner (the flow bench's routed
+and extracted design, read by `flow/power_states.tcl`), of which 2.43 uW
+was the clock group. CTS had built
 a tree of clkbuf_16 cells under every gate, with three delay buffers and a
 dummy load to balance the first gate's registers against the gates below
 it, and eleven of those buffers switched on every clock of the reading.
