@@ -3,6 +3,7 @@
 # flow.py  Decimation counter through the stock ORFS flow
 # ==============================================================
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -10,15 +11,18 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from lugatherm.logic_reports import (ReportError, corner_slacks, drc_markers, flow_metric, route_checks,
-                                     worst_slacks)
+from lugatherm.logic_reports import (ReportError, corner_slacks, drc_markers, flow_metric, power_states,
+                                     route_checks, worst_slacks)
 
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
 WORK = os.path.join(RUN, "orfs")
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
-TIMEOUT_S = 540
+TIMEOUT_S = 570
 METRIC_TOLERANCE_NS = 0.01
+CLOCK_GATES = 4
+PERIOD_NS = 1179.941
+READING_CLOCKS = 128 + 4096
 
 FOLDER = os.path.join("sky130hd", "decim_counter", "base")
 REPORTS = os.path.join(WORK, "reports", FOLDER)
@@ -81,6 +85,23 @@ def main():
         raise RuntimeError("%d DRC markers in the report against %d in the router's metrics" % (markers, router))
     checks = route_checks(read(os.path.join(REPORTS, "6_route_check.rpt")))
 
+    # ------------------------------------------------------------
+    # Clock gates and power
+    # ------------------------------------------------------------
+    # The power reports set the gated trees' activity by the gates' names,
+    # so the routed netlist must hold every gate, as the kit's cell.
+    netlist = read(os.path.join(WORK, "results", FOLDER, "6_final.v"))
+    gates = len(re.findall(r"(?m)^\s*sky130_fd_sc_hd__dlclkp_\d+\s", netlist))
+    if gates != CLOCK_GATES:
+        raise RuntimeError("the routed counter holds %d clock gates, not %d" % (gates, CLOCK_GATES))
+
+    power = {corner: power_states(read(os.path.join(REPORTS, "6_power_%s.rpt" % corner)))
+             for corner in ("fast", "slow", "typical")}
+    idle_uw = power["fast"]["idle"]["Total"]["total"] * 1e6
+    leakage_uw = power["slow"]["idle"]["Total"]["leakage"] * 1e6
+    reading_typical_uw = power["typical"]["reading"]["Total"]["total"] * 1e6
+    reading_fast_uw = power["fast"]["reading"]["Total"]["total"] * 1e6
+
     cells = flow_metric(metrics, "finish__design__instance__count__stdcell")
     taps = flow_metric(metrics, "finish__design__instance__count__class:tap_cell")
 
@@ -91,6 +112,11 @@ def main():
     print("hold_slack_ns = %.4f" % hold)
     print("violations = %d" % (markers + checks["antenna_nets"] + checks["unrouted_nets"]))
     print("cells = %d" % (cells - taps))
+    print("idle_power_uw = %.4f" % idle_uw)
+    print("idle_leakage_slow_uw = %.4f" % leakage_uw)
+    print("reading_power_typical_uw = %.4f" % reading_typical_uw)
+    print("reading_power_fast_uw = %.4f" % reading_fast_uw)
+    print("reading_energy_typical_nj = %.3f" % (reading_typical_uw * READING_CLOCKS * PERIOD_NS * 1e-6))
     print("flow took %.1f minutes" % minutes, file=sys.stderr)
 
 

@@ -20,7 +20,7 @@ set_timing_derate -late  1.05
 # ------------------------------------------------------------
 # bs leaves the channel through its buf_2, and the tag's logic drives the rest
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2    -pin X [get_ports {bs short_read por_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2    -pin X [get_ports {bs start mode[*] por_n}]
 set_load 0.010 [all_outputs]
 
 # ------------------------------------------------------------
@@ -35,10 +35,20 @@ set_input_delay -clock clk -clock_fall -max 1.10 [get_ports bs]
 set_input_delay -clock clk -clock_fall -min 0.40 [get_ports bs]
 
 # ------------------------------------------------------------
-# short_read, from the tag's logic at clk rising
+# start and mode, from the tag's logic at clk rising
 # ------------------------------------------------------------
-set_input_delay -clock clk -max 2.00 [get_ports short_read]
-set_input_delay -clock clk -min 0.20 [get_ports short_read]
+# start also reaches the enable of the first clock gate, whose latch is
+# open while clk is low, so it is checked against the next clk rising there.
+set_input_delay -clock clk -max 2.00 [get_ports {start mode[*]}]
+set_input_delay -clock clk -min 0.20 [get_ports {start mode[*]}]
+
+# ------------------------------------------------------------
+# en, to the channel's clock gate at clk rising
+# ------------------------------------------------------------
+# The channel gates its clock with en in a dlclkp_1, whose GATE setup at
+# ss_100C_1v60 is at most 1.35 ns and whose hold is negative.
+set_output_delay -clock clk -max  1.40 [get_ports en]
+set_output_delay -clock clk -min -0.05 [get_ports en]
 
 # ------------------------------------------------------------
 # rst, captured by the channel at clk falling

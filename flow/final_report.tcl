@@ -1,5 +1,5 @@
 # ==============================================================
-# final_report.tcl  Corner slacks and route checks of the counter
+# final_report.tcl  Corner slacks, route checks and power of the counter
 # ==============================================================
 # The flow sources this at the end of its final report, after it has read
 # the extracted parasitics, so the figures are those of its own timing.
@@ -51,14 +51,33 @@ set path_report $::env(REPORTS_DIR)/6_port_paths.rpt
 file delete $path_report
 foreach corner $::env(CORNERS) {
     foreach delay {max min} {
-        foreach port {bs short_read} {
+        foreach port {bs start mode[*]} {
             report_checks -corner $corner -path_delay $delay -from [get_ports $port] \
                 -format full_clock_expanded >> $path_report
         }
-        foreach port {rst count[*] valid} {
+        foreach port {en rst count[*] valid} {
             report_checks -corner $corner -path_delay $delay -to [get_ports $port] \
                 -format full_clock_expanded >> $path_report
         }
     }
 }
 check_setup -verbose >> $path_report
+
+# ------------------------------------------------------------
+# Power while idle and through a reading
+# ------------------------------------------------------------
+# One OpenROAD a Liberty corner reads the routed design and its SPEF, since
+# with both corners loaded here the fast corner's leakage is misread.
+set power_sdc $::env(RESULTS_DIR)/6_power.sdc
+write_sdc $power_sdc
+foreach {corner lib} [list fast $::env(FAST_LIB_FILES) slow $::env(SLOW_LIB_FILES) \
+                          typical $::env(TYPICAL_LIB_FILE)] {
+    set ::env(POWER_ODB)    $::env(RESULTS_DIR)/6_final.odb
+    set ::env(POWER_LIB)    $lib
+    set ::env(POWER_SDC)    $power_sdc
+    set ::env(POWER_SPEF)   $::env(RESULTS_DIR)/6_final.spef
+    set ::env(POWER_REPORT) $::env(REPORTS_DIR)/6_power_$corner.rpt
+    exec [info nameofexecutable] -no_init -no_splash -exit \
+        [file join [file dirname [info script]] power_states.tcl] \
+        >& $::env(REPORTS_DIR)/6_power_$corner.log
+}

@@ -120,3 +120,63 @@ def flow_metric(text, key):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ReportError("%s = %r is not a number" % (key, value))
     return float(value)
+
+
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
+POWER_COLUMNS = ("internal", "switching", "leakage", "total")
+POWER_STATES = ("idle", "reading")
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+
+def power_states(text, states=POWER_STATES):
+    """{state: {group: {column: W}}} from report_power tables, each after a 'state NAME' line."""
+    table = {}
+    state = None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or set(line.strip()) == {"-"}:
+            continue
+        if fields[0] == "state":
+            if len(fields) != 2 or fields[1] not in states:
+                raise ReportError("line %d names no state of %s: %r" % (number, ", ".join(states), line))
+            if fields[1] in table:
+                raise ReportError("state %s is reported twice" % fields[1])
+            state = fields[1]
+            table[state] = {}
+            continue
+        if state is None:
+            raise ReportError("line %d comes before any state: %r" % (number, line))
+        if fields == ["Group", "Internal", "Switching", "Leakage", "Total"]:
+            continue
+        if fields == ["Power", "Power", "Power", "Power", "(Watts)"]:
+            continue
+        if len(fields) == 3 and all(re.fullmatch(NUMBER + "%", field) for field in fields):
+            continue
+        if len(fields) != 6 or fields[0] not in POWER_GROUPS or not re.fullmatch(NUMBER + "%", fields[5]):
+            raise ReportError("line %d of the power report is not 'group four figures share': %r" % (number, line))
+        if fields[0] in table[state]:
+            raise ReportError("%s is reported twice in state %s" % (fields[0], state))
+        values = []
+        for field in fields[1:5]:
+            if not re.fullmatch(NUMBER, field):
+                raise ReportError("line %d holds %r as a power" % (number, field))
+            value = float(field)
+            if not math.isfinite(value) or value < 0:
+                raise ReportError("line %d holds a power of %r" % (number, field))
+            values.append(value)
+        table[state][fields[0]] = dict(zip(POWER_COLUMNS, values))
+
+    for state in states:
+        if state not in table:
+            raise ReportError("the power report lacks state %s" % state)
+        missing = [group for group in POWER_GROUPS if group not in table[state]]
+        if missing:
+            raise ReportError("state %s lacks %s" % (state, ", ".join(missing)))
+        total = table[state]["Total"]
+        parts = sum(table[state][group]["total"] for group in POWER_GROUPS[:-1])
+        columns = sum(total[column] for column in POWER_COLUMNS[:3])
+        for name, value in (("groups", parts), ("columns", columns)):
+            if abs(value - total["total"]) > 1e-3 * total["total"] + 1e-12:
+                raise ReportError("state %s: the %s sum to %.6g W against a total of %.6g W"
+                                  % (state, name, value, total["total"]))
+    return table

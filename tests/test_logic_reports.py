@@ -6,7 +6,7 @@ import json
 import pytest
 
 from lugatherm.logic_reports import (ReportError, bench_figure, case_conversions, corner_slacks, drc_markers,
-                                     flow_metric, route_checks, worst_slacks)
+                                     flow_metric, power_states, route_checks, worst_slacks)
 
 # ------------------------------------------------------------
 # Texts in the formats the benches and the flow write
@@ -43,13 +43,32 @@ violation type: Metal Spacing
 """
 
 CASE = """# comment
-conversion a short_read 1 count 0 por -1
+conversion a mode 1 count 0 por -1
 0101
 end
-conversion b short_read 0 count 1 por -1
+conversion b mode 0 count 1 por -1
 1
 end
 """
+
+
+POWER_TABLE = """Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential           {seq} 0.000000e+00 8.042567e-10 {seq_total}  75.7%
+Combinational        0.000000e+00 0.000000e+00 5.117594e-10 5.117594e-10   0.5%
+Clock                2.576912e-08 0.000000e+00 8.209074e-11 2.585121e-08  23.9%
+Macro                0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+Pad                  0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+----------------------------------------------------------------
+Total                {internal} 0.000000e+00 1.398107e-09 {total} 100.0%
+                          98.7%       0.0%       1.3%
+"""
+
+POWER = ("state idle\n" + POWER_TABLE.format(seq="8.116588e-08", seq_total="8.197014e-08",
+                                              internal="1.069350e-07", total="1.083331e-07")
+         + "state reading\n" + POWER_TABLE.format(seq="8.755772e-07", seq_total="8.763867e-07",
+                                                  internal="9.013081e-07", total="9.027062e-07"))
 
 
 # ------------------------------------------------------------
@@ -154,3 +173,30 @@ def test_flow_metric_reads_a_number():
 def test_flow_metric_refuses_missing_or_garbled(text):
     with pytest.raises(ReportError):
         flow_metric(text, "key")
+
+
+# ------------------------------------------------------------
+# Power states
+# ------------------------------------------------------------
+def test_power_states_read_both_tables():
+    table = power_states(POWER)
+    assert table["idle"]["Total"]["total"] == pytest.approx(1.083331e-07)
+    assert table["idle"]["Total"]["leakage"] == pytest.approx(1.398107e-09)
+    assert table["reading"]["Sequential"]["internal"] == pytest.approx(8.755772e-07)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    POWER[:POWER.index("state reading")],
+    POWER.replace("state reading", "state busy"),
+    POWER + "state idle\n",
+    POWER.replace("Pad                  0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%\n", "", 1),
+    POWER.replace("1.083331e-07", "2.083331e-07"),
+    POWER.replace("5.117594e-10 5.117594e-10", "5.117594e-10 nan", 1),
+    POWER.replace("Clock ", "Clocks", 1),
+    POWER.replace("state idle\n", "state idle\nError: no liberty\n"),
+    "Sequential 1e-9 0 0 1e-9 100.0%\n" + POWER,
+])
+def test_power_states_refuse_missing_garbled_or_doubled(text):
+    with pytest.raises(ReportError):
+        power_states(text)
