@@ -684,3 +684,28 @@ the times to 15.9 us (ss_cold) and 12.0 us (ff_hot). With it, the DC
 solve of bias_dc at ss_cold and 0 C settled on a second point (vcp at
 42 mV, ratio 0.638 against 0.578), so those switches are not in the cell,
 and the slow return stands open.
+
+## 49. Counter clock tree switching through every reading
+
+The first routed counter with its four clock gates drew 3.22 uW through a
+4096-clock reading at the typical Liberty corner (the flow bench's routed
+and extracted design, read by `flow/power_states.tcl`), of which 2.43 uW
+was the clock group. CTS had built
+a tree of clkbuf_16 cells under every gate, with three delay buffers and a
+dummy load to balance the first gate's registers against the gates below
+it, and eleven of those buffers switched on every clock of the reading.
+Fix: CTS is given clk alone (`CTS_ARGS = -clk_nets clk` in
+`flow/config.mk`), whose one sink is the first gate, and each gate drives
+its own registers, at most 17 clock pins within about 60 um, without
+buffers. The hold skew this leaves between the gated groups is repaired on
+the data paths.
+
+## 50. Counter leakage misread at the fast corner
+
+With both Liberty corners loaded, as the flow's final report has them,
+OpenSTA gave the unplaced counter a leakage of 145 nW at ff_n40C_1v95
+against 1.35 nW with that Liberty alone (the kit gives dfrtp_1 0.014 nW
+there), and a different figure again at ss_100C_1v60 when the fast Liberty
+was read first. Only the corner read first was right. Fix: the power
+figures come from one OpenROAD a corner (`flow/power_states.tcl`), each
+with a single Liberty, the routed database and its SPEF.
