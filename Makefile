@@ -151,7 +151,7 @@ plots: $(VENV)/plots-ready layout model-trim-4096 model-noise
 # ==============================================================
 # Model records outside CI
 # ==============================================================
-.PHONY: model-trim-4096 model-trim-16384 missing-clock model-noise
+.PHONY: model-trim-4096 model-trim-16384 missing-clock model-noise counter-power
 MODEL_CORNERS := tt,ss_cold,ff_hot
 MODEL_TEMPS   := 0,10,20,30,40,50,60,70
 MODEL_JOBS    ?= 2
@@ -170,6 +170,12 @@ model-trim-16384: $(VENV)/ready layout
 		-j $(MODEL_JOBS) --out build/model_trim_16384/runs
 	python3 benches/model_records.py trim build/model_trim_16384/runs/spec/model_reading \
 		--corners $(MODEL_CORNERS) --clocks 16384 --out build/model_trim_16384
+
+# The counter's power through a reading, which the channel bench's energy
+# reads; the flow bench fails once it no longer matches the flow
+counter-power: $(VENV)/ready
+	signoff sim signoff/lugatherm.toml flow --out build/counter_power
+	python3 benches/flow.py --record build/counter_power/spec/flow/tt/command.log flow/counter_power.toml
 
 # Counts that a reader's pause of 1 to 10 us adds, at each corner
 missing-clock: $(VENV)/ready layout
