@@ -100,10 +100,10 @@ XMIc   vcp      start  gnd      gnd     sky130_fd_pr__nfet_01v8  w=1     l=1   a
 * ==============================================================
 * Comparator reference vcm, gates only
 * ==============================================================
-* one Iptat unit, 0.25 uA: vcm is a Vbe at a quarter of the core density
-XMMp   sourcem  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
-* cascode, W = 2 um for one unit of 0.25 uA
-XMMk   vcm      vcp  sourcem  vdda_i  sky130_fd_pr__pfet_01v8  w=2  l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* half an Iptat unit, 0.125 uA: vcm is a Vbe at an eighth of the core
+* density. The branch also carries vhold's replica diode above Qcm, and
+* has no cascode: the stack leaves 0.24 V across the unit at ss_cold.
+XMMp   gatehold  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XQcm   gnd  gnd  vcm  sky130_fd_pr__pnp_05v5_W3p40L3p40
 * 2 pF holds the comparator's kickback to about 2 mV peak-to-peak
 XCcma  vcm  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6
@@ -112,18 +112,16 @@ XCcmb  vcm  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6
 * ==============================================================
 * Holding node vhold, replica-biased NMOS follower
 * ==============================================================
-* replica: pnp at the vcm density plus one follower unit
-XMHp   gatehold  vgp       vdda_i    vdda_i  sky130_fd_pr__pfet_01v8  w=1   l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMHr   gatehold  gatehold  emitter5  gnd     sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9   as=2.9   pd=20.58  ps=20.58
-XQ5    gnd  gnd  emitter5  sky130_fd_pr__pnp_05v5_W3p40L3p40
-* follower, four units: vhold = vcm at 1 uA, 0.5 uA standing plus the load
+* replica: half a follower unit at half a unit's current, above Qcm
+XMHr   gatehold  gatehold  vcm  gnd     sky130_fd_pr__nfet_01v8  w=5   l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+* follower, three units: vhold = vcm at 0.75 uA, 0.11 uA standing plus
+* the load, whose (1 - D)*Iref stays near 0.55 uA at every corner
 XMHa   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
 XMHb   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
 XMHc   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
-XMHd   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58
-* standing 0.5 uA from two vbn units
-XMHs   vhold   vbn       gnd    gnd  sky130_fd_pr__nfet_01v8  w=4   l=4  ad=1.16 as=1.16 pd=8.58   ps=8.58
-XMHt   vhold   vbn       gnd    gnd  sky130_fd_pr__nfet_01v8  w=4   l=4  ad=1.16 as=1.16 pd=8.58   ps=8.58
+* standing 0.11 uA from half a vbn unit, cut for power; it keeps the
+* follower on through runs of ones, when vhold carries no load
+XMHs   vhold   vbn       gnd    gnd  sky130_fd_pr__nfet_01v8  w=2   l=4  ad=0.58 as=0.58 pd=4.58   ps=4.58
 * 2 pF takes the edge charge of the steering pair
 XCholda  vhold  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6
 XCholdb  vhold  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6

@@ -46,8 +46,8 @@ XRn11  rn10   gnd    gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 * small pair keeps the pole at the Rn node high; offset is trimmed out
 XMNa  load1   emitter3  tail  gnd  sky130_fd_pr__nfet_01v8  w=8  l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
 XMNb  stage1  force     tail  gnd  sky130_fd_pr__nfet_01v8  w=8  l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
-* tail 0.1 uA keeps gm1 low against the loop's feedback factor of about 5
-XMT   tail    vbn       gnd   gnd  sky130_fd_pr__nfet_01v8  w=1.6  l=4  ad=0.464  as=0.464  pd=3.78  ps=3.78
+* tail 0.05 uA keeps gm1 low against the loop's feedback factor of about 5
+XMT   tail    vbn       gnd   gnd  sky130_fd_pr__nfet_01v8  w=0.8  l=4  ad=0.232  as=0.232  pd=2.18  ps=2.18
 * load W/L = 1 so that the OTA cannot latch in a high-current state
 XMLa  load1   load1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMLb  stage1  load1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -55,12 +55,13 @@ XMLb  stage1  load1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=4  l=4  ad=1.16 
 * ==============================================================
 * OTA second stage, Miller Cc with nulling Rz
 * ==============================================================
-* 0.75 uA, six times the load's W at six times its current
+* 0.375 uA, the sink's current
 XMO   vco     stage1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=24 l=4   ad=6.96  as=6.96  pd=48.58  ps=48.58
+* sink, one and a half vbn units: halved with the tail for power, so
+* gm1 and gm2 fall together and the second pole keeps its ratio
 XMSa  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMSb  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMSc  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58   ps=8.58
-* 5 pF, loop crossover 180 to 240 kHz, four 25 um units
+XMSb  vco     vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=2  l=4   ad=0.58  as=0.58  pd=4.58   ps=4.58
+* 5 pF, loop crossover 80 to 120 kHz, four 25 um units
 XCca  stage1  miller  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
 XCcb  stage1  miller  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
 XCcc  stage1  miller  sky130_fd_pr__cap_mim_m3_1  w=25  l=25

@@ -58,9 +58,8 @@ XRpd  rp_leg2   emitter2  gnd  sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 * pair WL = 60 um2 for 0.44 mV sigma
 XMNa  load1    x    tail  gnd  sky130_fd_pr__nfet_01v8  w=20  l=3  ad=5.8   as=5.8   pd=40.58  ps=40.58
 XMNb  stage1   y    tail  gnd  sky130_fd_pr__nfet_01v8  w=20  l=3  ad=5.8   as=5.8   pd=40.58  ps=40.58
-* tail 0.5 uA, two vbn units
-XMTa  tail     vbn  gnd   gnd  sky130_fd_pr__nfet_01v8  w=4   l=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMTb  tail     vbn  gnd   gnd  sky130_fd_pr__nfet_01v8  w=4   l=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
+* tail 0.375 uA, one and a half vbn units, equal to the sink below
+XMTa  tail     vbn  gnd   gnd  sky130_fd_pr__nfet_01v8  w=6   l=4  ad=1.74  as=1.74  pd=12.58  ps=12.58
 * load W/L = 1, WL = 64 um2: 0.5 mV input-referred sigma
 * A strong-inversion load cannot carry the tail current of the
 * high-current state, which then latches; W/L = 1 carries ten times it.
@@ -72,8 +71,10 @@ XMLb  stage1   load1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=8  l=8  ad=2.32
 * ==============================================================
 * twice the load's W at twice its current, no systematic offset
 XMO   vgo      stage1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=16 l=8   ad=4.64  as=4.64  pd=32.58 ps=32.58
-XMSa  vgo      vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMSb  vgo      vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=4  l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58
+* sink 0.375 uA, cut from two units with the tail for power. A deeper cut
+* slows the amplifier's slew after the start-up releases, and past the
+* vdd_min crossing on 70 us ramps at ss_cold.
+XMSa  vgo      vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=6  l=4   ad=1.74  as=1.74  pd=12.58 ps=12.58
 * 6.3 pF, loop crossover 50 to 80 kHz, four 28 um units
 XCca  stage1   miller  sky130_fd_pr__cap_mim_m3_1  w=28  l=28
 XCcb  stage1   miller  sky130_fd_pr__cap_mim_m3_1  w=28  l=28

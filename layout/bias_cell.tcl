@@ -154,7 +154,7 @@ proc pnp_array {x y} {
 # The order in a row is the matching: units interdigitated, the halves
 # of each amplifier pair and load about a common centre. In the PMOS
 # mirror row every group (M1, M2, k, a, b, M4, Q) is centred on a dummy
-# unit. A row of 28 units has no centre that a group of three can share,
+# unit. A group of three has no mirror-image places about the dummy,
 # so a sits at -3, +1, +2 and b at +3, -1, -2 units from the dummy.
 set rows {
     {
@@ -220,25 +220,21 @@ set rows {
         {pnp_array}
         {pnp q3  xctat_emitter3}
         {pnp qcm vcm}
-        {pnp q5  emitter5}
     }
     {
         {mos n mnp_a1 10 3   xptat_load1  x_ptat  xptat_tail}
         {mos n mnp_b1 10 3   xptat_stage1 y_ptat  xptat_tail}
         {mos n mnp_b2 10 3   xptat_stage1 y_ptat  xptat_tail}
         {mos n mnp_a2 10 3   xptat_load1  x_ptat  xptat_tail}
-        {mos n mtp_a  4 4    xptat_tail vbn gnd}
-        {mos n mtp_b  4 4    xptat_tail vbn gnd}
-        {mos n msp_a  4 4    vgp vbn gnd}
-        {mos n msp_b  4 4    vgp vbn gnd}
+        {mos n mtp_a  6 4    xptat_tail vbn gnd}
+        {mos n msp_a  6 4    vgp vbn gnd}
         {mos n mnc_a1 4 2    xctat_load1  xctat_emitter3 xctat_tail}
         {mos n mnc_b1 4 2    xctat_stage1 force xctat_tail}
         {mos n mnc_b2 4 2    xctat_stage1 force xctat_tail}
         {mos n mnc_a2 4 2    xctat_load1  xctat_emitter3 xctat_tail}
-        {mos n mtc    1.6 4  xctat_tail vbn gnd}
+        {mos n mtc    0.8 4  xctat_tail vbn gnd}
         {mos n msc_a  4 4    vgc vbn gnd}
-        {mos n msc_b  4 4    vgc vbn gnd}
-        {mos n msc_c  4 4    vgc vbn gnd}
+        {mos n msc_b  2 4    vgc vbn gnd}
     }
     {
         {mos n mdk    16 1  sum vbc sinkd}
@@ -254,19 +250,17 @@ set rows {
         {mos n mnd    4 4   vbndiode vbndiode gnd}
         {mos n mcd    1 20  vbc vbc gnd}
         {mos n mps    4 4   vcp vbn gnd}
-        {mos n mhr    10 1  gatehold gatehold emitter5}
+        {mos n mhr    5 1   gatehold gatehold vcm}
         {mos n mha    10 1  vdda_i gatehold vhold}
         {mos n mhb    10 1  vdda_i gatehold vhold}
         {mos n mhc    10 1  vdda_i gatehold vhold}
-        {mos n mhd    10 1  vdda_i gatehold vhold}
-        {mos n mhs    4 4   vhold vbn gnd}
-        {mos n mht    4 4   vhold vbn gnd}
+        {mos n mhs    2 4   vhold vbn gnd}
         {mos n mus    2 8   start vbn gnd}
         {mos n mig    1 1   vgp start gnd}
         {mos n mic    1 1   vcp start gnd}
     }
     {
-        {mos p mmp  1 4  sourcem vgp vdda_i}
+        {mos p mmp  1 8  gatehold vgp vdda_i}
         {mos p mnp  1 4  vbndiode vgp vdda_i}
         {mos p m4a  1 4  source4 vgc vdda_i}
         {mos p mqa  1 4  sourceq vgp vdda_i}
@@ -294,7 +288,6 @@ set rows {
         {mos p mqb  1 4  sourceq vgp vdda_i}
         {mos p m4d  1 4  source4 vgc vdda_i}
         {mos p mcp  1 4  sourcec vgp vdda_i}
-        {mos p mhp  1 4  gatehold vgp vdda_i}
     }
     {
         {mos p m1k_a  4 1   x_ptat vcp source1}
@@ -307,7 +300,6 @@ set rows {
         {mos p mbk  6 1     sum vcp sourceb}
         {mos p mkk  8 1     iptat vcp sourcek}
         {mos p mck  2 1     vbc vcp sourcec}
-        {mos p mmk  2 1     vcm vcp sourcem}
         {mos p mpd  0.42 20 vcp vcp vdda_i}
         {mos p mua  0.42 20 pullup1 vbc vdda_i}
         {mos p mub  0.42 20 pullup2 vbc pullup1}
