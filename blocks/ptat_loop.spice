@@ -75,7 +75,7 @@ XMO   vgo      stage1  vdda_i  vdda_i  sky130_fd_pr__pfet_01v8  w=16 l=8   ad=4.
 * slows the amplifier's slew after the start-up releases, and past the
 * vdd_min crossing on 70 us ramps at ss_cold.
 XMSa  vgo      vbn     gnd     gnd     sky130_fd_pr__nfet_01v8  w=6  l=4   ad=1.74  as=1.74  pd=12.58 ps=12.58
-* 6.3 pF, loop crossover 50 to 80 kHz, four 28 um units
+* 6.3 pF, loop crossover 38 to 60 kHz, four 28 um units
 XCca  stage1   miller  sky130_fd_pr__cap_mim_m3_1  w=28  l=28
 XCcb  stage1   miller  sky130_fd_pr__cap_mim_m3_1  w=28  l=28
 XCcc  stage1   miller  sky130_fd_pr__cap_mim_m3_1  w=28  l=28

@@ -666,3 +666,26 @@ difference (about 1e-12 V at ss_cold, since the extraction adds only
 capacitance). The noiseless loop leaves the input-referred density as it
 is; with the schematic latch the open and the closed deck agree to ten
 digits.
+
+## 48. Power cut: the PTAT amplifier halved
+
+The first cut of the analog current halved the PTAT amplifier's tail and
+second-stage sink together (two vbn units to one each). The pole ratio
+held, but the phase margin at ss_cold fell from 71 to 49 deg (ptat_lg,
+schematic): the crossover came down to 27 kHz, next to the vbn filter's
+40 kHz pole, and the nulling resistor's left-half-plane zero moved out to
+about 1.5 MHz as 1/gm2 rose towards Rz. A tail of one unit with a sink of
+one and a half units kept 55 deg but ran the second stage at 1.4 times the
+load's current density, and the systematic offset raised Iptat in every
+mirror by 0.33 %. Fix: tail and sink stay equal, at one and a half units.
+
+## 49. Power cut: start-up late after the amplifiers were cut deeper
+
+With the PTAT amplifier at 1.25 units for tail and sink and the CTAT
+amplifier at a third of its currents, the extracted cell reached its
+working branch 10.0 us after the source crossed vdd_min on the 70 us ramp
+at ss_cold (startup_branch, limit 0 us, -3.2 us before). Either cut alone
+cost 8 to 12 us. After the injectors release, the PTAT amplifier slews
+vgp back at its tail current over Cc, and the CTAT amplifier pulls vgc
+down with its sink alone. Fix: the PTAT amplifier keeps 1.5 units and the
+CTAT amplifier half its currents, which gives -3.4 us.
