@@ -100,10 +100,10 @@ XMIc   vcp      start  gnd      gnd     sky130_fd_pr__nfet_01v8  w=1     l=1   a
 * ==============================================================
 * Comparator reference vcm, gates only
 * ==============================================================
-* half an Iptat unit, 0.125 uA: vcm is a Vbe at an eighth of the core
-* density. The branch also carries vhold's replica diode above Qcm, and
-* has no cascode: the stack leaves 0.24 V across the unit at ss_cold.
-XMMp   gatehold  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=8  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* one Iptat unit, 0.25 uA: vcm is a Vbe at a quarter of the core density
+* The branch also carries vhold's replica diode above Qcm, and has no
+* cascode: the stack leaves 0.24 V across the unit at ss_cold.
+XMMp   gatehold  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1  l=4  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XQcm   gnd  gnd  vcm  sky130_fd_pr__pnp_05v5_W3p40L3p40
 * 2 pF holds the comparator's kickback to about 2 mV peak-to-peak
 XCcma  vcm  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6
@@ -112,8 +112,8 @@ XCcmb  vcm  gnd  sky130_fd_pr__cap_mim_m3_1  w=22.6  l=22.6
 * ==============================================================
 * Holding node vhold, replica-biased NMOS follower
 * ==============================================================
-* replica: half a follower unit at half a unit's current, above Qcm
-XMHr   gatehold  gatehold  vcm  gnd     sky130_fd_pr__nfet_01v8  w=5   l=1  ad=1.45  as=1.45  pd=10.58  ps=10.58
+* replica: one follower unit on the vcm branch, above Qcm
+XMHr   gatehold  gatehold  vcm  gnd     sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9   as=2.9   pd=20.58  ps=20.58
 * follower, three units: vhold = vcm at 0.75 uA, 0.11 uA standing plus
 * the load, whose (1 - D)*Iref stays near 0.55 uA at every corner
 XMHa   vdda_i  gatehold  vhold  gnd  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58

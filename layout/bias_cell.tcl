@@ -250,7 +250,7 @@ set rows {
         {mos n mnd    4 4   vbndiode vbndiode gnd}
         {mos n mcd    1 20  vbc vbc gnd}
         {mos n mps    4 4   vcp vbn gnd}
-        {mos n mhr    5 1   gatehold gatehold vcm}
+        {mos n mhr    10 1  gatehold gatehold vcm}
         {mos n mha    10 1  vdda_i gatehold vhold}
         {mos n mhb    10 1  vdda_i gatehold vhold}
         {mos n mhc    10 1  vdda_i gatehold vhold}
@@ -260,7 +260,7 @@ set rows {
         {mos n mic    1 1   vcp start gnd}
     }
     {
-        {mos p mmp  1 8  gatehold vgp vdda_i}
+        {mos p mmp  1 4  gatehold vgp vdda_i}
         {mos p mnp  1 4  vbndiode vgp vdda_i}
         {mos p m4a  1 4  source4 vgc vdda_i}
         {mos p mqa  1 4  sourceq vgp vdda_i}

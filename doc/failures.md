@@ -689,3 +689,13 @@ cost 8 to 12 us. After the injectors release, the PTAT amplifier slews
 vgp back at its tail current over Cc, and the CTAT amplifier pulls vgc
 down with its sink alone. Fix: the PTAT amplifier keeps 1.5 units and the
 CTAT amplifier half its currents, which gives -3.4 us.
+
+## 50. Power cut: vcm at half a unit
+
+The vcm branch, with the replica diode on it, was first run at half an
+Iptat unit (0.17 uA saved at ff_hot). vcm fell by 19 to 21 mV at every
+corner. The model bench at ss_cold then stopped in its comparator run (a
+decision of 0 at 10 uV above the measured threshold), and the channel
+bench at ff_hot stopped in its edge-delay check (an edge 42.25 ns after
+its reference, against 40 ns). The cause of either stop was not traced.
+Fix: the vcm branch stays at one unit, as before the cut.
