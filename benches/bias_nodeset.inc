@@ -11,3 +11,4 @@
 + v(xdut.vcp)={vdd-1.5} v(xdut.vbn)=0.55 v(xdut.xmirrors.vbc)=0.85
 + v(xdut.xptat.x)={guess_x} v(xdut.xptat.y)={guess_y} v(xdut.xctat.force)={guess_force}
 + v(xdut.xctat.emitter3)={guess_emitter3} v(xdut.xmirrors.sum)=0.65 v(vcm)=0.65
++ v(xdut.xmirrors.en_a)={vdd-0.025} v(xdut.xmirrors.en_b)=0

@@ -104,6 +104,7 @@ NODESET = """.nodeset v({p}vdda_i)={{vdd-0.025}} v({p}xbias.vgp)={{vdd-1.15}} v(
 + v({p}xbias.vcp)={{vdd-1.5}} v({p}xbias.vbn)=0.55 v({p}xbias.xmirrors{s}vbc)=0.85
 + v({p}xbias.xptat{s}x)=0.68 v({p}xbias.xptat{s}y)=0.68 v({p}xbias.xctat{s}force)=0.66
 + v({p}xbias.xctat{s}emitter3)=0.66 v({p}xbias.xmirrors{s}sum)=0.65 v({p}vcm)=0.65
++ v({p}xbias.xmirrors{s}en_a)={{vdd-0.025}} v({p}xbias.xmirrors{s}en_b)=0
 """
 
 INCLUDES = """.include {header}

@@ -151,6 +151,7 @@ def nodeset(corner, prefix=""):
             "+ v({p}xbias.vcp)={{vdd-1.5}} v({p}xbias.vbn)=0.55 v({p}xbias.xmirrors{s}vbc)=0.85\n"
             "+ v({p}xbias.xptat{s}x)={x:.4f} v({p}xbias.xptat{s}y)={x:.4f} v({p}xbias.xctat{s}force)={f:.4f}\n"
             "+ v({p}xbias.xctat{s}emitter3)={f:.4f} v({p}xbias.xmirrors{s}sum)=0.65 v({p}vcm)={m:.4f}\n"
+            "+ v({p}xbias.xmirrors{s}en_a)={{vdd-0.025}} v({p}xbias.xmirrors{s}en_b)=0\n"
             ).format(p=prefix, s=s, x=vbe, f=vbe - 0.02, m=vbe - 0.03)
 
 
