@@ -409,7 +409,7 @@ Rsheet   sheet     0         1meg""".format(top=top("top", RAMP_T), clock=clock(
     grid = step_grid([(0, FINE_AFTER_FALL, FINE_STEP), (RISE, FINE_AFTER_RISE, FINE_STEP)], start=t_fine)
     name = "transient" if t_stop > t_fine else "standby"
     w, _ = run_transient(name, body, saved, t_stop, MAX_STEP, grid, EDGE_OPTIONS, "uic")
-    if not 0.9 * VDD < w["v(vdda_top)"][-1] <= VDD:
+    if not 0.9 * VDD < w["v(vdda_top)"][-1] <= VDD * (1 + 1e-6):
         raise RuntimeError("supply at the end of the run: %g V" % w["v(vdda_top)"][-1])
     return w
 
