@@ -54,14 +54,22 @@ or longer, at every corner. On ramps of 50 us and shorter it is late by up
 to 10.7 us, and 50 us after the crossing its currents are still within
 0.017 % of their DC values.
 
-The decimation counter, `rtl/decim_counter.sv`, drives rst. It holds rst
-from the tag's power-on reset and for 128 clocks after its release, then
-counts the ones of bs at the rising edges over 4096 clocks (128 with
-short_read), loads count and pulses valid at the last sample, and holds rst
-for 3 clocks between conversions. It is synthesised and routed on
+The channel has a power-down input en. While en is low every gate line of
+the bias cell sits at its off rail, the start-up and the amplifiers' tails
+are off, a series device cuts the start-up's pull-up, and an integrated
+clock gate ahead of the channel's clock buffer stops every clocked cell,
+since the tag's clock keeps running. The channel then draws leakage only.
+
+The decimation counter, `rtl/decim_counter.sv`, drives en and rst. It waits
+idle with en low, on one clock gate, until a one-clock request on start.
+It then raises en, holds rst for 128 clocks while the cell starts, counts
+the ones of bs at the rising edges over 128, 4096 or 16384 clocks (mode),
+loads count[14:0], pulses valid and lowers en at the last sample. Mode 11
+runs 4096-clock readings back to back with en held high. A request during
+a reading is ignored. The counter is synthesised and routed on
 sky130_fd_sc_hd by the stock OpenROAD flow (`flow/`), and the whole-channel
-bench runs it in Icarus through ngspice's d_cosim, so rst comes from the
-counter and the count from its outputs.
+bench runs it in Icarus through ngspice's d_cosim, so en and rst come from
+the counter and the count from its outputs.
 
 The discrete-time model, `lugatherm/model.py`, follows vint from edge to
 edge with the effects that move a count: k*Iptat and Iref with their output

@@ -41,8 +41,8 @@ The block diagram below shows the channel with its counter.
                                       steering drivers, rst retimed to clk falling
                                           ^ clk, rst                  | bs
                                           |                           v
-                                      decim_counter (sky130_fd_sc_hd): power-up hold,
-                                      rst, count[12:0], valid
+                                      decim_counter (sky130_fd_sc_hd): requests, modes,
+                                      en, hold, rst, count[14:0], valid
 ```
 
 The channel is the SPICE subcircuit `lugatherm` in `blocks/`, with the bias
@@ -65,6 +65,7 @@ The top subcircuit `lugatherm` has the ports below, in this order.
 | clk | input | vddd | Conversion clock, 847.5 kHz. The comparator decides at the rising edge and bs changes after the falling edge |
 | rst | input | vddd, clk | High holds vint at vhold and bs at 0 at once. Its release is retimed to the next falling edge of clk |
 | bs | output | vddd, clk | Bitstream. In period n it holds b_(n-1), the decision taken in period n-1, and it is 0 while rst is high |
+| en | input | vddd, clk | High powers the channel. Low puts every gate line of the bias cell at its off rail, turns the start-up and the amplifiers off and gates clk ahead of the channel's clock buffer, so the channel draws leakage only (section 4.4) |
 
 vdda and vddd are separate pins that the tag feeds from the same source
 through its 200 ohm impedance.
@@ -78,10 +79,12 @@ every output is registered at the rising edge of clk.
 |---|---|---|---|
 | clk | input | vddd | The channel's clock |
 | por_n | input | vddd, asynchronous | The tag's power-on reset, active low. It is asserted asynchronously and released through a two-flop synchroniser |
-| short_read | input | vddd, clk | 1 selects a conversion of 128 clocks, 0 one of 4096. It is taken at the rising edge that starts each conversion |
+| start | input | vddd, clk | A request for one reading, high for one clock. It is taken at a rising edge only while en is low, so a request during a reading is ignored |
+| mode[1:0] | input | vddd, clk | Reading length, taken with the request: 00 for 4096 clocks, 01 for 128, 10 for 16384, and 11 for 4096-clock readings back to back while mode stays 11 |
 | bs | input | vddd, clk | The channel's bitstream, sampled at each rising edge of a conversion |
-| rst | output | vddd, clk | Drives the channel's rst. It is high from por_n, through the power-up hold and for the 3 clocks between conversions |
-| count[12:0] | output | vddd, clk | Ones counted in the last conversion, 0 to 4096. It changes only when valid rises, and por_n clears it |
+| en | output | vddd, clk | Drives the channel's en. It rises at the request and falls at the edge that raises valid, except in continuous readings |
+| rst | output | vddd, clk | Drives the channel's rst. It is high except during a conversion |
+| count[14:0] | output | vddd, clk | Ones counted in the last reading, 0 to 16384. It changes only when valid rises, and por_n clears it |
 | valid | output | vddd, clk | High for one clock period after count has been updated |
 
 ## 3. Operating conditions
@@ -97,7 +100,7 @@ The channel is specified and simulated over the conditions below.
 | Supply ramp from 0 V | 1 | 20 | 1000 | us |
 | Ripple at the source, 13.56 MHz | | | 100 | mV peak |
 | Logic current pulse on vddd at each clock edge, 2 ns wide | | | 200 | uA |
-| Conversion length | 128 | | 4096 | clocks |
+| Reading length | 128 | 4096 | 16384 | clocks |
 
 The benches drive clk and rst through 1 kohm, with 1 ns edges in the
 conversion and 10 ns edges in the release bench. Ramps of 50 us and
@@ -144,54 +147,62 @@ which is about 1.1 counts in an ideal channel.
 The counter `rtl/decim_counter.sv` (ports in section 2.2) works on the
 rising edge of clk. A low por_n clears its two-flop synchroniser at once,
 and the synchroniser's output holds the rest of the counter in reset, with
-rst high, count at 0 and valid low. After por_n rises, the synchroniser
-lets the counter go at the second rising edge, and the counter keeps rst
-high for 128 more clocks while the bias cell settles and vhold pulls vint
-back from either rail. At the 128th rising edge after that, E0, it lowers
-rst, clears its ones register and takes short_read, which selects a window
-of 2^7 = 128 clocks when high and 2^12 = 4096 clocks when low.
+en low, rst high, count at 0 and valid low. por_n also gates en as a level,
+so en is low from the start of a simulation. After por_n rises, the
+synchroniser lets the counter go at the second rising edge, and the
+counter waits idle for a request with en low.
 
+A request is start high at a rising edge S while en is low. At S the
+counter raises en, takes mode and holds rst for 128 clocks while the bias
+cell starts and vhold pulls vint back from ground. At S+128, E0, it lowers
+rst, and the channel releases its integrator at the next falling edge t_0.
 At each of the N rising edges E1 to EN the counter adds bs to its ones
 register. At EN, the edge of the last sample, it loads count with the sum
-including that sample, raises valid for one clock and raises rst, which
-sets the channel's retiming flop at once. After 3 clocks of rst it lowers
-rst again at EN+3, which is the E0 of the next conversion, and takes
-short_read there for the next window. Conversions therefore follow each
-other every N + 3 clocks while por_n stays high. A low por_n inside a
-conversion ends it without valid, clears count, and starts the power-up
-hold again when por_n rises. The table below gives the sequence.
+including that sample, raises valid for one clock, raises rst and lowers
+en, which powers the channel down. A request taken at EN+1 or later starts
+the next reading. In continuous readings (mode 11) en stays high at EN and
+rst falls again at EN+3 for the next 4096-clock reading, as long as mode is
+still 11 at the last sample of the reading. A low por_n inside a reading
+ends it without valid and clears count. The table below gives the
+sequence of one reading.
 
 | event | edge | time |
 |---|---|---|
-| por_n released | any, with the source at or above 1.62 V (section 8.1) | t_por |
-| Counter leaves its reset | second rising edge after t_por | |
-| Power-up hold ends, rst falls | 128th rising edge after that, E0 | about t_por + 153 us |
-| Channel releases the integrator | next falling edge | t_0 |
+| Request taken, en rises | S | t_S |
+| Hold ends, rst falls | S+128, E0 | t_S + 128*Ts |
+| Channel releases the integrator | next falling edge | t_0 = t_S + 128.5*Ts |
 | bs takes b_(n-1) | falling edge that starts period n | t_0 + (n-1)*Ts |
 | Counter samples bs | rising edges E1 to EN | t_0 + (n - 1/2)*Ts |
-| count and valid updated, rst rises | EN | t_0 + (N - 1/2)*Ts |
+| count and valid updated, rst rises, en falls | EN | t_0 + (N - 1/2)*Ts |
 | valid falls | EN+1 | t_0 + (N + 1/2)*Ts |
-| rst falls for the next conversion | EN+3 | t_0 + (N + 5/2)*Ts |
-| Next release | falling edge after EN+3 | t_0' = t_0 + (N + 3)*Ts |
 
-A 4096-clock conversion therefore repeats every 4099 clocks, or 4.837 ms
-(206.8 readings per second), and a 128-clock conversion every 131 clocks,
-or 154.6 us. The diagram below follows one conversion from its release to
-the release of the next.
+A reading therefore takes 128 + N clocks from the request to valid: 256
+clocks (302.1 us) for 128, 4224 clocks (4.984 ms) for 4096 and 16512
+clocks (19.48 ms) for 16384. Continuous readings repeat every 4099 clocks,
+or 4.837 ms. The diagram below follows one reading from its release to
+valid.
 
 ```
-              E0      E1      E2           EN      EN+1    EN+2    EN+3    E1'
-clk          _/---\___/---\___/---\___ ... /---\___/---\___/---\___/---\___/---\___
-rst          -\_______________________ ... /-----------------------\________________
-rst_retimed  -----\___________________ ... _/--------------------------\____________
-bs           _____________X=======X=== ... =X_______________________________________
+              E0      E1      E2           EN      EN+1    EN+2
+clk          _/---\___/---\___/---\___ ... /---\___/---\___/---\___
+en           ------------------------- ... -\______________________
+rst          -\_______________________ ... /-----------------------
+rst_retimed  -----\___________________ ... _/-----------------------
+bs           _____________X=======X=== ... =X_______________________
 bs sampled            ^       ^        ... ^
-valid        _________________________ ... /-------\________________________________
-count        ========================= ... =X=======================================
-                  t_0                          t_0+N*Ts                t_0'
+valid        _________________________ ... /-------\________________
+count        ========================= ... =X=======================
+                  t_0                          t_0+N*Ts
 ```
 
 rst_retimed is the channel's internal reset after the retiming flop.
+
+Idle, the counter gates its own clock. Four integrated clock gates (the
+kit's dlclkp_1, mapped from the flow's clock-gate cell) feed its flops: the
+first opens on start, while en or valid is high, and while the reset is not
+yet released, and the others thin its gated clock for the high bits of the
+clock count, the ones register and the result. Only the first gate sees clk
+while the counter waits for a request.
 
 ### 4.3 Timing constraints of the counter
 
@@ -209,9 +220,10 @@ recovery of the channel's retiming flop at ss_100C_1v60.
 |---|---|---|
 | clk | | period 1179.941 ns, uncertainty 0.5 ns for setup and 0.05 ns for hold |
 | bs | launched at clk falling by the channel's bs flop | input delay 0.40 to 1.10 ns |
-| short_read | launched at clk rising by the tag's logic | input delay 0.20 to 2.00 ns |
+| start, mode[1:0] | launched at clk rising by the tag's logic | input delay 0.20 to 2.00 ns |
+| en | to the channel's clock gate and bias cell | output delay 1.40 ns (hold -0.05 ns) |
 | rst | captured at clk falling by the channel's retiming flop | output delay 1.00 ns (hold -0.05 ns) |
-| count[12:0], valid | captured at clk rising by the tag's logic | output delay 1.30 ns (hold -0.05 ns) |
+| count[14:0], valid | captured at clk rising by the tag's logic | output delay 1.30 ns (hold -0.05 ns) |
 | por_n | asynchronous | false path, released through the synchroniser |
 
 bs is sampled and rst is captured half a period after their launch, so the
