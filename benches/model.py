@@ -25,6 +25,7 @@ from model_params import (BOLTZMANN, DC_OPTIONS, block_results, check_branch, in
 
 READING_CLOCKS = 4096
 LONG_READING_CLOCKS = 16384
+SHORT_READING_CLOCKS = 128
 READINGS = 512
 SEED = 20261223
 GROUPS = ("resistors", "mirrors", "amplifiers")
@@ -326,10 +327,13 @@ def noise_mode(corner):
     # the 16384-clock reading, all sources together; its record of readings
     # reaches down to 0.1 Hz, the bottom of the .noise sweep
     long_rms, long_count_rms, long_metastable = spread(noisy, READINGS, SEED, clocks=LONG_READING_CLOCKS)
+    short_rms = spread(noisy, READINGS, SEED, clocks=SHORT_READING_CLOCKS)[0]
 
     slope = abs(gain) / READING_CLOCKS
     long_slope = abs(gain) / LONG_READING_CLOCKS
-    report([("noise_c_rms", rms * slope), ("noise_16384_c_rms", long_rms * long_slope)] +
+    short_slope = abs(gain) / SHORT_READING_CLOCKS
+    report([("noise_c_rms", rms * slope), ("noise_16384_c_rms", long_rms * long_slope),
+            ("noise_128_c_rms", short_rms * short_slope)] +
            [("noise_share_%s_pct" % name, 100 * variances[name] / summed) for name in GROUPS + ("comparator",)] +
            [("leak_counts", leak_shift(params, READING_CLOCKS))])
 
@@ -345,7 +349,7 @@ def noise_mode(corner):
     stderr("noise_16384_c_rms is a .noise estimate: %.4g C rms, %.4g counts rms over %d readings of %d clocks "
            "(seed %d), %.4g integer counts rms" % (long_rms * long_slope, long_rms, READINGS, LONG_READING_CLOCKS,
                                                    SEED, long_count_rms))
-    stderr("lsb_c = %.4g (4096 clocks), %.4g (16384 clocks)" % (slope, long_slope))
+    stderr("lsb_c = %.4g (128 clocks), %.4g (4096 clocks), %.4g (16384 clocks)" % (short_slope, slope, long_slope))
     stderr("comparator_noise_uv = %.4g (.noise estimate at the balance point, over %.3g ns)"
            % (sigma_comparator * 1e6, params.decision_delay * 1e9))
     stderr("decoder_gain_c = %.6g (trim ratios %.6f at %g C, %.6f at %g C)"
