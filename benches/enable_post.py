@@ -23,7 +23,10 @@ def figures():
                                  table["vos_dc"], float(rises[0]), current_tol=0.1, vos_tol=5e-3)
     if not reached:
         raise MeasureError(f"the cell is off its working branch at the end of the run, {delay * 1e6:.4g} us after en")
-    off = table["ip"][t < rises[0]]
+    # k*Iptat over the 5 us before en, the cell off since the ramp
+    off = table["ip"][(t > rises[0] - 5e-6) & (t < rises[0])]
+    if not off.size:
+        raise MeasureError("no samples in the 5 us before en")
     return {"branch_us": delay * 1e6, "iptat_off_na": float(np.max(np.abs(off))) * 1e9}
 
 
