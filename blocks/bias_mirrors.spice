@@ -69,12 +69,18 @@ XRbn9   rbn8     rbn9     gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 XRbn10  rbn9     vbn      gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 XCbn   gnd      vbn      gnd      gnd     sky130_fd_pr__nfet_01v8  w=40    l=20  ad=11.6   as=11.6   pd=80.58 ps=80.58
 * vbc: long diode, Vgs of the cascode plus 0.2 V
-XMCp   sourcec  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1     l=4   ad=0.29   as=0.29   pd=2.58  ps=2.58
+* half an Iptat unit, cut for power, into two diode units in series, so
+* vbc and the start-up pull-up that it gates keep their levels
+XMCp   sourcec  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1     l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMCk   vbc      vcp  sourcec  vdda_i  sky130_fd_pr__pfet_01v8  w=2     l=1   ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMCd   vbc      vbc  gnd      gnd     sky130_fd_pr__nfet_01v8  w=1     l=20  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMCda  vbc      vbc  vbcstack gnd     sky130_fd_pr__nfet_01v8  w=1     l=20  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMCdb  vbcstack vbc  gnd      gnd     sky130_fd_pr__nfet_01v8  w=1     l=20  ad=0.29   as=0.29   pd=2.58  ps=2.58
 * vcp: long PMOS diode, leaves about 0.4 V across the mirror units
-XMPd   vcp      vcp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMPs   vcp      vbn  gnd      gnd     sky130_fd_pr__nfet_01v8  w=4     l=4   ad=1.16   as=1.16   pd=8.58  ps=8.58
+* half a vbn unit, cut for power, into two diode units in series to keep
+* vcp. The sink is 2.2 um wide, since a 2 um copy carries only 0.43 units.
+XMPda  vcp      vcp  vcpstack vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPdb  vcpstack vcp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMPs   vcp      vbn  gnd      gnd     sky130_fd_pr__nfet_01v8  w=2.2   l=4   ad=0.638  as=0.638  pd=4.98  ps=4.98
 
 * ==============================================================
 * Start-up

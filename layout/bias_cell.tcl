@@ -248,8 +248,9 @@ set rows {
         {mos n mdd    2 8   sinkd sum gnd}
         {mos n mrk    16 1  iref vbc sinkr}
         {mos n mnd    4 4   vbndiode vbndiode gnd}
-        {mos n mcd    1 20  vbc vbc gnd}
-        {mos n mps    4 4   vcp vbn gnd}
+        {mos n mcd_a  1 20  vbc vbc vbcstack}
+        {mos n mcd_b  1 20  vbcstack vbc gnd}
+        {mos n mps    2.2 4 vcp vbn gnd}
         {mos n mhr    10 1  gatehold gatehold vcm}
         {mos n mha    10 1  vdda_i gatehold vhold}
         {mos n mhb    10 1  vdda_i gatehold vhold}
@@ -287,7 +288,7 @@ set rows {
         {mos p m4c  1 4  source4 vgc vdda_i}
         {mos p mqb  1 4  sourceq vgp vdda_i}
         {mos p m4d  1 4  source4 vgc vdda_i}
-        {mos p mcp  1 4  sourcec vgp vdda_i}
+        {mos p mcp  1 8  sourcec vgp vdda_i}
     }
     {
         {mos p m1k_a  4 1   x_ptat vcp source1}
@@ -300,7 +301,8 @@ set rows {
         {mos p mbk  6 1     sum vcp sourceb}
         {mos p mkk  8 1     iptat vcp sourcek}
         {mos p mck  2 1     vbc vcp sourcec}
-        {mos p mpd  0.42 20 vcp vcp vdda_i}
+        {mos p mpd_a 0.42 20 vcp vcp vcpstack}
+        {mos p mpd_b 0.42 20 vcpstack vcp vdda_i}
         {mos p mua  0.42 20 pullup1 vbc pullup0}
         {mos p mub  0.42 20 pullup2 vbc pullup1}
         {mos p muc  0.42 20 start vbc pullup2}
