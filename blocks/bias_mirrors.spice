@@ -70,7 +70,8 @@ XRbn10  rbn9     vbn      gnd      sky130_fd_pr__res_xhigh_po  w=0.35  l=7.4
 XCbn   gnd      vbn      gnd      gnd     sky130_fd_pr__nfet_01v8  w=40    l=20  ad=11.6   as=11.6   pd=80.58 ps=80.58
 * vbc: long diode, Vgs of the cascode plus 0.2 V
 * half an Iptat unit, cut for power, into two diode units in series, so
-* vbc and the start-up pull-up that it gates keep their levels
+* vbc and the start-up pull-up that it gates keep their levels. The
+* kit's models end at L = 20 um, hence a stack and not one 40 um device.
 XMCp   sourcec  vgp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=1     l=8   ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMCk   vbc      vcp  sourcec  vdda_i  sky130_fd_pr__pfet_01v8  w=2     l=1   ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMCda  vbc      vbc  vbcstack gnd     sky130_fd_pr__nfet_01v8  w=1     l=20  ad=0.29   as=0.29   pd=2.58  ps=2.58
