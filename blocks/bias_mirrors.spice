@@ -78,7 +78,7 @@ XMCda  vbc      vbc  vbcstack gnd     sky130_fd_pr__nfet_01v8  w=1     l=20  ad=
 XMCdb  vbcstack vbc  gnd      gnd     sky130_fd_pr__nfet_01v8  w=1     l=20  ad=0.29   as=0.29   pd=2.58  ps=2.58
 * vcp: long PMOS diode, leaves about 0.4 V across the mirror units
 * half a vbn unit, cut for power, into two diode units in series to keep
-* vcp. The sink is 2.2 um wide, since a 2 um copy carries only 0.43 units.
+* vcp. The sink is 2.2 um wide, since a 2 um copy carries 0.43 of a unit.
 XMPda  vcp      vcp  vcpstack vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMPdb  vcpstack vcp  vdda_i   vdda_i  sky130_fd_pr__pfet_01v8  w=0.42  l=20  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMPs   vcp      vbn  gnd      gnd     sky130_fd_pr__nfet_01v8  w=2.2   l=4   ad=0.638  as=0.638  pd=4.98  ps=4.98

@@ -742,3 +742,36 @@ decision of 0 at 10 uV above the measured threshold), and the channel
 bench at ff_hot stopped in its edge-delay check (an edge 42.25 ns after
 its reference, against 40 ns). The cause of either stop was not traced.
 Fix: the vcm branch stays at one unit, as before the cut.
+
+## 70. Power cut: the vcp sink at half its width
+
+The vcp branch was first cut with a sink 2 um wide, half the vbn unit's
+width, into the PMOS diode as two 20 um units in series. A 2 um copy of
+the 4 um unit carries 0.40 to 0.45 of its current across the corners, not
+0.5, so the diode ran below its old density and vcp rose by 37 mV at tt
+and 44 mV at ss_cold (DC operating point of the schematic cell with the
+follower's load), which
+took the same from the mirror units' Vsd (0.337 V at ss_cold). A sink of
+4/8 um went the other way and left vcp at 70 mV at ss_cold. Fix: a sink
+2.2 um wide, which keeps vcp within 15 mV of its level at every corner
+(0.144, 0.281 and 0.401 V at ss_cold, tt and ff_hot).
+
+With the vcp branch at half a unit, the extracted cell reaches its working
+branch later on the 10 us ramp at ss_cold (+12.33 us after vdd_min, from
++8.49 us), while the 70 us ramp of startup_branch is unchanged (-3.48 us
+against -3.41 us), both from `signoff sim signoff/lugatherm.toml startup
+--corner ss_cold`. The vbc cut alone gives +8.47 us on the 10 us ramp, so
+the delay comes from the vcp branch. It stands, because only the unmet row
+startup_branch_fast sees it.
+
+## 71. Power cut: the vbn diode at half a unit
+
+The vbn diode was tried at half a unit in place of the vcp branch: its
+PMOS copy at 1/8 um and the NMOS diode at 2.2/4 um. The 1/8 um copy carries
+0.45 of a unit at ss_cold and 0.49 at ff_hot, so every vbn copy, the
+amplifier tails and sinks among them, lost 5 % at ss_cold. The PTAT loop
+kept 66 deg there (ptat_lg, schematic), but the extracted cell reached its
+working branch only 1.87 us before vdd_min on the 70 us ramp at ss_cold
+(startup with `--at ramp_t=1e-5,7e-5`, -3.41 us before), the slower slew
+of entry 52. Fix: the vbn diode stays at one
+unit, and the second half unit comes from the vcp branch (entry 70).
