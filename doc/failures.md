@@ -682,8 +682,13 @@ the start-up itself. A PMOS switch that also holds each OTA's stage1 at
 vdda_i keeps both Miller charges near their working values and brought
 the times to 15.9 us (ss_cold) and 12.0 us (ff_hot). With it, the DC
 solve of bias_dc at ss_cold and 0 C settled on a second point (vcp at
-42 mV, ratio 0.638 against 0.578), so those switches are not in the cell,
-and the slow return stands open.
+42 mV, ratio 0.638 against 0.578), so those switches are not in the cell
+(entry 56). The enable rows now start the cell from a supply ramp with en
+low, the state after power-up and a short power-down, in which stage1
+sits near vdda_i from the ramp, and the cell returns within the row's
+limit. After a power-down long enough for stage1 to leak to its rest
+level (seconds), the return is as slow as above, which stands open in
+`signoff/pending`.
 
 ## 49. Counter clock tree switching through every reading
 
@@ -743,7 +748,7 @@ bench at ff_hot stopped in its edge-delay check (an edge 42.25 ns after
 its reference, against 40 ns). The cause of either stop was not traced.
 Fix: the vcm branch stays at one unit, as before the cut.
 
-## 70. Power cut: the vcp sink at half its width
+## 54. Power cut: the vcp sink at half its width
 
 The vcp branch was first cut with a sink 2 um wide, half the vbn unit's
 width, into the PMOS diode as two 20 um units in series. A 2 um copy of
@@ -764,7 +769,7 @@ against -3.41 us), both from `signoff sim signoff/lugatherm.toml startup
 the delay comes from the vcp branch. It stands, because only the unmet row
 startup_branch_fast sees it.
 
-## 71. Power cut: the vbn diode at half a unit
+## 55. Power cut: the vbn diode at half a unit
 
 The vbn diode was tried at half a unit in place of the vcp branch: its
 PMOS copy at 1/8 um and the NMOS diode at 2.2/4 um. The 1/8 um copy carries
@@ -774,4 +779,21 @@ kept 66 deg there (ptat_lg, schematic), but the extracted cell reached its
 working branch only 1.87 us before vdd_min on the 70 us ramp at ss_cold
 (startup with `--at ramp_t=1e-5,7e-5`, -3.41 us before), the slower slew
 of entry 52. Fix: the vbn diode stays at one
-unit, and the second half unit comes from the vcp branch (entry 70).
+unit, and the second half unit comes from the vcp branch (entry 54).
+
+## 56. Stage1 hold switches: dead operating points over mismatch
+
+A PMOS switch on en from each amplifier's stage1 to vdda_i keeps the
+Miller charges near their working values while en is low. With it the
+cell returned to its working branch 21.1 us after en from the DC off state
+at ss_cold, 17.8 us at tt and 13.7 us at ff_hot (enable bench), against
+58 us without. The 42 mV point of entry 48 is a false point of Newton, not
+a state of the circuit: the CTAT amplifier's inputs stand 160 mV apart
+there, and a transient from it reaches the working branch within 30 us.
+A guard on V(force) - V(emitter3) rejects it. Over the 30 mismatch samples
+at ss_cold, though, the guard's operating point fell on a dead cell in 13
+samples and four retries did not leave it, while the same samples without
+the two switches solve on the working branch at once, and one ff_hot
+sample started its transient from a false off state. The switches are
+therefore not in the cell, and the return from a long power-down stays
+open (entry 48).
