@@ -27,7 +27,7 @@ Rtemp  celsius 0      1meg
 * ==============================================================
 .control
 set num_threads=1
-save i(Vip) i(Vir) source vdda_i celsius xdut.xptat.y xdut.xptat.emitter2
+save i(Vip) i(Vir) source vdda_i celsius xdut.xptat.y xdut.xptat.emitter2 xdut.xctat.force xdut.xctat.emitter3
 option temp = $&tmin
 .endc
 

@@ -29,6 +29,7 @@ Ii  0  a  dc 0  ac 0
 .option rshunt=1e12
 .control
 set rp_probe = "v(xptat.y) - v(xptat.emitter2)"
+set ctat_probe = "v(xctat.force) - v(xctat.emitter3)"
 .endc
 .include bias_guard.inc
 

@@ -38,7 +38,7 @@ Rtemp   celsius 0        1meg
 .csparam pulse_a = {pulse_i}
 
 .control
-save i(Vip) i(Vir) vdda_i dc xdut.xptat.y xdut.xptat.emitter2 celsius
+save i(Vip) i(Vir) vdda_i dc xdut.xptat.y xdut.xptat.emitter2 xdut.xctat.force xdut.xctat.emitter3 celsius
 setplot const
 let run_off = 0
 
@@ -49,7 +49,8 @@ let ir = i(Vir)
 let last = length(time) - 1
 let vrp = v(xdut.xptat.y) - v(xdut.xptat.emitter2)
 let drop = v(dc) - v(vdda_i)
-let const.run_off = branch_off(ip[0], ir[0], vrp[0], celsius[0], drop[0]) + branch_off(ip[last], ir[last], vrp[last], celsius[last], drop[last])
+let vfe = v(xdut.xctat.force) - v(xdut.xctat.emitter3)
+let const.run_off = branch_off(ip[0], ir[0], vrp[0], celsius[0], drop[0], vfe[0]) + branch_off(ip[last], ir[last], vrp[last], celsius[last], drop[last], vfe[last])
 if run_off gt 0
   echo "Error: the quiet run starts or ends off the working branch"
   quit 1
@@ -67,7 +68,8 @@ let ir = i(Vir)
 let last = length(time) - 1
 let vrp = v(xdut.xptat.y) - v(xdut.xptat.emitter2)
 let drop = v(dc) - v(vdda_i)
-let const.run_off = branch_off(ip[0], ir[0], vrp[0], celsius[0], drop[0]) + branch_off(ip[last], ir[last], vrp[last], celsius[last], drop[last])
+let vfe = v(xdut.xctat.force) - v(xdut.xctat.emitter3)
+let const.run_off = branch_off(ip[0], ir[0], vrp[0], celsius[0], drop[0], vfe[0]) + branch_off(ip[last], ir[last], vrp[last], celsius[last], drop[last], vfe[last])
 if run_off gt 0
   echo "Error: the run with aggressors starts or ends off the working branch"
   quit 1

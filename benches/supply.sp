@@ -46,6 +46,7 @@ Virhi   hold_hi    iref_hi  0
 .control
 set num_threads=1
 save i(Viplo) i(Virlo) i(Viphi) i(Virhi) xlo.xptat.x xlo.xptat.y xhi.xptat.x xhi.xptat.y
++ xlo.xctat.force xlo.xctat.emitter3 xhi.xctat.force xhi.xctat.emitter3
 + xlo.xptat.emitter2 xhi.xptat.emitter2 source_lo source_hi vdda_i_lo vdda_i_hi
 
 * temperature sweep, both copies at once
@@ -77,8 +78,10 @@ while k lt npoints
     op
     let rlo = i(Viplo)/i(Virlo)
     let rhi = i(Viphi)/i(Virhi)
-    let offlo = branch_off(i(Viplo), i(Virlo), v(xlo.xptat.y) - v(xlo.xptat.emitter2), tk, v(source_lo) - v(vdda_i_lo))
-    let offhi = branch_off(i(Viphi), i(Virhi), v(xhi.xptat.y) - v(xhi.xptat.emitter2), tk, v(source_hi) - v(vdda_i_hi))
+    let offlo = branch_off(i(Viplo), i(Virlo), v(xlo.xptat.y) - v(xlo.xptat.emitter2), tk, v(source_lo) - v(vdda_i_lo),
++ v(xlo.xctat.force) - v(xlo.xctat.emitter3))
+    let offhi = branch_off(i(Viphi), i(Virhi), v(xhi.xptat.y) - v(xhi.xptat.emitter2), tk, v(source_hi) - v(vdda_i_hi),
++ v(xhi.xctat.force) - v(xhi.xctat.emitter3))
     let const.bad = (rlo lt 0.2) + (rlo gt 0.95) + (rhi lt 0.2) + (rhi gt 0.95) + offlo + offhi
     if bad gt 0
       let iplo = i(Viplo)

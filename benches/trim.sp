@@ -114,7 +114,7 @@ while k lt npoints
     let value = i(Vip)/i(Vir)
     let vrp = v(xdut.xptat.y) - v(xdut.xptat.emitter2)
     let drop = v(source) - v(vdda_i)
-    let const.bad = (value lt 0.2) + (value gt 0.95) + branch_off(i(Vip), i(Vir), vrp, tk, drop)
+    let const.bad = (value lt 0.2) + (value gt 0.95) + branch_off(i(Vip), i(Vir), vrp, tk, drop, v(xdut.xctat.force) - v(xdut.xctat.emitter3))
     if bad gt 0
       let ip = i(Vip)
       let ir = i(Vir)
