@@ -229,6 +229,48 @@ recovery of the channel's retiming flop at ss_100C_1v60.
 bs is sampled and rst is captured half a period after their launch, so the
 setup slack of section 6.2 is close to half the period.
 
+### 4.4 Power-down and start from en
+
+While en is low the channel draws leakage only. Two inverters on vdda_i
+restore en into the analog domain, and switches hold vgp, vgc and vcp at
+vdda_i and vbn and vbc at ground, which turns off every mirror, cascode,
+amplifier tail and the follower of vhold. The start node is clamped to
+ground, and a series device on en cuts the start-up's pull-up, whose gate
+line vbc is at ground then. The tag's clock keeps running, so an
+integrated clock gate (dlclkp_1) ahead of the channel's clock buffer
+stops every clocked cell of the channel. It takes en while clk is low, so
+the gated clock starts and stops with whole pulses.
+
+When en rises the start-up pulls vgp and vcp down, as at power-up, and the
+cell reaches its working branch within the first 32 of the 128 clocks that
+the counter holds rst. vhold then pulls vint back from ground, and the
+integrator is released at t_0. The table below gives the figures from the
+CI run. The enable bench starts the extracted cell from a supply ramp with
+en low and raises en 10 us after the ramp. The standby bench runs the
+whole channel with its counter idle after the same ramp and averages the
+current from vdda and vddd over the 8 clocks before a request.
+
+| figure | limit | ss_cold | tt | ff_hot | run |
+|---|---|---|---|---|---|
+| Standby current, vdda and vddd | <= 100 nA | 6.3 nA | 8.4 nA | 19.1 nA | CI, standby |
+| of which vdda | | 0.67 nA | 0.79 nA | 1.68 nA | CI, standby |
+| Working branch after en | <= 37.7 us | 27.4 us | 22.5 us | 21.0 us | CI, enable |
+| Working branch after en, 30 mismatch samples | <= 37.7 us | 25.4 to 31.5 us | | | CI, enable |
+| Clocks from en until vint stays within 1 mV of its level at t_0 | <= 128 | 28.4 | 27.3 | 25.4 | CI, channel |
+| count_err of the reading started by en | -2 to 2 counts | +0.021 | -0.096 | +0.479 | CI, channel |
+
+Most of the standby current is the clock gate's own input stage, which
+switches with clk. The counter's idle power is in section 6.2.
+
+A power-down of seconds lets the amplifiers' internal nodes leak toward a
+rest level that the simulation cannot set, because with the tails off they
+are held only by leakage. From the DC operating point with en low, which
+puts them there in simulation, the cell is still 31 % short in Iref 115 us
+after en at ss_cold, and reaches its working branch 86.7 us after en at tt
+and 20.8 us at ff_hot (enable bench with the cell started from that
+operating point, outside CI). A reading after such a power-down can then
+start before the bias settles at ss_cold (section 9).
+
 ## 5. Decoder and two-point trim
 
 The decoder is linear in D = count/N:
@@ -283,18 +325,25 @@ behind the rail filter.
 
 | row | limit | ss_cold | tt | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| trim_error | <= 2.0 C | 0.063 C | 0.061 C | 0.060 C | extracted | CI, trim |
-| supply_shift | <= 0.5 C | 0.023 C | 0.022 C | 0.021 C | extracted | CI, supply |
-| ripple_shift | <= 0.2 % | 0.0023 % | 0.0034 % | 0.0021 % | extracted | CI, ripple |
-| ptat_offset | sigma <= 1.5 mV at tt | | 0.98 mV, 30 seeds | | schematic | CI, offset |
-| startup, 20 us ramp | <= 1 % | 0.014 % | 0.0005 % | 0.0003 % | extracted | CI, startup |
-| analog_power | <= 25 uW at tt | 14.0 uW | 18.8 uW | 26.2 uW | extracted analog blocks | CI, channel |
-| function_typical | -2 to 2 counts at tt | | -0.097 | | extracted analog blocks | CI, channel |
-| function_corners | -2 to 2 counts | +0.014 | -0.097 | +0.479 | extracted analog blocks | CI, channel |
+| trim_error | <= 2.0 C | 0.061 C | 0.059 C | 0.059 C | extracted | CI, trim |
+| supply_shift | <= 0.5 C | 0.021 C | 0.020 C | 0.020 C | extracted | CI, supply |
+| ripple_shift | <= 0.2 % | 0.00004 % | 0.0017 % | 0.0011 % | extracted | CI, ripple |
+| ptat_offset | sigma <= 1.5 mV at tt | | 1.32 mV, 30 seeds | | schematic | CI, offset |
+| startup, 20 us ramp | <= 1 % | 0.0002 % | 0.00007 % | 0.0004 % | extracted | CI, startup |
+| analog_power | <= 25 uW at tt | 12.0 uW | 16.0 uW | 22.0 uW | extracted analog blocks | CI, channel |
+| function_typical | -2 to 2 counts at tt | | -0.096 | | extracted analog blocks | CI, channel |
+| function_corners | -2 to 2 counts | +0.021 | -0.096 | +0.479 | extracted analog blocks | CI, channel |
 | model_agreement, 128 clocks | <= 1 count | 0 | 0 | 0 | model against the extracted analog blocks | CI, channel |
-| noise (stretch), 4096 clocks | <= 0.1 C rms | 0.0757 C | 0.0738 C | 0.0711 C | model, .noise estimate | CI, model |
-| ptat_stability | >= 45 deg | 71.5 deg | 72.4 deg | 72.9 deg | schematic | CI, ptat_lg |
-| ctat_stability | >= 45 deg | 63.2 deg | 64.6 deg | 67.3 deg | schematic | CI, ctat_lg |
+| noise (stretch), 4096 clocks | <= 0.1 C rms | 0.0765 C | 0.0738 C | 0.0716 C | model, .noise estimate | CI, model |
+| ptat_stability | >= 45 deg | 63.6 deg | 64.3 deg | 64.8 deg | schematic | CI, ptat_lg |
+| ctat_stability | >= 45 deg | 55.1 deg | 56.7 deg | 60.8 deg | schematic | CI, ctat_lg |
+
+The power cut of section 8.4 lowered the phase margins from 71.5 and 63.2
+deg (ss_cold) and raised the 30-seed offset figure from 0.98 mV. The
+second comes mostly from the fixed seeds falling on other devices once
+the device count changed: drawn with the old device count and the new
+sizes it reads 0.994 mV, and over 200 seeds (`make offset-200`) the sigma
+moved from 1.13 to 1.17 mV.
 
 The row model_agreement takes the difference between the counter's count
 over count_n = 128 clocks and the model's count over the same clocks,
@@ -303,10 +352,10 @@ parameters come from the block simulations that the channel bench runs at
 its own corner (`doc/model.md`, section 2). The noise figure is the spread
 of the unquantised reading over 512 back-to-back 4096-clock readings of the
 model, whose error current is drawn from the extracted bias cell's `.noise`
-density at the corner. At ss_cold the mirrors carry 81.4 % of its variance,
-the amplifiers 18.5 %, the resistors 0.022 % and the comparator 0.005 %.
+density at the corner. At ss_cold the mirrors carry 80.8 % of its variance,
+the amplifiers 19.2 %, the resistors 0.026 % and the comparator 0.036 %.
 The comparator's input noise comes from a `.noise` run of the extracted
-latch held at its DC balance point by a noiseless loop, 479 uV rms over
+latch held at its DC balance point by a noiseless loop, 470 uV rms over
 its decision time at ss_cold (`doc/failures.md`, entry 47).
 The kit's xhigh_po body is silent in `.noise`, so the model bench adds the
 4kT/R of each resistor unit itself (`doc/model.md`, section 3).
@@ -314,26 +363,55 @@ The kit's xhigh_po body is silent in `.noise`, so the model bench adds the
 ### 6.2 Rows of the decimation counter
 
 The counter's rows have no corners. The counter bench runs the RTL in
-Icarus, and the flow bench routes it with the kit's stock OpenROAD flow and
-times the routed netlist at the two Liberty corners named below, with a
-5 % derate. The figures come from the CI run.
+Icarus, and the flow bench routes it with the kit's stock OpenROAD flow,
+times the routed netlist at the two Liberty corners named below with a
+5 % derate, and reads its power from OpenROAD's power report, one corner a
+run. The figures come from the CI run.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
 | counter_bench | 0 checks | 0 failed checks | RTL in Icarus | CI, counter |
 | counter_reset | 0 bits | 0 unknown output bits | RTL in Icarus | CI, counter |
-| counter_setup_slack | >= 0 ns | 582.49 ns at ss_100C_1v60 (586.71 ns at ff_n40C_1v95) | routed counter | CI, flow |
-| counter_hold_slack | >= 0 ns | 0.098 ns at ff_n40C_1v95 (0.237 ns at ss_100C_1v60) | routed counter | CI, flow |
+| counter_setup_slack | >= 0 ns | 585.71 ns at ss_100C_1v60 (587.56 ns at ff_n40C_1v95) | routed counter | CI, flow |
+| counter_hold_slack | >= 0 ns | 0.155 ns at ff_n40C_1v95 (0.690 ns at ss_100C_1v60) | routed counter | CI, flow |
 | counter_route | 0 violations | 0 routing, DRC and antenna violations | routed counter | CI, flow |
+| counter_idle_power | <= 0.2 uW at ff_n40C_1v95 | 0.027 uW | routed counter, power report | CI, flow |
 
-The self-checking bench feeds the counter bit streams from the model and
-checks rst, valid and count after every rising edge against the sequence of
-section 4.2 and the model's counts. It runs 16 streams of model readings,
-12 streams at the edges of the two windows, and 5 conversions with a por_n
-pulse inside two of them, which must end without valid. The reset test
-fails on any output bit still unknown after por_n. The routed counter holds
-190 cells, 46 of them flops, and 77 tap cells, with 2485 um^2 of cells on a
-die of 7260 um^2.
+The self-checking bench feeds the counter bit streams from the model in
+every mode and checks en, rst, valid and count after every rising edge
+against a reference of the sequence of section 4.2 in the bench. Its cases
+(`tests/cases/counter`) hold model readings of 128, 4096 and 16384 clocks,
+streams at the edges of the windows, continuous readings that leave mode
+11 during a reading, requests in the hold, in the conversion and at the
+last sample, which must be ignored, and por_n pulses inside readings. The
+reset test starts por_n low from time 0 with no edge. rst, valid and
+count are then unknown in simulation until the first rising edge of clk
+(590 ns in the test), since the flops' reset is edge-triggered in the
+RTL, while en, which por_n gates as a level, is low from the start. The
+test fails on any output bit still unknown after that edge.
+
+The power report takes the activity of each state, set in
+`flow/power_states.tcl`. Idle, clk runs at 847.5 kHz and every gated clock
+is still. OpenSTA would propagate the clock through the gates whatever
+their enable, so the gated clocks' activity is set to zero there. Through
+a reading the busy clock runs at the clock rate, the ones register's clock
+at one edge a clock, the high bits' clock at 2/128 and the result's at
+2/4224, and bs toggles at half the clock rate. The table below gives the
+figures (CI, flow). The reading power at the typical corner is recorded in
+`flow/counter_power.toml` for the channel's energy figures, and the flow
+bench fails once the record and the report part by more than 2 %.
+
+| figure | ss_100C_1v60 | tt_025C_1v80 | ff_n40C_1v95 |
+|---|---|---|---|
+| Idle power | 1.65 uW, leakage | | 0.027 uW |
+| Power through a reading | | 1.123 uW | 1.375 uW |
+
+The idle figure at the slow corner is the cells' leakage at 100 C, which
+the kit's slow Liberty gives at about 1.65 uW for the 235 cells. The
+routed counter holds 235 cells, four of them integrated clock gates, each
+driving its flops' clock pins directly with no clock tree, since a tree
+under every gate spent 2.43 uW of 3.22 uW through a reading
+(`doc/failures.md`, entry 49).
 
 ### 6.3 Rows of the project
 
