@@ -406,6 +406,29 @@ otherwise.
      - bias_cell 243.605 x 370.805 um (90,330 um2), sd_integrator
        98.140 x 110.235 um (10,818 um2), strongarm 19.600 x 32.010 um
        (627 um2)
+   * - D7
+     - the channel drew 26.1 uW at ff_hot, about 29 uW with the resistors'
+       temperature coefficient, while the locked row holds tt only
+     - serious
+     - a row of the project's own, analog_power_corners, at every corner,
+       with the coefficient applied in the channel bench; the vhold
+       follower's standing current and replica, the amplifiers' tails and
+       second-stage sinks, and the vbc and vcp branches cut, the mirrors
+       untouched (datasheet, section 8.4)
+     - ``channel`` at every corner (CI)
+     - 12.0, 16.0 and 22.0 uW simulated, 11.3, 16.1 and 24.4 uW with the
+       coefficient (ss_cold, tt, ff_hot, CI); phase margins 63.6 and
+       55.1 deg, supply_shift 0.021 C, noise 0.0765 C rms at ss_cold
+   * - D8
+     - with por_n low from time 0 and no edge the counter's outputs were
+       unknown until the first rising clock
+     - minor, simulation only
+     - en is gated by por_n as a level, so it is low from time 0; the reset
+       test starts por_n low with no edge and fails on any output bit still
+       unknown after the first rising edge (datasheet, section 6.2)
+     - ``counter`` (CI)
+     - 0 unknown bits; rst, valid and count unknown for 590 ns, until the
+       first rising edge, and en low throughout
    * - D9
      - the channel bench stopped with "Timestep too small" at ss, 1.62 V,
        35.000 C with no fallback
@@ -441,15 +464,12 @@ otherwise.
      - Iref edges at trtol 1 within 2 ps of the 10 ps run; at the default
        trtol 38 and 12 ps later, with a skew of 0.045 against 0.016 ns
 
-D7 and D8 belong to the power-down mode and the counter's modes, which are
-not built yet (``signoff/pending``, key modes).
 
 5. Review of the fourth and fifth phases
 ----------------------------------------
 
-Of this review's findings only E2 concerns the drawn core. E1 and E3 to E7
-belong to the power-down mode and are listed as not built in
-``signoff/pending``.
+E2 concerns the drawn core, and E1 and E3 to E7 the power-down mode and
+the readings on request.
 
 .. list-table::
    :header-rows: 1
@@ -469,3 +489,57 @@ belong to the power-down mode and are listed as not built in
        vdda_i port is dropped too
      - LVS of ``signoff/sd_integrator.toml`` (CI)
      - LVS matches with the ports vddd gnd iref vhold bs bsb rst rstb vint
+   * - E1
+     - the tag's clock keeps running while en is low, and the channel's
+       clock tree would draw about 60 nA of the 100 nA standby budget
+     - serious
+     - an integrated clock gate (dlclkp_1) on en ahead of the channel's
+       clock buffer
+     - ``standby`` at every corner (CI), the whole channel with the clock
+       running and en low after the supply ramp
+     - 6.3, 8.4 and 19.1 nA from vdda and vddd (ss_cold, tt, ff_hot), of
+       which 0.7 to 1.7 nA from vdda; the rest is mostly the clock gate's
+       own input stage
+   * - E3
+     - the routed counter, clocked while idle, drew about 1.7 uA
+     - serious
+     - four integrated clock gates: idle only the first sees clk, and it
+       takes start itself; row counter_idle_power from the flow's power
+       report, with the gated clocks' activity set per state because
+       OpenSTA propagates a clock through a gate whatever its enable
+     - ``flow`` (CI)
+     - idle 0.027 uW at ff_n40C_1v95, leakage 1.65 uW at ss_100C_1v60,
+       1.123 uW through a reading at tt_025C_1v80
+   * - E4
+     - with vbc at ground, the start-up pull-up poured 35 to 265 nA into
+       the start clamp while en was low
+     - serious
+     - a series device on en cuts the pull-up; leaving it out is the
+       planted fault startup_pullup_uncut
+     - ``standby`` (CI), and the fault against standby_current
+     - 6.3 to 19.1 nA with the device; the fault is caught (faults, CI)
+   * - E5
+     - the power at ff_hot left out the resistors' temperature coefficient
+     - serious
+     - analog_power_corners multiplies the simulated power by
+       R(25 C)/R(T) from the kit card's tc1 and tc2 at the corner's sheet
+       resistance, which the bench reads from the kit's parameter
+     - ``channel`` at every corner (CI)
+     - factors 0.937, 1.005 and 1.110; 24.4 uW at ff_hot against 25 uW
+   * - E6
+     - the new rows and ramps would take CI to 24 to 45 minutes
+     - serious
+     - one channel transient a corner serves the channel rows, from a ramp
+       with en low through a request, the hold and a 128-clock reading;
+       standby is that transient stopped at the request, so its fault
+       reruns minutes; the enable samples stop 45 us after en
+     - ``.ci/run`` on a clean clone
+     - see the closing record of the run in the README's results
+   * - E7
+     - the energy of a reading left out the hold and the counter
+     - moderate
+     - energy_4096 adds the hold from en, simulated, the conversion's
+       power scaled to 4096 clocks, and the counter's power through a
+       reading from the flow's power report over the same 4224 clocks
+     - ``channel`` at tt and ``flow`` (CI)
+     - 86.7 nJ at tt: 81.1 nJ for the channel and 5.6 nJ for the counter

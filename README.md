@@ -51,8 +51,8 @@ count = b_0 + ... + b_(N-1) with b_0 = 0. The start-up senses vbn and pulls
 vgp and vcp low from a rail of about 0.5 V. On the extracted cell it is on
 its working branch before the source reaches vdd_min on every ramp of 70 us
 or longer, at every corner. On ramps of 50 us and shorter it is late by up
-to 10.7 us, and 50 us after the crossing its currents are still within
-0.017 % of their DC values.
+to 17.7 us, and 50 us after the crossing its currents are still within
+0.013 % of their DC values.
 
 The channel has a power-down input en. While en is low every gate line of
 the bias cell sits at its off rail, the start-up and the amplifiers' tails
@@ -88,7 +88,7 @@ drawn in Magic from the kit's device generators, one Tcl script each in
 The bias cell (`layout/bias_cell.tcl`) has a 5 x 5 pnp array with Q1 at the
 centre, its eight Q2 units around it and a ring of dummies, Q3 and the
 other pnps beside it, Rp (four units) interleaved with Rn (eleven units)
-between end dummies, the PMOS mirror row of 29 units with every matched
+between end dummies, the PMOS mirror row of 28 units with every matched
 group about a centre dummy, the amplifier pairs, loads and the M1/M2
 cascodes split in halves about a common centre, every device in its own
 guard ring, and the MIM units in rows of their own. Each row of devices has
@@ -134,47 +134,54 @@ figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench al
 
 | row | limit | worst figure | at | source | bench |
 |---|---|---|---|---|---|
-| trim_error | <= 2.0 C | 0.063 C | ss_cold | extracted | trim |
-| supply_shift | <= 0.5 C | 0.023 C | ss_cold | extracted | supply |
-| ripple_shift | <= 0.2 % | 0.0034 % | tt | extracted | ripple |
-| ptat_offset | sigma <= 1.5 mV | 0.98 mV | tt, 30 seeds | schematic | offset |
-| startup | <= 1 % | 0.014 % | ss_cold | extracted | startup |
-| analog_power | <= 25 uW | 18.8 uW | tt | extracted analog blocks | channel |
+| trim_error | <= 2.0 C | 0.061 C | ss_cold | extracted | trim |
+| supply_shift | <= 0.5 C | 0.021 C | ss_cold | extracted | supply |
+| ripple_shift | <= 0.2 % | 0.0017 % | tt | extracted | ripple |
+| ptat_offset | sigma <= 1.5 mV | 1.32 mV | tt, 30 seeds | schematic | offset |
+| startup | <= 1 % | 0.0004 % | ff_hot | extracted | startup |
+| analog_power | <= 25 uW | 16.0 uW | tt | extracted analog blocks | channel |
 | function_typical | -2 to 2 counts | -0.10 counts | tt | extracted analog blocks, counter in Icarus | channel |
 | function_corners | -2 to 2 counts | +0.48 counts | ff_hot | extracted analog blocks, counter in Icarus | channel |
 | model_agreement | <= 1 count | 0 counts | every corner | model against extracted analog blocks | channel |
-| noise (stretch) | <= 0.1 C | 0.0757 C rms, .noise estimate | ss_cold | model, extracted analog blocks | model |
-| ptat_stability | >= 45 deg | 71.5 deg | ss_cold | schematic | ptat_lg |
-| ctat_stability | >= 45 deg | 63.2 deg | ss_cold | schematic | ctat_lg |
+| noise (stretch) | <= 0.1 C | 0.0765 C rms, .noise estimate | ss_cold | model, extracted analog blocks | model |
+| ptat_stability | >= 45 deg | 63.6 deg | ss_cold | schematic | ptat_lg |
+| ctat_stability | >= 45 deg | 55.1 deg | ss_cold | schematic | ctat_lg |
 | counter_bench | 0 checks | 0 failed | no corner | RTL in Icarus | counter |
 | counter_reset | 0 bits | 0 unknown | no corner | RTL in Icarus | counter |
-| counter_setup_slack | >= 0 ns | 582.49 ns | slow Liberty | routed, extracted | flow |
-| counter_hold_slack | >= 0 ns | 0.098 ns | fast Liberty | routed, extracted | flow |
-| counter_route | 0 violations | 0 | | routed | flow |
-| startup_iptat (own) | <= 1 % | 0.013 % | ss_cold | extracted | startup |
-| startup_iref (own) | <= 1 % | 0.0005 % | ff_hot | extracted | startup |
-| startup_dc_branch (own) | -10 to 10 mV | 0.88 mV | ff_hot | extracted | startup |
-| startup_slow (own) | <= 1 % | 0.0031 % | ff_hot | extracted | startup_slow |
-| startup_slow_iptat (own) | <= 1 % | 0.011 % | tt | extracted | startup_slow |
-| startup_slow_iref (own) | <= 1 % | 0.0093 % | tt | extracted | startup_slow |
-| startup_ramps (own) | <= 1 % | 0.016 % | ss_cold, 1 us ramp | extracted | startup |
-| startup_ramps_iptat (own) | <= 1 % | 0.017 % | ss_cold, 1 us ramp | extracted | startup |
-| startup_ramps_iref (own) | <= 1 % | 0.0093 % | tt, 1 ms ramp | extracted | startup |
-| startup_branch (own) | <= 0 us | -3.2 us | ss_cold, 70 us ramp | extracted | startup |
-| startup_branch_fast (own) | <= 0 us | +10.7 us, unmet | ff_hot, 1 us ramp | extracted | startup |
-| startup_mismatch_branch (own) | <= 0 us | -122 us | ss_cold, 30 samples | extracted | startup_samples |
-| startup_mismatch_ratio (own) | <= 1 % | 0.0022 % | ss_cold, 30 samples | extracted | startup_samples |
-| startup_mismatch_iptat (own) | <= 1 % | 0.0028 % | ss_cold, 30 samples | extracted | startup_samples |
-| startup_mismatch_iref (own) | <= 1 % | 0.0016 % | ss_cold, 30 samples | extracted | startup_samples |
-| startup_standing (own) | <= 50 nA | 29 nA | ff_hot | schematic | startup_standing |
-| trim_error_mismatch (own) | <= 2.0 C | 0.100 C | tt, 30 samples | extracted | trim |
-| trim_error_mismatch_sigma (own) | sigma <= 0.667 C | 0.020 C | tt, 30 samples | extracted | trim |
-| iref_edge_skew (own) | <= 0.1 ns | 0.058 ns | ss_cold | extracted analog blocks | channel |
-| release_bs_low (own) | <= 0.18 V | 1.3 uV | tt | extracted analog blocks | release |
-| powerup_pull_back (own) | <= 128 clocks | 14.7 clocks | ss_cold | extracted analog blocks | powerup |
+| counter_setup_slack | >= 0 ns | 585.71 ns | slow Liberty | routed, extracted | flow |
+| counter_hold_slack | >= 0 ns | 0.155 ns | fast Liberty | routed, extracted | flow |
+| counter_route | 0 violations | 0 |  | routed | flow |
+| counter_idle_power (own) | <= 0.2 uW | 0.027 uW | fast Liberty | routed, power report | flow |
+| startup_iptat (own) | <= 1 % | 0.0031 % | ss_cold | extracted | startup |
+| startup_iref (own) | <= 1 % | 0.0029 % | ss_cold | extracted | startup |
+| startup_dc_branch (own) | -10 to 10 mV | 0.87 mV | ff_hot | extracted | startup |
+| startup_slow (own) | <= 1 % | 0.0032 % | ff_hot | extracted | startup_slow |
+| startup_slow_iptat (own) | <= 1 % | 0.013 % | tt | extracted | startup_slow |
+| startup_slow_iref (own) | <= 1 % | 0.012 % | tt | extracted | startup_slow |
+| startup_ramps (own) | <= 1 % | 0.0032 % | ff_hot, 1 ms ramp | extracted | startup |
+| startup_ramps_iptat (own) | <= 1 % | 0.013 % | tt, 1 ms ramp | extracted | startup |
+| startup_ramps_iref (own) | <= 1 % | 0.012 % | tt, 1 ms ramp | extracted | startup |
+| startup_branch (own) | <= 0 us | -3.5 us | ss_cold, 70 us ramp | extracted | startup |
+| startup_branch_fast (own) | <= 0 us | +17.7 us, unmet | ff_hot, 1 us ramp | extracted | startup |
+| startup_mismatch_branch (own) | <= 0 us | -129 us | ss_cold, 30 samples | extracted | startup_samples |
+| startup_mismatch_ratio (own) | <= 1 % | 0.0019 % | ss_cold, 30 samples | extracted | startup_samples |
+| startup_mismatch_iptat (own) | <= 1 % | 0.0024 % | ss_cold, 30 samples | extracted | startup_samples |
+| startup_mismatch_iref (own) | <= 1 % | 0.0013 % | ss_cold, 30 samples | extracted | startup_samples |
+| startup_standing (own) | <= 50 nA | 28 nA | ff_hot | schematic | startup_standing |
+| enable_branch (own) | <= 37.7 us | 27.4 us | ss_cold | extracted | enable |
+| enable_mismatch_branch (own) | <= 37.7 us | 31.5 us | ss_cold, 30 samples | extracted | enable |
+| standby_current (own) | <= 100 nA | 19.1 nA | ff_hot | extracted analog blocks, counter in Icarus | standby |
+| trim_error_mismatch (own) | <= 2.0 C | 0.134 C | tt, 30 samples | extracted | trim |
+| trim_error_mismatch_sigma (own) | sigma <= 0.667 C | 0.027 C | tt, 30 samples | extracted | trim |
+| iref_edge_skew (own) | <= 0.1 ns | 0.072 ns | ss_cold | extracted analog blocks | channel |
+| release_bs_low (own) | <= 0.18 V | 1.5 uV | ff_hot | extracted analog blocks | release |
+| powerup_pull_back (own) | <= 128 clocks | 25.7 clocks | ff_hot | extracted analog blocks | powerup |
 | channel_from_ramp (own) | -2 to 2 counts | +0.48 counts | ff_hot | extracted analog blocks, counter in Icarus | channel |
-| channel_pull_back (own) | <= 128 clocks | 17.8 clocks | ss_cold | extracted analog blocks, counter in Icarus | channel |
-| integrator_leak (own) | <= 0.5 counts | 0.122 counts | ff_hot | model, extracted analog blocks | model |
+| channel_from_enable (own) | -2 to 2 counts | +0.48 counts | ff_hot | extracted analog blocks, counter in Icarus | channel |
+| channel_pull_back (own) | <= 128 clocks | 28.4 clocks | ss_cold | extracted analog blocks, counter in Icarus | channel |
+| analog_power_corners (own) | <= 25 uW | 24.4 uW with the resistors' tc | ff_hot | extracted analog blocks | channel |
+| energy_4096 (own) | <= 100 nJ | 86.7 nJ | tt | extracted analog blocks and the routed counter's power report | channel, flow |
+| integrator_leak (own) | <= 0.5 counts | 0.131 counts | ff_hot | model, extracted analog blocks | model |
 
 Each drawn block has a configuration of its own that signs off with DRC,
 LVS, the extraction, a planted layout fault and rows on that block alone,
@@ -190,15 +197,21 @@ Every row not yet met stands in `signoff/pending`, with its reason. The row
 startup_branch_fast is unmet, because ramps of 50 us and shorter bring the
 cell to its working branch only after the source has passed vdd_min
 (`doc/failures.md`, entry 14), and it carries the records of its four
-attempts. The power-down mode and the reading modes are not built yet.
+attempts. The return from a power-down of seconds is open too: the
+amplifiers' internal nodes then rest where leakage leaves them, and from
+the DC operating point with en low the cell is not on its working branch
+within the 128-clock hold at ss_cold (`doc/failures.md`, entries 48 and 56,
+and the datasheet's section 9).
 
-Four planted faults, each a patch applied to a copy, must make their rows
+Six planted faults, each a patch applied to a copy, must make their rows
 fail: the CTAT loop's Miller capacitor without its nulling resistor
 (ctat_stability), the start-up injectors' gates on ground in schematic and
 layout (startup_slow_iptat), the Iref sink's cascode gate on its bottom gate
 line in schematic and layout, which moves the model's Iref and sink
-conductance (integrator_leak), and the counter clocked on the falling edge
-(counter_bench). `doc/datasheet.md` is the IP's datasheet.
+conductance (integrator_leak), the start-up pull-up without the series
+device that cuts it while en is low (standby_current), the counter clocked
+on the falling edge (counter_bench) and the counter leaving en high after
+valid (counter_bench). `doc/datasheet.md` is the IP's datasheet.
 
 ## 3. Tools and set-up
 

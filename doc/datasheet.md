@@ -104,7 +104,7 @@ The channel is specified and simulated over the conditions below.
 
 The benches drive clk and rst through 1 kohm, with 1 ns edges in the
 conversion and 10 ns edges in the release bench. Ramps of 50 us and
-shorter bring the extracted bias cell to its working branch only after the
+shorter bring an enabled bias cell to its working branch only after the
 source has passed 1.62 V (section 9).
 
 The figures of this datasheet are given at the three corners below, which
@@ -342,8 +342,9 @@ The power cut of section 8.4 lowered the phase margins from 71.5 and 63.2
 deg (ss_cold) and raised the 30-seed offset figure from 0.98 mV. The
 second comes mostly from the fixed seeds falling on other devices once
 the device count changed: drawn with the old device count and the new
-sizes it reads 0.994 mV, and over 200 seeds (`make offset-200`) the sigma
-moved from 1.13 to 1.17 mV.
+sizes it reads 0.994 mV, and over 200 seeds (`make offset-200`, on an earlier
+step of the cut with the same amplifiers, `doc/failures.md`, entry 53) the
+sigma moved from 1.13 to 1.17 mV.
 
 The row model_agreement takes the difference between the counter's count
 over count_n = 128 clocks and the model's count over the same clocks,
@@ -416,8 +417,9 @@ under every gate spent 2.43 uW of 3.22 uW through a reading
 ### 6.3 Rows of the project
 
 The project holds the start-up, the mismatch, the conversion framing, the
-power-up of the whole channel and the leak of the integrator to rows of its
-own, listed below. Every figure comes from the CI run. The start-up figures are the distance from the DC
+power-up of the whole channel, the power-down and the power at every
+corner, the energy of a reading and the leak of the integrator to rows of
+its own, listed below. Every figure comes from the CI run. The start-up figures are the distance from the DC
 operating point settle_t (50 us) after the source crosses 1.62 V, and the
 branch figures the time from that crossing to the working branch, negative
 when the branch is reached first. Rows over a sweep of ramps give the worst
@@ -427,30 +429,36 @@ information.
 
 | row | limit | ss_cold | tt | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| startup_iptat, 20 us ramp | <= 1 % | 0.013 % | 0.0004 % | 0.0007 % | extracted | CI, startup |
-| startup_iref, 20 us ramp | <= 1 % | 0.0003 % | 0.00006 % | 0.0005 % | extracted | CI, startup |
-| startup_dc_branch | -10 to 10 mV | 0.73 mV | 0.76 mV | 0.88 mV | extracted | CI, startup |
-| startup_slow, 1 ms ramp | <= 1 % | 0.0016 % | 0.0016 % | 0.0031 % | extracted | CI, startup_slow |
-| startup_slow_iptat | <= 1 % | 0.0023 % | 0.011 % | 0.0044 % | extracted | CI, startup_slow |
-| startup_slow_iref | <= 1 % | 0.0007 % | 0.0093 % | 0.0075 % | extracted | CI, startup_slow |
-| startup_ramps, 1 us to 1 ms | <= 1 % | 0.016 % | 0.0016 % | 0.0031 % | extracted | CI, startup |
-| startup_ramps_iptat | <= 1 % | 0.017 % | 0.011 % | 0.011 % | extracted | CI, startup |
-| startup_ramps_iref | <= 1 % | 0.0011 % | 0.0093 % | 0.0080 % | extracted | CI, startup |
-| startup_branch, 70 us to 1 ms | <= 0 us | -3.2 us | -5.4 us | -8.1 us | extracted | CI, startup |
-| startup_branch_fast, 1 to 50 us | <= 0 us | +10.5 us, unmet | +5.5 us, unmet | +10.7 us, unmet | extracted | CI, startup |
-| startup_mismatch_branch, 1 ms ramp | <= 0 us | -125 us | | | extracted | CI, startup_samples |
-| startup_mismatch_ratio | <= 1 % | 0.0022 % | | | extracted | CI, startup_samples |
-| startup_mismatch_iptat | <= 1 % | 0.0028 % | | | extracted | CI, startup_samples |
-| startup_mismatch_iref | <= 1 % | 0.0016 % | | | extracted | CI, startup_samples |
-| startup_standing | <= 50 nA | 0.19 nA | 5.0 nA | 29 nA | schematic | CI, startup_standing |
-| trim_error_mismatch | <= 2.0 C | | 0.111 C | | extracted | CI, trim |
-| trim_error_mismatch_sigma | sigma <= 0.667 C | | 0.020 C | | extracted | CI, trim |
-| iref_edge_skew | <= 0.1 ns | 0.058 ns | 0.027 ns | 0.023 ns | extracted analog blocks | CI, channel |
-| release_bs_low, 10 ns edges | <= 0.18 V | 0.4 uV | 1.3 uV | 1.1 uV | extracted analog blocks | CI, release |
-| powerup_pull_back | <= 128 clocks | 14.7 | 14.6 | 14.3 | extracted analog blocks | CI, powerup |
-| channel_from_ramp | -2 to 2 counts at ss_cold and ff_hot | +0.014 | -0.097 | +0.479 | extracted analog blocks | CI, channel |
-| channel_pull_back | <= 128 clocks | 17.8 | 11.8 | 5.6 | extracted analog blocks | CI, channel |
-| integrator_leak, 4096 clocks | <= 0.5 counts | 0.025 counts | 0.097 counts | 0.122 counts | model | CI, model |
+| startup_iptat, 20 us ramp | <= 1 % | 0.0031 % | 0.00004 % | 0.0007 % | extracted | CI, startup |
+| startup_iref, 20 us ramp | <= 1 % | 0.0029 % | 0.0001 % | 0.0003 % | extracted | CI, startup |
+| startup_dc_branch | -10 to 10 mV | 0.72 mV | 0.76 mV | 0.87 mV | extracted | CI, startup |
+| startup_slow, 1 ms ramp | <= 1 % | 0.0013 % | 0.0009 % | 0.0032 % | extracted | CI, startup_slow |
+| startup_slow_iptat | <= 1 % | 0.0022 % | 0.013 % | 0.0058 % | extracted | CI, startup_slow |
+| startup_slow_iref | <= 1 % | 0.0009 % | 0.012 % | 0.0089 % | extracted | CI, startup_slow |
+| startup_ramps, 1 us to 1 ms | <= 1 % | 0.0015 % | 0.0009 % | 0.0032 % | extracted | CI, startup |
+| startup_ramps_iptat | <= 1 % | 0.0043 % | 0.013 % | 0.013 % | extracted | CI, startup |
+| startup_ramps_iref | <= 1 % | 0.0047 % | 0.012 % | 0.011 % | extracted | CI, startup |
+| startup_branch, 70 us to 1 ms | <= 0 us | -3.5 us | -5.6 us | -8.2 us | extracted | CI, startup |
+| startup_branch_fast, 1 to 50 us | <= 0 us | +15.0 us, unmet | +12.3 us, unmet | +17.7 us, unmet | extracted | CI, startup |
+| startup_mismatch_branch, 1 ms ramp | <= 0 us | -129 us | | | extracted | CI, startup_samples |
+| startup_mismatch_ratio | <= 1 % | 0.0019 % | | | extracted | CI, startup_samples |
+| startup_mismatch_iptat | <= 1 % | 0.0024 % | | | extracted | CI, startup_samples |
+| startup_mismatch_iref | <= 1 % | 0.0013 % | | | extracted | CI, startup_samples |
+| startup_standing | <= 50 nA | 0.22 nA | 5.1 nA | 28 nA | schematic | CI, startup_standing |
+| trim_error_mismatch | <= 2.0 C | | 0.134 C | | extracted | CI, trim |
+| trim_error_mismatch_sigma | sigma <= 0.667 C | | 0.027 C | | extracted | CI, trim |
+| iref_edge_skew | <= 0.1 ns | 0.072 ns | 0.026 ns | 0.031 ns | extracted analog blocks | CI, channel |
+| release_bs_low, 10 ns edges | <= 0.18 V | 0.5 uV | 0.9 uV | 1.5 uV | extracted analog blocks | CI, release |
+| powerup_pull_back | <= 128 clocks | 21.9 | 23.2 | 25.7 | extracted analog blocks | CI, powerup |
+| channel_from_ramp | -2 to 2 counts at ss_cold and ff_hot | +0.021 | -0.096 | +0.479 | extracted analog blocks | CI, channel |
+| channel_from_enable | -2 to 2 counts at ss_cold and ff_hot | +0.021 | -0.096 | +0.479 | extracted analog blocks | CI, channel |
+| channel_pull_back, from en | <= 128 clocks | 28.4 | 27.3 | 25.4 | extracted analog blocks | CI, channel |
+| standby_current | <= 100 nA | 6.3 nA | 8.4 nA | 19.1 nA | extracted analog blocks | CI, standby |
+| enable_branch | <= 37.7 us | 27.4 us | 22.5 us | 21.0 us | extracted | CI, enable |
+| enable_mismatch_branch | <= 37.7 us | 31.5 us | | | extracted | CI, enable |
+| analog_power_corners, with the resistors' tc | <= 25 uW | 11.3 uW | 16.1 uW | 24.4 uW | extracted analog blocks | CI, channel |
+| energy_4096 | <= 100 nJ at tt | 66.4 nJ | 86.7 nJ | 119.1 nJ | extracted analog blocks and routed counter | CI, channel and flow |
+| integrator_leak, 4096 clocks | <= 0.5 counts | 0.034 counts | 0.112 counts | 0.131 counts | model | CI, model |
 | ratio_cold, D at 0 C | 0.55 to 0.61 | 0.578 | 0.578 | 0.578 | extracted | bias_cell, bias_dc |
 | ratio_hot, D at 70 C | 0.69 to 0.76 | 0.722 | 0.723 | 0.723 | extracted | bias_cell, bias_dc |
 
@@ -464,51 +472,57 @@ The row integrator_leak is the largest shift of a 4096-clock reading (count
 plus the final state over dV) that vint's conductances cause in the model,
 against the same readings with those conductances at zero, over starting
 levels of vcm +- dV, with the model's parameters from block simulations of
-the three extracted analog blocks at the corner. Its worst figure, 0.122
-counts at ff_hot, is 0.014 C. The planted fault iref_sink_cascode_on_sum, which moves
+the three extracted analog blocks at the corner. Its worst figure, 0.131
+counts at ff_hot, is 0.015 C. The planted fault iref_sink_cascode_on_sum, which moves
 no transistor row of the bias cell, raises it to 1.06 counts at tt
 (`doc/model.md`, section 4.1).
 
 ### 6.4 Whole channel with the counter
 
-The channel bench starts every node at 0 V and ramps the source to the
-corner's vdd in ramp_t = 20 us. The counter runs in the transient as
-`rtl/decim_counter.sv` in Icarus through ngspice's d_cosim, with short_read
-high for a 128-clock window, and drives the channel's rst through the same
-1 kohm as the clock. The bench releases por_n after the end of the ramp,
-half way between two clock edges, so
-the counter holds rst from the start, through its synchroniser and for 128
-clocks after, and the channel releases its integrator at t_0 = 173.45 us.
-vint starts at ground and vhold pulls it back during the hold. The bench
-fails unless the counter's count equals the ones of bs at the rising edges
-E1 to EN. The figures below come from the channel bench in the CI run.
+One channel transient a corner serves the channel rows. The bench starts
+every node at 0 V and ramps the source to the corner's vdd in ramp_t =
+20 us, with en low. The counter runs in the transient as
+`rtl/decim_counter.sv` in Icarus through ngspice's d_cosim, with mode 01
+for a 128-clock reading, and drives the channel's en and rst through the
+same 1 kohm as the clock. The bench releases por_n after the end of the
+ramp, half way between two clock edges, leaves the counter idle with the
+clock running for 18 clocks, and raises start for one clock. The counter
+raises en at S = 43.07 us, holds rst for 128 clocks while the cell starts
+and vhold pulls vint back from ground, and the channel releases its
+integrator at t_0 = 194.69 us. The bench fails unless the counter's count
+equals the ones of bs at the rising edges E1 to EN. The standby bench is
+the same transient stopped at the request. The figures below come from
+the channel bench in the CI run.
 
 | figure | limit | ss_cold | tt | ff_hot | row |
 |---|---|---|---|---|---|
 | count, 128 clocks | | 74 | 81 | 93 | |
-| 128*D, the bias cell's DC ratio | | 73.99 | 81.10 | 92.52 | |
-| count_err | -2 to 2 counts | +0.014 | -0.097 | +0.479 | function_typical, function_corners, channel_from_ramp |
+| 128*D, the bias cell's DC ratio | | 73.98 | 81.10 | 92.52 | |
+| count_err | -2 to 2 counts | +0.021 | -0.096 | +0.479 | function_typical, function_corners, channel_from_ramp, channel_from_enable |
 | model count from the same v_0 | within 1 count | 74 | 81 | 93 | model_agreement |
-| Clocks from por_n until vint stays within 1 mV of its level at t_0 | <= 128 | 17.8 | 11.8 | 5.6 | channel_pull_back |
-| Analog power | <= 25 uW at tt | 14.0 uW | 18.8 uW | 26.2 uW | analog_power |
-| Iref edge skew | <= 0.1 ns | 0.058 ns | 0.027 ns | 0.023 ns | iref_edge_skew |
-| v_0 - vcm | | -3.83 mV | +0.49 mV | +9.26 mV | |
-| vint over the conversion | | 0.644 to 0.768 V | 0.584 to 0.745 V | 0.499 to 0.712 V | |
+| Clocks from en until vint stays within 1 mV of its level at t_0 | <= 128 | 28.4 | 27.3 | 25.4 | channel_pull_back |
+| Analog power | <= 25 uW at tt | 12.0 uW | 16.0 uW | 22.0 uW | analog_power |
+| Analog power with the resistors' tc | <= 25 uW | 11.3 uW | 16.1 uW | 24.4 uW | analog_power_corners |
+| Channel power, vdda and vddd | | 12.2 uW | 16.2 uW | 22.7 uW | |
+| Iref edge skew | <= 0.1 ns | 0.072 ns | 0.026 ns | 0.031 ns | iref_edge_skew |
+| v_0 - vcm | | -0.45 mV | +5.88 mV | +19.8 mV | |
+| vint over the conversion | | 0.643 to 0.768 V | 0.584 to 0.746 V | 0.498 to 0.712 V | |
 
 v_0 sits at the reset level that vhold sets, so it adds
 |v_0 - vcm - Vos|/dV of 0.04, 0.01 and 0.06 counts to the bound of section
 4.1, with Vos and dV from the model bench (`doc/model.md`, section 2).
 
-The same bench with ramp_t = 1 ms at ss_cold (`make channel-ramp-1ms`)
-counts 74 (count_err +0.014) with t_0 = 1154.0 us, and the model, from the
-same v_0, counts 74 too. vint is already at its reset level when por_n is
-released after that ramp (0 clocks of pull-back), and the Iref edge
-skew is 0.054 ns.
+The same bench with ramp_t = 1 ms at ss_cold (`make channel-ramp-1ms`),
+run before the power-down mode and the power cut, counted 74 (count_err
++0.014) with t_0 = 1154.0 us, and the model, from the same v_0, counted 74
+too.
 
 ### 6.5 Records outside CI
 
 The make targets below run longer or wider cases than CI and record their
-results. The model records take their parameters from block simulations of
+results. Except for the two 16384-clock and 4096-clock model records, they
+were run before the power-down mode and the power cut of section 8.4, on
+the cell of that time, and are not repeated on the present one. The model records take their parameters from block simulations of
 the extracted bias cell at every point.
 
 | run | figure | source |
@@ -542,12 +556,41 @@ section 6.4.
 | Iref | 1.374 uA | 1.583 uA | 1.867 uA |
 | C_int | 19.11 pF | 17.11 pF | 15.22 pF |
 | Integrator step dV | 84.9 mV | 109.2 mV | 144.8 mV |
-| vint over a conversion | 0.644 to 0.768 V | 0.584 to 0.745 V | 0.499 to 0.712 V |
-| Analog power | 14.0 uW | 18.8 uW | 26.2 uW |
+| vint over a conversion | 0.643 to 0.768 V | 0.584 to 0.746 V | 0.498 to 0.712 V |
+| Analog power | 12.0 uW | 16.0 uW | 22.0 uW |
 
 The kit's xhigh_po resistors lose their temperature coefficient in the
 simulator, so the currents, dV and the power at 0 and 70 C differ on
 silicon from these figures (section 8.3). The ratio does not.
+
+### 6.7 Power, energy and resolution of a reading
+
+A reading costs the channel's energy from en rising to valid and the
+counter's over the same clocks. The channel's share is simulated through
+the hold from en, and its power over the 128-clock conversion is scaled
+to the reading's length. The counter's share is its power through a
+reading from the flow's power report at the typical Liberty corner, 1.123
+uW (section 6.2), over 128 + N clocks. The resolution is the decoder's
+step, 484.5 C of temperature per unit of density over N clocks at tt,
+and the noise is the model's spread of the unquantised reading (section
+6.1). The figure of merit is the energy times the square of that noise.
+The figures below are at tt (CI, channel, flow and model benches).
+
+| reading | clocks, request to valid | time | channel | counter | energy | LSB | noise | energy x noise^2 |
+|---|---|---|---|---|---|---|---|---|
+| 128 clocks (mode 01) | 256 | 0.302 ms | 5.06 nJ | 0.34 nJ | 5.40 nJ | 3.79 C | 0.084 C rms | 38 pJ K^2 |
+| 4096 clocks (mode 00) | 4224 | 4.984 ms | 81.1 nJ | 5.60 nJ | 86.7 nJ | 0.118 C | 0.074 C rms | 473 pJ K^2 |
+| 16384 clocks (mode 10) | 16512 | 19.48 ms | 316.5 nJ | 21.9 nJ | 338.3 nJ | 0.0296 C | 0.066 C rms | 1478 pJ K^2 |
+
+The noise of a 128-clock reading is far below its step, so that reading
+resolves 3.8 C and its figure of merit leaves out the quantisation. Four times
+the length would halve a white noise, and the longer readings gain far
+less, which places most of the variance at low frequency. The analog power at each corner, with the resistors'
+temperature coefficient carried as section 8.3 states, is 11.3, 16.1 and
+24.4 uW at ss_cold, tt and ff_hot, and a 4096-clock reading takes 66.4,
+86.7 and 119.1 nJ there, with the counter's share at the typical corner
+throughout. Idle, the channel draws the standby current of
+section 4.4 and the counter its idle power of section 6.2.
 
 ## 7. Curves
 
@@ -615,24 +658,24 @@ quad in the middle row, from `make layout-png`.
 ### 8.1 Power-up reset
 
 The counter's por_n, the tag's power-on reset, must be released only with
-the source at or above vdd_min (1.62 V), and clk must run from then on. The
-counter then holds rst for 130 clocks (153 us), the 2 of its synchroniser
-and 128 more. The extracted bias cell reaches its working branch before
-the source reaches 1.62 V on every ramp of 70 us or longer (row
-startup_branch holds 70 us to 1 ms), and its currents are within 0.017 % of their DC values
-50 us after the crossing on every ramp from 1 us to 1 ms (rows
-startup_ramps). vhold pulls vint back to its reset level from either rail
-within 14.1 clocks (row powerup_pull_back).
+the source at or above vdd_min (1.62 V), and clk must run from then on.
+The counter then waits for a request with en low, so the channel stays off
+through the ramp. The extracted bias cell, enabled during a ramp, reaches
+its working branch before the source reaches 1.62 V on every ramp of
+70 us or longer (row startup_branch holds 70 us to 1 ms), and its currents
+are within 0.013 % of their DC values 50 us after the crossing on every
+ramp from 1 us to 1 ms (rows startup_ramps). With en low through the ramp,
+a request starts the cell from en (section 4.4), and vhold pulls vint back
+to its reset level from either rail within 25.7 clocks of the hold (row
+powerup_pull_back).
 
-The channel bench releases por_n at the end of its 20 us ramp, half way between two clock edges. Started from
-0 V with the counter in the transient, the whole channel brings vint to
-within 1 mV of its level at t_0 5.6 to 17.8 clocks after por_n is released
-(row channel_pull_back), and its first conversion is within 0.48 counts of
-128*D (row channel_from_ramp). On a 1 ms ramp at ss_cold vint is already at
-its reset level when por_n is released (section 6.4). The first conversion
-after the hold is therefore a good reading. A por_n released below 1.62 V
-can end the hold while the cell is still starting on a slow ramp, so its
-first reading would be wrong.
+The channel bench releases por_n at the end of its 20 us ramp, half way
+between two clock edges, and requests a reading 18 clocks later. The
+whole channel, started from 0 V with the counter in the transient, brings
+vint to within 1 mV of its level at t_0 25.4 to 28.4 clocks after en
+rises (row channel_pull_back), and its reading is within 0.48 counts of
+128*D (rows channel_from_ramp and channel_from_enable). A por_n released
+below 1.62 V is not covered.
 
 ### 8.2 Reader pauses
 
@@ -686,11 +729,10 @@ The table below applies that factor to the simulated figures. It is a
 calculation, not a simulation. The corner columns take the figures of
 section 6.6. The tt columns at 0 and 70 C take the currents from
 the trim bench at those temperatures (`signoff sim signoff/lugatherm.toml
-trim --corner tt --at temp=0,70`) and C_int at 27 C. Their analog power is
-the bias cell's power at that operating point plus (1 - D)*Iref*vdd, which
-the holding node draws in the channel. At 27 C that sum came within 0.1 %
-of the channel bench's 18.74 uW with the comparator as a schematic, and
-the extracted comparator adds 0.06 uW (18.80 uW, CI).
+trim --corner tt --at temp=0,70`) and C_int at 27 C; their power was not
+run again after the power cut of section 8.4. The row analog_power_corners
+applies the factor in the channel bench itself, with Rs read from the
+kit's parameter at the corner (2300 ohm at ss_cold, 1700 ohm at ff_hot).
 
 | value | ss_cold, 0 C | tt, 0 C | tt, 27 C | tt, 70 C | ff_hot, 70 C |
 |---|---|---|---|---|---|
@@ -699,8 +741,8 @@ the extracted comparator adds 0.06 uW (18.80 uW, CI).
 | k*Iptat with tc | 0.744 uA | 0.858 uA | 1.008 uA | 1.283 uA | 1.498 uA |
 | Iref simulated | 1.374 uA | 1.579 uA | 1.583 uA | 1.588 uA | 1.867 uA |
 | Iref with tc | 1.288 uA | 1.485 uA | 1.591 uA | 1.776 uA | 2.072 uA |
-| Analog power simulated | 14.0 uW | 17.9 uW | 18.8 uW | 20.1 uW | 26.2 uW |
-| Analog power with tc | 13.1 uW | 16.8 uW | 18.9 uW | 22.4 uW | 29.1 uW |
+| Analog power simulated | 12.0 uW | not run | 16.0 uW | not run | 22.0 uW |
+| Analog power with tc | 11.3 uW | not run | 16.1 uW | not run | 24.4 uW |
 | dV simulated | 84.9 mV | 108.9 mV | 109.2 mV | 109.5 mV | 144.8 mV |
 | dV with tc | 79.6 mV | 102.4 mV | 109.7 mV | 122.4 mV | 160.7 mV |
 
@@ -708,14 +750,37 @@ The step stays below 0.2 V at ff_hot, and vint's swing about vcm grows by
 the same 11 %, which keeps its lowest level near 0.49 V there, above the
 0.35 V that the Iref sink needs.
 
-### 8.4 Analog power at ff_hot
+### 8.4 Analog power at every corner
 
-The analog rail draws 26.2 uW at ff_hot (1.98 V, 70 C) in the channel
-bench (section 6.4), and about 29.1 uW once the resistors' coefficient is
-applied (section 8.3).
-The specification's 25 uW limit holds at 1.8 V and 27 C at the typical
-corner only, where the channel draws 18.8 uW. The tag's power budget
-should allow for 29 uW at the top of the supply and temperature range.
+The analog rail is held to 25 uW at every corner with the resistors'
+coefficient applied (row analog_power_corners), which the fast corner set:
+before the cut it drew 26.2 uW at ff_hot (1.98 V, 70 C), 29.1 uW with the
+coefficient. The cut leaves the mirrors' currents as they were, since
+they carry about 81 % of the reading's noise, and takes the currents
+below, given from a DC operating point of the schematic cell with the
+holding node's load (tt and ff_hot).
+
+| current | before | after | device |
+|---|---|---|---|
+| vhold follower, standing | 0.51 / 0.68 uA | 0.11 / 0.16 uA | one sink of half a vbn unit, three follower units |
+| vhold replica | 0.25 / 0.34 uA | 0 | stacked on the vcm branch |
+| PTAT amplifier tail | 0.49 / 0.65 uA | 0.39 / 0.51 uA | one and a half vbn units |
+| PTAT amplifier second-stage sink | 0.51 / 0.70 uA | 0.41 / 0.55 uA | one and a half vbn units |
+| CTAT amplifier tail | 0.08 / 0.12 uA | 0.04 / 0.06 uA | half the width |
+| CTAT amplifier second-stage sink | 0.77 / 1.05 uA | 0.37 / 0.51 uA | one and a half vbn units |
+| vbc branch | 0.25 / 0.34 uA | 0.12 / 0.17 uA | half a unit, diode as two units in series |
+| vcp branch | 0.25 / 0.34 uA | 0.12 / 0.17 uA | half a unit, diode as two units in series |
+
+The channel bench then reads 12.0, 16.0 and 22.0 uW, and 11.3, 16.1 and
+24.4 uW with the coefficient (CI). The rows that the cut moves were run
+again: the phase margins fell from 71.5 to 63.6 deg (PTAT) and from 63.2
+to 55.1 deg (CTAT) at ss_cold, supply_shift went from 0.023 to 0.021 C,
+the noise from 0.0757 to 0.0765 C rms at ss_cold with the amplifiers'
+share from 18.5 to 19.2 %, and startup_branch on the 70 us ramp from
+-3.2 to -3.5 us (all CI). The row startup_branch_fast, already unmet, went
+from +10.7 to +17.7 us at its worst ramp (ff_hot, 1 us), because the
+slower amplifiers slew longer after the start-up lets go
+(`doc/failures.md`, entries 51 to 55).
 
 ## 9. Pending and unmet
 
@@ -723,8 +788,8 @@ Two items are open in `signoff/pending`, listed below.
 
 | item | state |
 |---|---|
-| Supply ramps of 1 to 50 us | Row startup_branch_fast is unmet, +10.7 us at worst (ff_hot, 1 us ramp, extracted) against a limit of 0 us, and carries the records of four attempts |
-| Power-down and reading modes | Not built: the en port and standby, readings on request, the 16384-clock reading, the analog power at every corner and the energy of a reading |
+| Supply ramps of 1 to 50 us | Row startup_branch_fast is unmet, +17.7 us at worst (ff_hot, 1 us ramp, extracted) against a limit of 0 us, and carries the records of four attempts |
+| Return from a long power-down | After a power-down of seconds the amplifiers' internal nodes rest where leakage leaves them, and from the DC operating point with en low the cell needs more than the 128-clock hold at ss_cold (section 4.4) |
 
 On ramps of 1 to 50 us the extracted bias cell reaches its working branch
 after the source crosses 1.62 V. The table below gives the time from that
@@ -732,12 +797,12 @@ crossing to the branch, from the startup bench at each corner (CI).
 
 | ramp | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| 1 us | +10.49 us | +5.53 us | +10.69 us |
-| 10 us | +8.55 us | +4.77 us | +7.65 us |
-| 20 us | +6.37 us | +3.89 us | +1.51 us |
-| 30 us | +4.37 us | +2.60 us | +0.55 us |
-| 50 us | +0.33 us | -1.56 us | -3.72 us |
-| 70 us | -3.20 us | -5.37 us | -8.11 us |
+| 1 us | +15.00 us | +12.26 us | +17.71 us |
+| 10 us | +12.35 us | +9.39 us | +8.57 us |
+| 20 us | +6.29 us | +3.99 us | +3.28 us |
+| 30 us | +4.34 us | +2.65 us | +0.67 us |
+| 50 us | +0.23 us | -1.54 us | -3.60 us |
+| 70 us | -3.46 us | -5.56 us | -8.17 us |
 
 The start-up capacitor carries the start node up with the rail, so the
 injectors hold the cell at four to six times its current until the
@@ -745,7 +810,17 @@ filtered vbn outweighs that capacitor's current, and the PTAT amplifier
 then slews back from that state. A PTAT tail boost switched by the start
 node, which costs no standing power, brought the 50 us ramp on time but
 made the 1 us ramp later, and a loop fast enough for the 1 us ramp would
-break the 25 uW power limit (`doc/failures.md`, entry 14). The currents are
-still within 0.017 % of their DC values 50 us after the crossing on every
-ramp from 1 us to 1 ms, well inside the power-up hold of section 8.1, so
-the first reading after power-up is not affected.
+break the 25 uW power limit (`doc/failures.md`, entry 14). The power cut
+of section 8.4 made these ramps later still. The currents are within
+0.013 % of their DC values 50 us after the crossing on every ramp from
+1 us to 1 ms, and a reading starts only after a request, so a reading
+taken after the ramp is not affected.
+
+The return from a long power-down is open because the switches that would
+hold the amplifiers' stage1 nodes at vdda_i while en is low, which bring
+the return to 21 us at ss_cold from the same state, put the bias benches'
+operating point on a dead cell in 13 of 30 mismatch samples at ss_cold
+(`doc/failures.md`, entries 48 and 56). Until it is closed, a tag that
+leaves the channel off for seconds at the cold, slow end of the range
+should take two readings back to back (mode 11) and keep the second, by
+which time the bias has had a whole reading to settle.
