@@ -88,40 +88,41 @@ them takes the ripple bench's shift_pct/100.
 
 The parameters at the three corners are listed below, from the model bench
 (`signoff sim signoff/lugatherm.toml model --corner C`, CI) on the three
-extracted analog blocks with the logic as schematics.
+extracted analog blocks with the logic as schematics, after the power cut
+of the datasheet's section 8.4.
 
 | parameter | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| C_int | 19.167 pF | 17.169 pF | 15.277 pF |
+| C_int | 19.172 pF | 17.174 pF | 15.282 pF |
 | C_int, charge ramp on the MIM units | 19.108 pF | 17.110 pF | 15.219 pF |
-| k·Iptat at vint | 0.794460 uA | 1.003210 uA | 1.349680 uA |
-| Iref at vint | 1.374340 uA | 1.583370 uA | 1.867180 uA |
-| D = k·Iptat/Iref | 0.578067 | 0.633592 | 0.722844 |
-| D at the terminals (channel bench's ratio) | 0.578010 | 0.633572 | 0.722825 |
-| ΔV | 84.61 mV | 108.82 mV | 144.21 mV |
-| v_ref = v_cm | 0.696085 V | 0.643394 V | 0.557757 V |
-| v_hold (bs = 0) | 0.672141 V | 0.621515 V | 0.538223 V |
-| v_reset − v_cm | −3.906 mV | +0.440 mV | +9.252 mV |
-| g_ptat | 78.9 pS | 68.2 pS | 66.3 pS |
-| g_ref at vint (at the terminal) | 2.384 nS (3.075 nS) | 3.023 nS (3.119 nS) | 3.043 nS (3.020 nS) |
-| g_leak | 10.5 pS | 9.3 pS | 6.8 pS |
+| k·Iptat at vint | 0.794395 uA | 1.003190 uA | 1.349660 uA |
+| Iref at vint | 1.374340 uA | 1.583360 uA | 1.867160 uA |
+| D = k·Iptat/Iref | 0.578019 | 0.633583 | 0.722841 |
+| D at the terminals (channel bench's ratio) | 0.577961 | 0.633559 | 0.722826 |
+| ΔV | 84.58 mV | 108.78 mV | 144.16 mV |
+| v_ref = v_cm | 0.695946 V | 0.643445 V | 0.557868 V |
+| v_hold (bs = 0) | 0.669369 V | 0.618919 V | 0.536081 V |
+| v_reset − v_cm | −0.449 mV | +5.915 mV | +19.895 mV |
+| g_ptat | 87.9 pS | 68.4 pS | 64.8 pS |
+| g_ref at vint (at the terminal) | 2.624 nS (3.388 nS) | 2.915 nS (3.009 nS) | 2.661 nS (2.637 nS) |
+| g_leak | 5.5 pS | 6.3 pS | 6.8 pS |
 | g_reset | below 1e-25 S | below 1e-25 S | below 1e-25 S |
-| C_iref | 45.6 fF | 58.2 fF | 59.8 fF |
-| release_charge | −0.33 fC | −0.61 fC | −1.13 fC |
-| kick_fall, kick_rise | +2.05 fC, −2.19 fC | +2.19 fC, −2.29 fC | +2.25 fC, −2.38 fC |
-| switch_on, slope | −0.07 fC, −49.1 fF | +0.37 fC, −63.9 fF | +1.52 fC, −65.9 fF |
-| switch_off, slope | +0.02 fC, +2.3 fF | −0.97 fC, +1.6 fF | −2.11 fC, +2.0 fF |
-| latency (rise, fall) | 1.175 ns (1.197, 1.153) | 0.731 ns (0.745, 0.718) | 0.523 ns (0.532, 0.514) |
-| aperture | 5.897 ns | 6.168 ns | 8.924 ns |
-| V_os | −294.9 uV | −334.9 uV | −329.6 uV |
-| regeneration τ | 0.544 ns | 0.626 ns | 1.167 ns |
-| decision delay at 1 mV | 15.14 ns | 16.40 ns | 32.09 ns |
+| C_iref | 48.0 fF | 61.7 fF | 63.4 fF |
+| release_charge | −0.61 fC | −0.79 fC | −1.21 fC |
+| kick_fall, kick_rise | +2.06 fC, −2.13 fC | +2.15 fC, −2.32 fC | +2.24 fC, −2.41 fC |
+| switch_on, slope | −0.18 fC, −51.7 fF | +0.09 fC, −66.6 fF | +1.16 fC, −71.3 fF |
+| switch_off, slope | +2.65 fC, +0.3 fF | +2.04 fC, −1.2 fF | +1.39 fC, −1.3 fF |
+| latency (rise, fall) | 1.297 ns (1.325, 1.269) | 0.811 ns (0.824, 0.798) | 0.584 ns (0.593, 0.576) |
+| aperture | 6.056 ns | 6.272 ns | 9.026 ns |
+| V_os | −294.6 uV | −335.6 uV | −348.4 uV |
+| regeneration τ | 0.554 ns | 0.600 ns | 1.139 ns |
+| decision delay at 1 mV | 15.30 ns | 16.59 ns | 32.68 ns |
 | window | 0 | 0 | below 1e-200 V |
 
 V_os is negative at every corner because the decision kick pulls vcm down
 while the comparator resolves, and vcm's 2 pF is far smaller than vint's
 15 to 19 pF. The thresholds on the rising and falling ramps differ by the
-ramp times the aperture (424 uV at ss_cold).
+ramp times the aperture (435 uV at ss_cold).
 
 ## 3. Noise
 
@@ -150,21 +151,24 @@ v_0)/ΔV, which leaves out the quantisation that the error budget carries
 separately. The decoder's slope comes from the bias cell's ratio at 10 and
 60 C at the corner's process and supply. Each share is the variance of the
 same readings with that source alone. Every figure in the table below is a
-.noise estimate from the model bench at the corner, on the extracted bias
-cell.
+.noise estimate from the model bench at the corner (CI), on the three
+extracted analog blocks. The 16384- and 128-clock readings take the same
+source record, 512 readings each, and the same seed.
 
 | figure (.noise estimate) | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| noise_c_rms, 4096-clock reading | 0.0755 C | 0.0738 C | 0.0711 C |
-| the same in counts | 0.638 | 0.624 | 0.602 |
-| sinc²-weighted integral of the density, from 0.4 Hz | 0.586 counts | 0.574 counts | 0.554 counts |
-| spread of the integer count | 0.736 counts | 0.735 counts | 0.715 counts |
-| share of the resistors | 0.021 % | 0.017 % | 0.018 % |
-| share of the mirrors | 81.42 % | 82.40 % | 84.19 % |
-| share of the amplifiers | 18.55 % | 17.58 % | 15.79 % |
-| share of the comparator | 0.0068 % | 0.0013 % | 0.0021 % |
-| comparator input noise at a decision | 850 uV | 546 uV | 531 uV |
-| decoder gain | 485.2 C | 484.5 C | 483.9 C |
+| noise_c_rms, 4096-clock reading | 0.0765 C | 0.0738 C | 0.0716 C |
+| the same in counts | 0.646 | 0.624 | 0.606 |
+| sinc²-weighted integral of the density, from 0.4 Hz | 0.585 counts | 0.575 counts | 0.556 counts |
+| spread of the integer count | 0.740 counts | 0.736 counts | 0.710 counts |
+| noise_16384_c_rms, 16384-clock reading | 0.0687 C | 0.0661 C | 0.0640 C |
+| noise_128_c_rms, 128-clock reading | 0.0870 C | 0.0843 C | 0.0788 C |
+| share of the resistors | 0.026 % | 0.017 % | 0.017 % |
+| share of the mirrors | 80.77 % | 82.08 % | 83.84 % |
+| share of the amplifiers | 19.17 % | 17.89 % | 16.14 % |
+| share of the comparator | 0.036 % | 0.007 % | 0.009 % |
+| comparator input noise at a decision | 470 uV | 386 uV | 380 uV |
+| decoder gain | 485.1 C | 484.5 C | 484.0 C |
 
 Every corner is inside the specification's 0.1 C. The model's spread sits
 8 to 9 % above the density's own sinc² integral from 0.4 Hz, because the
