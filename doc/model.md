@@ -171,7 +171,7 @@ source record, 512 readings each, and the same seed.
 | decoder gain | 485.1 C | 484.5 C | 484.0 C |
 
 Every corner is inside the specification's 0.1 C. The model's spread sits
-8 to 9 % above the density's own sinc² integral from 0.4 Hz, because the
+9 to 10 % above the density's own sinc² integral from 0.4 Hz, because the
 record's lowest frequency bins carry flicker from half a bin below that,
 and with 1/f noise every octave adds the same share. The comparator's share is small since the loop
 carries a wrong decision into the next ones and the reading's charge balance
