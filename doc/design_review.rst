@@ -533,8 +533,11 @@ the readings on request.
        with en low through a request, the hold and a 128-clock reading;
        standby is that transient stopped at the request, so its fault
        reruns minutes; the enable samples stop 45 us after en
-     - ``.ci/run`` on a clean clone
-     - see the closing record of the run in the README's results
+     - ``.ci/run`` on a clean clone, 8 cores
+     - 22.3 min in all; the rows took 12.9 min, with the channel bench the
+       longest run at 12.5 min a corner, and the six faults 6.4 min, the
+       standby fault rerunning three runs of 17 s or less; the 33 enable
+       runs took 4.8 CPU-min
    * - E7
      - the energy of a reading left out the hold and the counter
      - moderate
