@@ -241,10 +241,12 @@ The commands are listed in the table below.
 | `make offset-200` | the offset bench over 200 seeds at tt, outside CI |
 | `make crossings` | each block's shortest bench at the corner crossings of `benches/records.toml`, outside CI |
 | `make conversion-512` | a 512-clock conversion of the whole channel at ss_cold, rst from the bench, outside CI |
-| `make channel-ramp-1ms` | the whole channel with the counter from its own reset on a 1 ms ramp at ss_cold, outside CI |
+| `make channel-ramp-1ms` | the whole channel with the counter on a 1 ms ramp at ss_cold, outside CI |
 | `make channel-35c` | the whole channel at ss, 1.62 V and 35.000 C, where its transient is run again with Gear integration, outside CI |
 | `make channel-duty-45` | the whole channel with a clock high for 45 % of its period at tt and ss_cold, outside CI |
 | `make model-trim-4096` | the model's 4096-clock trimmed error over 0 to 70 C at each corner, outside CI |
+| `make model-trim-16384` | the same for 16384-clock readings, outside CI |
+| `make counter-power` | the flow run again, writing the counter's power through a reading to `flow/counter_power.toml` |
 | `make missing-clock` | the counts that a reader's pause of 1 to 10 us adds, from the model, outside CI |
 | `make model-noise` | the model bench at tt, whose noise spectrum the datasheet plots |
 | `make plots` | the datasheet's curves in `doc/` |
