@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from lugatherm import ngspice
 from lugatherm.model import convert
+from lugatherm.logic_reports import recorded_power
 from lugatherm.ngspice import echoed
 
 from lugatherm.measure import (MeasureError, average_power, bus_value, count_samples, crossings,
@@ -375,16 +376,8 @@ def resistor_factor(temp, sheet):
 
 
 def counter_reading_power():
-    """The counter's power through a reading, from the flow's power report (flow/counter_power.toml)."""
-    path = os.path.join(ROOT, "flow", "counter_power.toml")
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise RuntimeError("cannot read %s (%s)" % (path, error.strerror or error)) from None
-    match = re.search(r"(?m)^reading_power_uw\s*=\s*([0-9.eE+-]+)\s*$", text)
-    if not match:
-        raise RuntimeError("%s has no reading_power_uw" % path)
-    return float(match.group(1)) * 1e-6
+    """The counter's power through a reading, W, from the flow's power report (flow/counter_power.toml)."""
+    return recorded_power(os.path.join(ROOT, "flow", "counter_power.toml")) * 1e-6
 
 
 def from_power_down(mode, t_stop):

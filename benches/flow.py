@@ -12,7 +12,7 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from lugatherm.logic_reports import (ReportError, corner_slacks, drc_markers, flow_metric, power_states,
-                                     route_checks, worst_slacks)
+                                     recorded_power, route_checks, worst_slacks)
 
 ROOT = os.getcwd()
 RUN = os.environ.get("SIGNOFF_DIR", "")
@@ -124,23 +124,12 @@ def main():
     print("reading_power_typical_uw = %.4f" % reading_typical_uw)
     print("reading_power_fast_uw = %.4f" % reading_fast_uw)
     print("reading_energy_typical_nj = %.3f" % (reading_typical_uw * READING_CLOCKS * PERIOD_NS * 1e-6))
-    recorded_uw = recorded_power()
+    recorded_uw = recorded_power(POWER_RECORD)
     if abs(recorded_uw / reading_typical_uw - 1) > RECORD_TOLERANCE:
         raise RuntimeError("flow/counter_power.toml holds %.4f uW against %.4f uW from this flow: run make "
                            "counter-power" % (recorded_uw, reading_typical_uw))
     print("reading_power_recorded_uw = %.4f" % recorded_uw)
     print("flow took %.1f minutes" % minutes, file=sys.stderr)
-
-
-def recorded_power():
-    try:
-        text = open(POWER_RECORD).read()
-    except OSError as error:
-        raise RuntimeError("cannot read %s (%s)" % (POWER_RECORD, error.strerror or error)) from None
-    match = re.search(r"(?m)^reading_power_uw\s*=\s*([0-9.eE+-]+)\s*$", text)
-    if not match:
-        raise RuntimeError("%s has no reading_power_uw" % POWER_RECORD)
-    return float(match.group(1))
 
 
 def record(log_path, out_path):

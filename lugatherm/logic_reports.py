@@ -180,3 +180,16 @@ def power_states(text, states=POWER_STATES):
                 raise ReportError("state %s: the %s sum to %.6g W against a total of %.6g W"
                                   % (state, name, value, total["total"]))
     return table
+
+
+def recorded_power(path):
+    """reading_power_uw of the counter's power record (flow/counter_power.toml), uW."""
+    try:
+        with open(path) as record:
+            text = record.read()
+    except OSError as error:
+        raise ReportError("cannot read %s (%s)" % (path, error.strerror or error)) from None
+    match = re.search(r"(?m)^reading_power_uw\s*=\s*([0-9.eE+-]+)\s*$", text)
+    if not match:
+        raise ReportError("%s has no reading_power_uw" % path)
+    return float(match.group(1))

@@ -6,7 +6,7 @@ import json
 import pytest
 
 from lugatherm.logic_reports import (ReportError, bench_figure, case_conversions, corner_slacks, drc_markers,
-                                     flow_metric, power_states, route_checks, worst_slacks)
+                                     flow_metric, power_states, recorded_power, route_checks, worst_slacks)
 
 # ------------------------------------------------------------
 # Texts in the formats the benches and the flow write
@@ -200,3 +200,26 @@ def test_power_states_read_both_tables():
 def test_power_states_refuse_missing_garbled_or_doubled(text):
     with pytest.raises(ReportError):
         power_states(text)
+
+
+# ------------------------------------------------------------
+# recorded_power
+# ------------------------------------------------------------
+def test_recorded_power_reads_the_record(tmp_path):
+    record = tmp_path / "counter_power.toml"
+    record.write_text("# generated\nreading_power_uw = 1.1233\n")
+    assert recorded_power(str(record)) == pytest.approx(1.1233)
+
+
+@pytest.mark.parametrize("text", ["", "# generated\n", "reading_power_uw = \n", "reading_power_uw = one\n",
+                                  "reading_power_mw = 1.1\n"])
+def test_recorded_power_refuses_missing_or_garbled(tmp_path, text):
+    record = tmp_path / "counter_power.toml"
+    record.write_text(text)
+    with pytest.raises(ReportError):
+        recorded_power(str(record))
+
+
+def test_recorded_power_refuses_a_missing_file(tmp_path):
+    with pytest.raises(ReportError):
+        recorded_power(str(tmp_path / "none.toml"))
