@@ -19,12 +19,20 @@ from model_params import header_values
 COUNT_FIGURES = {4096: "count", 16384: "count_16384"}
 
 
-def runs(folder, corner, count_figure="count"):
+# a run that failed may be replaced by one this close in temperature from
+# a retry folder
+RETRY_TEMP_C = 0.05
+
+
+def runs(folder, corner, count_figure="count", retries=()):
     """{temperature: figures} of the model_reading runs of one corner under folder,
-    and the corner parameters of their headers."""
+    and the corner parameters of their headers. A failed run is replaced by a
+    run of a retry folder within RETRY_TEMP_C, which is printed."""
     found = {}
     corner_values = None
-    for run in sorted(Path(folder).glob("%s_temp_*" % corner)):
+    candidates = sorted(Path(folder).glob("%s_temp_*" % corner))
+    spare = [run for retry in retries for run in sorted(Path(retry).glob("%s_temp_*" % corner))]
+    for run in candidates:
         match = re.fullmatch(r"%s_temp_(-?[\d.]+)" % re.escape(corner), run.name)
         if not match or not run.is_dir():
             continue
@@ -33,9 +41,22 @@ def runs(folder, corner, count_figure="count"):
             figures = log_figures(log.read_text())
         except OSError as error:
             raise MeasureError("%s: cannot read (%s)" % (log, error.strerror or error)) from None
-        for name in ("temp_c", "ratio", count_figure):
-            if name not in figures:
-                raise MeasureError("%s: no %s (the run failed?)" % (log, name))
+        names = ("temp_c", "ratio", count_figure)
+        if any(name not in figures for name in names):
+            wanted = float(match.group(1))
+            for other in spare:
+                found_other = re.fullmatch(r"%s_temp_(-?[\d.]+)" % re.escape(corner), other.name)
+                if not found_other or abs(float(found_other.group(1)) - wanted) > RETRY_TEMP_C:
+                    continue
+                other_figures = log_figures((other / "command.log").read_text())
+                if all(name in other_figures for name in names):
+                    print("%s: failed, taken from %s" % (run, other))
+                    run, match, log, figures = other, found_other, other / "command.log", other_figures
+                    break
+        if any(name not in figures for name in names):
+            # left out; the missing temperature fails the corner below
+            print("%s: the run failed and no retry stands in for it" % run, file=sys.stderr)
+            continue
         if abs(figures["temp_c"] - float(match.group(1))) > 1e-9:
             raise MeasureError("%s: ran at %g C, the folder says %s C" % (log, figures["temp_c"], match.group(1)))
         found[figures["temp_c"]] = figures
@@ -52,10 +73,10 @@ def trim(arguments):
     status = 0
     for corner in arguments.corners.split(","):
         clocks = arguments.clocks
-        points, values = runs(arguments.runs, corner, COUNT_FIGURES[clocks])
+        points, values = runs(arguments.runs, corner, COUNT_FIGURES[clocks], arguments.retry)
         t1, t2 = values["trim_t1"], values["trim_t2"]
         wanted = np.arange(values["temp_min"], values["temp_max"] + arguments.step / 2, arguments.step)
-        missing = [temp for temp in wanted if not any(abs(temp - have) < 1e-9 for have in points)]
+        missing = [temp for temp in wanted if not any(abs(temp - have) <= RETRY_TEMP_C for have in points)]
         if missing:
             print("%s: no reading at %s C" % (corner, ", ".join("%g" % temp for temp in missing)), file=sys.stderr)
             status = 1
@@ -111,6 +132,8 @@ def main():
     trimmed.add_argument("--step", type=float, default=10, help="temperature step of the runs, C")
     trimmed.add_argument("--clocks", type=int, choices=sorted(COUNT_FIGURES), default=4096,
                          help="reading length")
+    trimmed.add_argument("--retry", action="append", default=[],
+                         help="folder of runs that replace failed ones within %g C" % RETRY_TEMP_C)
     paused = commands.add_parser("pause", help="counts added by a reader's pause, per corner")
     paused.add_argument("runs", help="folder of the model_reading runs, CORNER under it")
     paused.add_argument("--corners", default="tt,ss_cold,ff_hot")

@@ -535,7 +535,8 @@ the extracted bias cell at every point.
 | `make channel-ramp-1ms` | Whole channel with the counter on a 1 ms ramp at ss_cold, count 74, count_err +0.014, model_diff 0, t_0 = 1154.0 us, pull-back 0 clocks, Iref edge skew 0.054 ns (section 6.4) | extracted bias cell |
 | `make channel-35c` | Whole channel at ss, 1.62 V and 35.000 C, count 83, count_err -0.19, model_diff 0, every bit matched, no retry needed; before the integrator and comparator were drawn the first transient stopped there and the Gear retry ran it to the same count | three blocks extracted |
 | `make channel-duty-45` | Whole channel with a clock high for 45 % of its period, count 74 at ss_cold with model_diff 0 and every one of the 128 bits matched (three blocks extracted); count 81 at tt with every bit matched (integrator and comparator schematic) | extracted |
-| `make model-trim-4096` | Worst trimmed error of 4096-clock readings over 0 to 70 C, 0.166 / 0.214 / 0.190 C with the count's quantisation (one count is 0.118 C), 0.085 to 0.093 C for the unquantised reading | model |
+| `make model-trim-4096` | Worst trimmed error of 4096-clock readings over 0 to 70 C, 0.166 / 0.214 / 0.190 C with the count's quantisation (one count is 0.118 C), 0.085 to 0.093 C for the unquantised reading, before the power cut; after it, from the runs of `make model-trim-16384`, 0.189 C at tt over 0 to 60 C and 0.190 C at ff_hot over 0 to 70 C | model |
+| `make model-trim-16384` | Worst trimmed error of 16384-clock readings (one count is 0.0296 C): 0.059 C at tt over 0 to 60 C, 0.118 C at ff_hot over 0 to 70 C; the model's parameter runs failed at tt, 70 C and at ss_cold, 50 and 60 C (`signoff/pending`), so ss_cold has no trim and tt lacks 70 C | model |
 | `make missing-clock` | Counts that a reader's pause of 1 to 10 us adds to a 4096-clock reading (section 8.2) | model |
 | `make model-noise` | Noise density of the error current at tt, the fourth curve of section 7 | model, .noise estimate |
 

@@ -275,6 +275,27 @@ adds 0.02 to 0.03 C to the trimmed residual of D. Two of the 24 runs met a
 false operating point and solved it on a retry (ss_cold at 0 C, tt at
 30 C).
 
+The same record for 16384-clock readings, `make model-trim-16384`, runs
+the reading mode over the same grid after the power cut, and the reading
+mode gives both lengths from each run. Five of its 24 runs stopped in the
+parameter runs: the node solve at tt and 20 C, the steering transient at
+ss_cold and 20 C, and the comparator's regeneration or decision
+measurement of the drawn latch at tt and 70 C and at ss_cold and 50 and
+60 C. Runs 0.01 C and 0.04 C off passed at 20 C; at the other three
+points they fail again, and `benches/model_records.py` takes a retry
+within 0.05 C only. The worst trimmed errors are below (build
+`model_trim_16384`, trim at 10 and 60 C).
+
+| corner | 16384 clocks | 4096 clocks | points |
+|---|---|---|---|
+| ss_cold | not given | not given | 60 C, a trim point, is missing |
+| tt | 0.059 C at 0 C | 0.189 C at 0 C | 0 to 60 C |
+| ff_hot | 0.118 C at 70 C | 0.190 C at 70 C | 0 to 70 C |
+
+One count of a 16384-clock reading is 0.0296 C, so its trimmed error is
+about two to four counts, set by the modelled effects beyond D rather than
+by the quantisation.
+
 ### 5.2 A reader's pause
 
 `make missing-clock` runs the reading mode at each corner's own temperature
