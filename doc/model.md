@@ -293,8 +293,9 @@ within 0.05 C only. The worst trimmed errors are below (build
 | ff_hot | 0.118 C at 70 C | 0.190 C at 70 C | 0 to 70 C |
 
 One count of a 16384-clock reading is 0.0296 C, so its trimmed error is
-about two to four counts, set by the modelled effects beyond D rather than
-by the quantisation.
+two to four counts. At tt it is that of D alone (0.061 C in the table
+above, before the power cut), and at ff_hot the effects beyond D add about
+as much again.
 
 ### 5.2 A reader's pause
 
