@@ -794,6 +794,20 @@ A guard on V(force) - V(emitter3) rejects it. Over the 30 mismatch samples
 at ss_cold, though, the guard's operating point fell on a dead cell in 13
 samples and four retries did not leave it, while the same samples without
 the two switches solve on the working branch at once, and one ff_hot
-sample started its transient from a false off state. The switches are
-therefore not in the cell, and the return from a long power-down stays
-open (entry 48).
+sample started its transient from a false off state. With the switches
+from stage1 to the amplifier outputs in place of vdda_i, 19 of the 30
+samples fell on a dead cell. The switches are therefore not in the cell,
+and the return from a long power-down stays open (entry 48).
+
+## 57. Trim over mismatch: a false point inside the guard's windows
+
+After the power cut, the trim sweep of mismatch sample 16 at tt solved
+5 C on a point with a ratio of 0.663 against 0.583 at its neighbours, and
+the sample's trimmed error read 38.99 C (CI, trim_error_mismatch failed).
+Every current, V(Rp) - VT*ln(8) and the rail drop were inside the guard's
+windows. The point is of the kind of entry 56, with the CTAT amplifier's
+inputs apart. Fix: the guard (bias_branch.inc) also holds V(force) -
+V(emitter3) within 20 mV, about 8 sigma of that amplifier's offset
+estimated from its pair and load areas, so the sweep solves the point
+again 1 mC higher. The sample's worst error is then 0.10 C, and the 30
+samples give 0.134 C worst and 0.027 C sigma.
