@@ -595,6 +595,13 @@ section 4.4 and the counter its idle power of section 6.2.
 
 ## 7. Curves
 
+The four curves below were drawn by `make plots` before the power-down
+devices and the power cut of section 8.4, and were not drawn again. D at
+tt is the same to five digits (trim bench, 0.63357 before and after), the
+start-up curves belong to an enabled cell whose amplifiers now run at
+the currents of section 8.4, and the amplifiers' share of the noise rose
+from 17.6 to 17.9 % at tt (section 6.1).
+
 ![Current ratio over temperature](ratio_vs_temperature.png)
 
 The current ratio D of the extracted bias cell over 0 to 70 C at the three
@@ -636,7 +643,7 @@ C_fd are still schematic, since the top is not drawn.
 
 | block | bounding box | area | wiring | script |
 |---|---|---|---|---|
-| bias_cell | 243.605 x 370.805 um | 90,330 um^2 | 3.69 pF | `layout/bias_cell.tcl` |
+| bias_cell | 247.140 x 394.645 um | 97,533 um^2 | 3.88 pF | `layout/bias_cell.tcl` |
 | sd_integrator | 98.140 x 110.235 um | 10,818 um^2 | 0.76 pF | `layout/sd_integrator.tcl` |
 | strongarm | 19.600 x 32.010 um | 627 um^2 | 0.049 pF | `layout/strongarm.tcl` |
 

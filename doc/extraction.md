@@ -4,9 +4,12 @@
 
 The bias cell is drawn by `layout/bias_cell.tcl` (`make layout`) and signed
 off by `signoff run signoff/bias_cell.toml`: zero DRC errors in KLayout's and
-Magic's rules, an LVS match, and a capacitance-only extraction. The cell is
-243.6 x 370.8 um (90,330 um2) and its extracted netlist holds 3.69 pF of wiring
-capacitance in all (figure bias_cell.wiring_fF of that run). The table below gives the wiring capacitance of the nets
+Magic's rules, an LVS match, and a capacitance-only extraction. The cell was
+243.6 x 370.8 um (90,330 um2) with 3.69 pF of wiring capacitance in all
+(figure bias_cell.wiring_fF) when the figures of this note were made; with
+the power-down devices and the power cut it is 247.1 x 394.6 um
+(97,533 um2) with 3.88 pF (CI), and the sections below were not made
+again. The table below gives the wiring capacitance of the nets
 that set the loops' poles and the modulator's reference, from
 `python3 layout/net_caps.py build/extracted/bias_cell.spice NET ...` on the
 netlist that `signoff extract signoff/bias_cell.toml bias_cell` writes.
