@@ -18,9 +18,9 @@
 *   V(Rp) - VT*ln(8)        within 10 mV, where a dead cell reads -54 mV
 *   source - vdda_i         0 to 0.1 V
 *   V(force) - V(emitter3)  within 20 mV
-* On the working branch the CTAT inputs differ by the amplifier's offset,
-* about 1 mV systematic and 2.5 mV sigma from the pair and loads (both
-* 16 um2), so 20 mV is 8 sigma. vcp is no guide: the working branch has
+* On the working branch the CTAT inputs differ by the amplifier's offset:
+* -3.5 to +3.2 mV over the 30 enable samples at ss_cold, sigma 1.6 mV, so
+* 20 mV is more than 12 sigma. vcp is no guide: the working branch has
 * it at 81 mV at ss, 70 C and vdd_min, against 42 mV at the false point.
 define thermal_v(celsius) 1.380649e-23*(celsius + 273.15)/1.602176634e-19
 define branch_vos(vrp, celsius) vrp - thermal_v(celsius)*ln(8)

@@ -54,4 +54,9 @@ while branch_bad gt 0
     option gmin = $&branch_gmin
   end
 end
+
+* the CTAT amplifier's input difference on the working branch, against the
+* guard's 20 mV
+let branch_ctat_mv = 1000*branch_vfe
+echo "ctat_inputs_mv = $&branch_ctat_mv"
 .endc

@@ -425,8 +425,13 @@ def standby_figures(w):
         raise RuntimeError("en is not low before the request")
     analog = average_power(t, np.ones_like(t), w["i(vanalog_top)"], standby_from, t_request)
     digital = average_power(t, np.ones_like(t), w["i(vdigital_top)"], standby_from, t_request)
+    # drift: the second half of the window against the first
+    total = w["i(vanalog_top)"] + w["i(vdigital_top)"]
+    middle = (standby_from + t_request) / 2
+    drift = (average_power(t, np.ones_like(t), total, middle, t_request)
+             - average_power(t, np.ones_like(t), total, standby_from, middle))
     return [("standby_na", (analog + digital) * 1e9), ("standby_analog_na", analog * 1e9),
-            ("standby_digital_na", digital * 1e9)]
+            ("standby_digital_na", digital * 1e9), ("standby_drift_na", drift * 1e9)]
 
 
 def standby():

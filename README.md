@@ -49,10 +49,11 @@ reset gate holds vint at vhold. rst is released after a falling edge t_0,
 and the ones of bs sampled at the next count_n rising edges are counted, so
 count = b_0 + ... + b_(N-1) with b_0 = 0. The start-up senses vbn and pulls
 vgp and vcp low from a rail of about 0.5 V. On the extracted cell it is on
-its working branch before the source reaches vdd_min on every ramp of 70 us
-or longer, at every corner. On ramps of 50 us and shorter it is late by up
-to 17.7 us, and 50 us after the crossing its currents are still within
-0.013 % of their DC values.
+its working branch before the source reaches vdd_min on the ramps of 70 us,
+100 us, 300 us and 1 ms that CI runs, at every corner. On the ramps of 1,
+10, 20, 30 and 50 us it is late by up to 17.7 us, and 50 us after the
+crossing its currents are within 0.013 % of their DC values on the ramps of
+1 us to 1 ms that CI runs (1, 10, 100 and 300 us and 1 ms).
 
 The channel has a power-down input en. While en is low every gate line of
 the bias cell sits at its off rail, the start-up and the amplifiers' tails

@@ -243,7 +243,8 @@ the gated clock starts and stops with whole pulses.
 
 When en rises the start-up pulls vgp and vcp down, as at power-up, and the
 cell reaches its working branch within the first 32 of the 128 clocks that
-the counter holds rst. vhold then pulls vint back from ground, and the
+the counter holds rst, in the enable runs at the three corners and over 30
+mismatch samples at ss_cold. vhold then pulls vint back from ground, and the
 integrator is released at t_0. The table below gives the figures from the
 CI run. The enable bench starts the extracted cell from a supply ramp with
 en low and raises en 10 us after the ramp. The standby bench runs the
@@ -619,7 +620,7 @@ source crosses 1.62 V dotted, from the startup_curve bench of `make plots`.
 The trimmed error of the model's 4096-clock readings over 0 to 70 C at each
 corner's process and supply, with the count's quantisation, from the
 records of `make model-trim-4096`, drawn by `make plots`. The model's
-parameters are simulated on the extracted bias cell at every temperature,
+parameters are simulated on the extracted bias cell at every 10 C point,
 and each corner is trimmed at 10 and 60 C (dotted). One count is 0.118 C,
 so most of the 0.166 to 0.214 C left is quantisation.
 
@@ -669,10 +670,11 @@ The counter's por_n, the tag's power-on reset, must be released only with
 the source at or above vdd_min (1.62 V), and clk must run from then on.
 The counter then waits for a request with en low, so the channel stays off
 through the ramp. The extracted bias cell, enabled during a ramp, reaches
-its working branch before the source reaches 1.62 V on every ramp of
-70 us or longer (row startup_branch holds 70 us to 1 ms), and its currents
-are within 0.013 % of their DC values 50 us after the crossing on every
-ramp from 1 us to 1 ms (rows startup_ramps). With en low through the ramp,
+its working branch before the source reaches 1.62 V on the ramps of
+70 us, 100 us, 300 us and 1 ms (row startup_branch, CI), and its currents
+are within 0.013 % of their DC values 50 us after the crossing on the
+ramps of 1, 10, 100 and 300 us and 1 ms (rows startup_ramps, CI). Ramps
+between these points were not run. With en low through the ramp,
 a request starts the cell from en (section 4.4), and vhold pulls vint back
 to its reset level from either rail within 25.7 clocks of the hold (row
 powerup_pull_back).
@@ -820,9 +822,9 @@ node, which costs no standing power, brought the 50 us ramp on time but
 made the 1 us ramp later, and a loop fast enough for the 1 us ramp would
 break the 25 uW power limit (`doc/failures.md`, entry 14). The power cut
 of section 8.4 made these ramps later still. The currents are within
-0.013 % of their DC values 50 us after the crossing on every ramp from
-1 us to 1 ms, and a reading starts only after a request, so a reading
-taken after the ramp is not affected.
+0.013 % of their DC values 50 us after the crossing on the ramps of 1,
+10, 100 and 300 us and 1 ms that CI runs, and a reading starts only after
+a request, so a reading taken after the ramp is not affected.
 
 The return from a long power-down is open because the switches that would
 hold the amplifiers' stage1 nodes at vdda_i while en is low, which bring

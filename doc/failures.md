@@ -807,7 +807,8 @@ the sample's trimmed error read 38.99 C (CI, trim_error_mismatch failed).
 Every current, V(Rp) - VT*ln(8) and the rail drop were inside the guard's
 windows. The point is of the kind of entry 56, with the CTAT amplifier's
 inputs apart. Fix: the guard (bias_branch.inc) also holds V(force) -
-V(emitter3) within 20 mV, about 8 sigma of that amplifier's offset
-estimated from its pair and load areas, so the sweep solves the point
-again 1 mC higher. The sample's worst error is then 0.10 C, and the 30
+V(emitter3) within 20 mV, against -3.5 to +3.2 mV (sigma 1.6 mV) over
+the 30 enable samples at ss_cold (`signoff sim signoff/lugatherm.toml
+enable --corner ss_cold`, which prints ctat_inputs_mv), so the sweep
+solves the point again 1 mC higher. The sample's worst error is then 0.10 C, and the 30
 samples give 0.134 C worst and 0.027 C sigma.
