@@ -19,7 +19,7 @@ from lugatherm.model import convert
 from lugatherm.logic_reports import recorded_power
 from lugatherm.ngspice import echoed
 
-from lugatherm.measure import (MeasureError, average_power, bus_value, count_samples, crossings,
+from lugatherm.measure import (MeasureError, average_power, bus_value, count_samples, counter_release, crossings,
                                edge_delays, peak_to_peak, pulse_skew, ramp_capacitance, read_table, release_edge,
                                sampled_bits, settle_time, value_at, window_range)
 from model_params import DC_OPTIONS, RETRIES, block_params
@@ -408,10 +408,10 @@ Rsheet   sheet     0         1meg""".format(top=top("top", RAMP_T), clock=clock(
 
 
 def release_time():
-    """The falling edge t_0 at which the channel releases its integrator: the counter samples start at the
-    rising edge after the request, raises en there, holds rst over the 128 clocks from it and drops it on the
-    last, and the top retimes the release to the next falling edge."""
-    return request_time() + RISE + COUNTER_HOLD_CLOCKS * TS + DUTY * TS
+    """The falling edge t_0 at which the channel releases its integrator: the counter takes start at the
+    rising edge after the request and raises en there, holds rst over the 128 clocks from it and drops it on
+    the last, and the top retimes the release to the next falling edge."""
+    return counter_release(request_time(), TS, 1, COUNTER_HOLD_CLOCKS, RISE / TS)
 
 
 def standby_figures(w):
