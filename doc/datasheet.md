@@ -261,7 +261,9 @@ current from vdda and vddd over the 8 clocks before a request.
 | count_err of the reading started by en | -2 to 2 counts | +0.021 | -0.096 | +0.479 | CI, channel |
 
 Most of the standby current is the clock gate's own input stage, which
-switches with clk. The counter's idle power is in section 6.2.
+switches with clk. The figure has settled before its window: the second
+half of the 8 clocks differs from the first by -0.0004, -0.0007 and
+-0.049 nA (standby_drift_na, CI). The counter's idle power is in section 6.2.
 
 A power-down of seconds lets the amplifiers' internal nodes leak toward a
 rest level that the simulation cannot set, because with the tails off they
