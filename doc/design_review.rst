@@ -468,8 +468,8 @@ otherwise.
 5. Review of the fourth and fifth phases
 ----------------------------------------
 
-E2 concerns the drawn core, and E1 and E3 to E7 the power-down mode and
-the readings on request.
+E2 concerns the drawn core, E1 and E3 to E7 the power-down mode and the
+readings on request, and E8 the counter's constraint on bs.
 
 .. list-table::
    :header-rows: 1
@@ -546,3 +546,10 @@ the readings on request.
        reading from the flow's power report over the same 4224 clocks
      - ``channel`` at tt and ``flow`` (CI)
      - 86.7 nJ at tt: 81.1 nJ for the channel and 5.6 nJ for the counter
+   * - E8
+     - the bs input delay, 0.40 to 1.10 ns, predated the clock gate
+     - minor
+     - input delay 0.50 to 1.90 ns
+     - ``channel`` at every corner and ``flow`` (CI)
+     - bs_delay_ns 1.252 to 1.290 ns at ss_cold, 0.545 to 0.578 ns at
+       ff_hot

@@ -26,13 +26,15 @@ set_load 0.010 [all_outputs]
 # ------------------------------------------------------------
 # bs, launched at clk falling
 # ------------------------------------------------------------
-# The channel's bs flop is clocked at clk falling. From clk falling to bs,
-# both at vdd/2, the 512-clock conversion at ss_cold (make conversion-512,
-# extracted bias cell, its transient.dat) gives 1.027 to 1.056 ns, and the
-# channel bench at ff_hot (extracted bias cell) gives 0.441 to 0.464 ns.
+# The channel's bs flop is clocked at clk falling, behind the channel's
+# clock gate and clock buffer. From clk falling to bs, both at vdd/2, the
+# channel bench (CI, extracted analog blocks, kit cells as schematics, clk
+# through 1 kohm, 10 fF on bs) prints bs_delay_ns 1.252 to 1.290 ns at
+# ss_cold, 0.776 to 0.794 ns at tt and 0.545 to 0.578 ns at ff_hot. The
+# maximum leaves room above for a clock driver slower than the bench's.
 # The counter samples bs at clk rising, half a period after its launch.
-set_input_delay -clock clk -clock_fall -max 1.10 [get_ports bs]
-set_input_delay -clock clk -clock_fall -min 0.40 [get_ports bs]
+set_input_delay -clock clk -clock_fall -max 1.90 [get_ports bs]
+set_input_delay -clock clk -clock_fall -min 0.50 [get_ports bs]
 
 # ------------------------------------------------------------
 # start and mode, from the tag's logic at clk rising

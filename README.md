@@ -146,7 +146,7 @@ figures side by side. `make sim BENCH=bench CORNER=corner` runs a row's bench al
 | model_agreement | <= 1 count | 0 counts | every corner | model against extracted analog blocks | channel |
 | noise (stretch) | <= 0.1 C | 0.0765 C rms, .noise estimate | ss_cold | model, extracted analog blocks | model |
 | ptat_stability | >= 45 deg | 63.6 deg | ss_cold | schematic | ptat_lg |
-| ctat_stability | >= 45 deg | 55.1 deg | ss_cold | schematic | ctat_lg |
+| ctat_stability | >= 45 deg | 55.1 deg | ss_cold | schematic, lower on the drawn cell, and below 45 deg at 0 C with fast transistors | ctat_lg |
 | counter_bench | 0 checks | 0 failed | no corner | RTL in Icarus | counter |
 | counter_reset | 0 bits | 0 unknown | no corner | RTL in Icarus | counter |
 | counter_setup_slack | >= 0 ns | 585.71 ns | slow Liberty | routed, extracted | flow |

@@ -108,7 +108,9 @@ shorter bring an enabled bias cell to its working branch only after the
 source has passed 1.62 V (section 9).
 
 The figures of this datasheet are given at the three corners below, which
-pair the process with the supply and temperature that are worst for it.
+pair the process with the supply and temperature that are worst for most
+rows. The CTAT loop's phase margin is lowest at 0 C with fast transistors
+(section 6.1).
 
 | corner | MOS and pnp | source | temperature | resistors | MIM capacitors |
 |---|---|---|---|---|---|
@@ -211,15 +213,18 @@ flow (`flow/config.mk`, `flow/constraint.sdc`), and the routed netlist is
 timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners
 with a 5 % derate on cells and nets, early and late. The constraints at its
 ports are listed below. The input delay of bs brackets the channel's delay
-from clk falling to bs, 1.027 to 1.056 ns at ss_cold in the 512-clock
-conversion and 0.441 to 0.464 ns at ff_hot in the channel bench (extracted
-bias cell). The output delay of rst covers the D setup and the SET_B
-recovery of the channel's retiming flop at ss_100C_1v60.
+from clk falling to bs, through its clock gate, clock buffer and bs flop:
+the channel bench prints 1.252 to 1.290 ns at ss_cold, 0.776 to 0.794 ns
+at tt and 0.545 to 0.578 ns at ff_hot (CI, channel, extracted analog
+blocks, clk through 1 kohm and 10 fF on bs). The maximum leaves room above
+for a clock driver slower than the bench's. The output delay of rst covers
+the D setup and the SET_B recovery of the channel's retiming flop at
+ss_100C_1v60.
 
 | port | timed against | constraint |
 |---|---|---|
 | clk | | period 1179.941 ns, uncertainty 0.5 ns for setup and 0.05 ns for hold |
-| bs | launched at clk falling by the channel's bs flop | input delay 0.40 to 1.10 ns |
+| bs | launched at clk falling by the channel's bs flop | input delay 0.50 to 1.90 ns |
 | start, mode[1:0] | launched at clk rising by the tag's logic | input delay 0.20 to 2.00 ns |
 | en | to the channel's clock gate and bias cell | output delay 1.40 ns (hold -0.05 ns) |
 | rst | captured at clk falling by the channel's retiming flop | output delay 1.00 ns (hold -0.05 ns) |
@@ -340,6 +345,10 @@ behind the rail filter.
 | noise (stretch), 4096 clocks | <= 0.1 C rms | 0.0765 C | 0.0738 C | 0.0716 C | model, .noise estimate | CI, model |
 | ptat_stability | >= 45 deg | 63.6 deg | 64.3 deg | 64.8 deg | schematic | CI, ptat_lg |
 | ctat_stability | >= 45 deg | 55.1 deg | 56.7 deg | 60.8 deg | schematic | CI, ctat_lg |
+
+The loop-gain figures are of the schematic. The drawn cell's margins are
+lower at every corner. The CTAT loop's margin is lowest at 0 C with typical
+or fast transistors, and on the drawn cell it falls below 45 degrees there.
 
 The power cut of section 8.4 lowered the phase margins from 71.5 and 63.2
 deg (ss_cold) and raised the 30-seed offset figure from 0.98 mV. The
