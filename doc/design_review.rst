@@ -547,9 +547,9 @@ readings on request, and E8 the counter's constraint on bs.
      - ``channel`` at tt and ``flow`` (CI)
      - 86.7 nJ at tt: 81.1 nJ for the channel and 5.6 nJ for the counter
    * - E8
-     - the bs input delay, 0.40 to 1.10 ns, predated the clock gate
+     - bs input delay 0.40 to 1.10 ns predated the clock gate
      - minor
      - input delay 0.50 to 1.90 ns
-     - ``channel`` at every corner and ``flow`` (CI)
-     - bs_delay_ns 1.252 to 1.290 ns at ss_cold, 0.545 to 0.578 ns at
-       ff_hot
+     - ``channel`` at each corner, ``flow`` (CI)
+     - bs_delay_ns 1.252 to 1.290 ns (ss_cold), 0.545 to 0.578 ns
+       (ff_hot); setup slack 585.71 ns

@@ -213,11 +213,11 @@ flow (`flow/config.mk`, `flow/constraint.sdc`), and the routed netlist is
 timed at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners
 with a 5 % derate on cells and nets, early and late. The constraints at its
 ports are listed below. The input delay of bs brackets the channel's delay
-from clk falling to bs, through its clock gate, clock buffer and bs flop:
-the channel bench prints 1.252 to 1.290 ns at ss_cold, 0.776 to 0.794 ns
-at tt and 0.545 to 0.578 ns at ff_hot (CI, channel, extracted analog
-blocks, clk through 1 kohm and 10 fF on bs). The maximum leaves room above
-for a clock driver slower than the bench's. The output delay of rst covers
+from clk falling to bs, through its clock gate, clock buffer, bs flop and
+output buffer: the channel bench prints 1.252 to 1.290 ns at ss_cold,
+0.776 to 0.794 ns at tt and 0.545 to 0.578 ns at ff_hot (CI, channel,
+extracted analog blocks, clk through 1 kohm and 10 fF on bs). The maximum
+leaves room above for a clock driver slower than the bench's. The output delay of rst covers
 the D setup and the SET_B recovery of the channel's retiming flop at
 ss_100C_1v60.
 
